@@ -1,0 +1,1 @@
+"""Bench decks and the scripts that read their output."""

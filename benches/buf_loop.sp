@@ -1,0 +1,22 @@
+* buf_loop: output buffer loop gain with 5 pF and the sampling switch
+.param cdet=270p range=1 code=3 qin=0 tq=0.5u
+.include $ROOT/spice/ledrion.spice
+.include $ROOT/benches/fixture.spice
+xdut in range trim2 trim1 trim0 vref vgf ibias vdda 0 csa csa pz pz sk1 sk1 sk2 sk2 out buf_fb ledrion_loops
+vinj buf_j out dc 0 ac 0
+vsense buf_j buf_fb 0
+iinj 0 buf_j dc 0 ac 0
+.control
+set num_threads=1
+set wr_singlescale
+alter vinj ac = 1
+ac dec 40 10 1g
+let tv = -v(out) / v(buf_fb)
+wrdata loop_buf_v.txt tv
+alter vinj ac = 0
+alter iinj ac = 1
+ac dec 40 10 1g
+let ti = i(vinj) / i(vsense)
+wrdata loop_buf_i.txt ti
+.endc
+.end

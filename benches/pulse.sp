@@ -1,0 +1,16 @@
+* pulse: 100 fC at 800 ns, trim code 3
+.param cdet=270p range=1 code=3 qin=100f tq=0.5u
+.include $ROOT/spice/ledrion.spice
+.include $ROOT/benches/fixture.spice
+xdut in out range trim2 trim1 trim0 vref vgf ibias vdda 0 ledrion
+.save v(out) v(vref) v(qamp) v(qshape)
+.control
+set num_threads=1
+set wr_singlescale
+tran 1n 5u 0 1n
+wrdata pulse_sig.txt v(out) v(vref) v(qamp)*v(qshape)
+alter vqamp dc = 0
+tran 1n 5u 0 1n
+wrdata pulse_ref.txt v(out) v(vref)
+.endc
+.end

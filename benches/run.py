@@ -1,0 +1,88 @@
+"""Decks that the command benches write, run and read back."""
+
+import os
+from dataclasses import dataclass
+from pathlib import Path
+
+from meas import bench, pulse, spice
+from meas.errors import SimulationError
+
+ROOT = Path(__file__).resolve().parents[1]
+TRIM_TEMP = 27
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    folder: Path
+    header: Path
+    netlist: Path
+
+
+def corner() -> Corner:
+    """The corner that signoff hands to a command bench."""
+    try:
+        env = os.environ
+        return Corner(env["SIGNOFF_CORNER"], env["SIGNOFF_PROCESS"], float(env["SIGNOFF_VDD"]),
+                      float(env["SIGNOFF_TEMP"]), Path(env["SIGNOFF_DIR"]), Path(env["SIGNOFF_HEADER"]),
+                      Path(env["SIGNOFF_NETLIST"]))
+    except KeyError as missing:
+        raise SimulationError(f"not run by signoff: {missing} is not set") from None
+
+
+def simulate(where: Corner, name: str, params: dict, control: str, temp=None, may_fail=()) -> str:
+    """Write deck NAME.sp with the channel, the fixture and the given control block, and run it."""
+    lines = [f"* {name}",
+             f".include {where.header}",
+             f".include {where.netlist}",
+             f".include {ROOT / 'spice' / 'ledrion.spice'}",
+             f".include {ROOT / 'benches' / 'fixture.spice'}",
+             ".param " + " ".join(f"{key}={value}" for key, value in params.items())]
+    # the last .temp card holds, so a trim search runs at 27 C at any corner
+    if temp is not None:
+        lines.append(f".temp {temp}")
+    lines += ["xdut in out range trim2 trim1 trim0 vref vgf ibias vdda 0 ledrion",
+              ".control", "set num_threads=1", "set wr_singlescale", control.strip(), ".endc", ".end"]
+    deck = where.folder / f"{name}.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    return spice.run(deck, where.folder, may_fail=set(may_fail))
+
+
+def record(stop: float) -> str:
+    return f"tran 1n {stop:g} 0 1n"
+
+
+def shot(where: Corner, name: str, range_: int, code: int, charge: float, stop: float,
+         temp=None, quiet=True) -> bench.Shot:
+    """One charge through the channel, with a quiet run to subtract when asked."""
+    params = dict(cdet="270p", range=range_, code=code, qin=f"{charge:g}", tq="0.5u")
+    control = [record(stop), f"wrdata {name}_sig.txt v(out) v(vref) v(qamp)*v(qshape)"]
+    if quiet:
+        control += ["alter vqamp dc = 0", record(stop), f"wrdata {name}_ref.txt v(out) v(vref)"]
+    simulate(where, name, params, "\n".join(control), temp=temp)
+    if quiet:
+        return bench.shot(where.folder / f"{name}_sig.txt", where.folder / f"{name}_ref.txt")
+    return bench.shot(where.folder / f"{name}_sig.txt")
+
+
+def stop_for(range_: int) -> float:
+    return 5e-6 if range_ else 2e-6
+
+
+def peaking_time(where: Corner, range_: int, code: int, temp=None) -> float:
+    """Peaking time of a 100 fC pulse, in seconds."""
+    name = f"tp_r{range_}_c{code}_{'t' if temp is None else 'trim'}"
+    return shot(where, name, range_, code, 100e-15, stop_for(range_), temp=temp, quiet=False).pulse.peaking_time
+
+
+def trim_code(where: Corner, range_: int) -> int:
+    """The trim code for this process, found at 27 C with the corner's supply."""
+    from meas.trim import search_code
+    target = 800e-9 if range_ else 200e-9
+    code, _, tried = search_code(lambda code: peaking_time(where, range_, code, temp=TRIM_TEMP), target)
+    for tried_code, tp in sorted(tried.items()):
+        print(f"# trim search, range {range_}: code {tried_code} peaks at {tp * 1e9:.1f} ns")
+    return code

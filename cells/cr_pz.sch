@@ -1,0 +1,180 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/ipin.sym} -400 -200 0 0 {name=p1 lab=in}
+C {devices/opin.sym} -400 -170 0 0 {name=p2 lab=out}
+C {devices/iopin.sym} -400 -140 0 0 {name=p3 lab=fb}
+C {devices/ipin.sym} -400 -110 0 0 {name=p4 lab=vref}
+C {devices/ipin.sym} -400 -80 0 0 {name=p5 lab=vgf}
+C {devices/ipin.sym} -400 -50 0 0 {name=p6 lab=sel800}
+C {devices/ipin.sym} -400 -20 0 0 {name=p7 lab=sel800_b}
+C {devices/iopin.sym} -400 10 0 0 {name=p8 lab=ibn}
+C {devices/iopin.sym} -400 40 0 0 {name=p9 lab=vdda}
+C {devices/iopin.sym} -400 70 0 0 {name=p10 lab=vssa}
+T {CR differentiator with pole-zero cancellation and follower} 0 -440 0 0 0.35 0.35 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=Cd1 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 lab=vd}
+C {devices/lab_pin.sym} 0 30 0 0 {name=l2 lab=in}
+T {Cd = 4 Cf, unit as Cf, bottom plate on the CSA output} 70 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 420 0 0 0 {name=Cd2 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 420 -30 0 0 {name=l3 lab=vd}
+C {devices/lab_pin.sym} 420 30 0 0 {name=l4 lab=in}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 0 0 0 {name=Cd3 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 840 -30 0 0 {name=l5 lab=vd}
+C {devices/lab_pin.sym} 840 30 0 0 {name=l6 lab=in}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 0 0 0 {name=Cd4 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1260 -30 0 0 {name=l7 lab=vd}
+C {devices/lab_pin.sym} 1260 30 0 0 {name=l8 lab=in}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1680 0 0 0 {name=Mz1 W=8 L=20 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1700 -30 0 1 {name=l9 lab=in}
+C {devices/lab_pin.sym} 1660 0 0 0 {name=l10 lab=vgf}
+C {devices/lab_pin.sym} 1700 30 0 1 {name=l11 lab=vd}
+C {devices/lab_pin.sym} 1700 0 0 1 {name=l12 lab=in}
+T {copy of Mf, own well on the CSA output: Rf / 4 cancels the CSA pole} 1750 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2100 0 0 0 {name=Mz2 W=8 L=20 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2120 -30 0 1 {name=l13 lab=in}
+C {devices/lab_pin.sym} 2080 0 0 0 {name=l14 lab=vgf}
+C {devices/lab_pin.sym} 2120 30 0 1 {name=l15 lab=vd}
+C {devices/lab_pin.sym} 2120 0 0 1 {name=l16 lab=in}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 260 0 0 {name=Mz3 W=8 L=20 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 230 0 1 {name=l17 lab=in}
+C {devices/lab_pin.sym} -20 260 0 0 {name=l18 lab=vgf}
+C {devices/lab_pin.sym} 20 290 0 1 {name=l19 lab=vd}
+C {devices/lab_pin.sym} 20 260 0 1 {name=l20 lab=in}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 420 260 0 0 {name=Mz4 W=8 L=20 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 440 230 0 1 {name=l21 lab=in}
+C {devices/lab_pin.sym} 400 260 0 0 {name=l22 lab=vgf}
+C {devices/lab_pin.sym} 440 290 0 1 {name=l23 lab=vd}
+C {devices/lab_pin.sym} 440 260 0 1 {name=l24 lab=in}
+C {sky130_fd_pr/res_high_po.sym} 840 260 0 0 {name=Rd W=1 L=164 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 840 230 0 0 {name=l25 lab=vd}
+C {devices/lab_pin.sym} 840 290 0 0 {name=l26 lab=vref}
+C {devices/lab_pin.sym} 820 260 0 0 {name=l27 lab=vssa}
+T {Rd 54 kohm: 150 ns with Cd and the copies} 910 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1260 260 0 0 {name=Rdx W=1 L=29.6 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1260 230 0 0 {name=l28 lab=vd}
+C {devices/lab_pin.sym} 1260 290 0 0 {name=l29 lab=rdx}
+C {devices/lab_pin.sym} 1240 260 0 0 {name=l30 lab=vssa}
+T {200 ns range: with Rd gives 8.3 kohm} 1330 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1680 260 0 0 {name=Msn W=20 L=0.5 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1700 230 0 1 {name=l31 lab=rdx}
+C {devices/lab_pin.sym} 1660 260 0 0 {name=l32 lab=sel800_b}
+C {devices/lab_pin.sym} 1700 290 0 1 {name=l33 lab=vref}
+C {devices/lab_pin.sym} 1700 260 0 1 {name=l34 lab=vssa}
+T {range switch at the vref end, ron under 1 % of Rdx} 1750 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2100 260 0 0 {name=Msp W=40 L=0.5 nf=4 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2120 230 0 1 {name=l35 lab=rdx}
+C {devices/lab_pin.sym} 2080 260 0 0 {name=l36 lab=sel800}
+C {devices/lab_pin.sym} 2120 290 0 1 {name=l37 lab=vref}
+C {devices/lab_pin.sym} 2120 260 0 1 {name=l38 lab=vdda}
+T {pfet half of the switch} 2170 300 0 0 0.2 0.2 {}
+C {devices/capa.sym} 0 520 0 0 {name=Cw_vd value=30f m=1}
+C {devices/lab_pin.sym} 0 490 0 0 {name=l39 lab=vd}
+C {devices/lab_pin.sym} 0 550 0 0 {name=l40 lab=vssa}
+T {vd node, 150 um met2} 70 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 420 520 0 0 {name=Mb W=10 L=2 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 440 490 0 1 {name=l41 lab=ibn}
+C {devices/lab_pin.sym} 400 520 0 0 {name=l42 lab=ibn}
+C {devices/lab_pin.sym} 440 550 0 1 {name=l43 lab=vssa}
+C {devices/lab_pin.sym} 440 520 0 1 {name=l44 lab=vssa}
+T {bias diode, 10 uA} 490 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 840 520 0 0 {name=Mt W=30 L=2 nf=6 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 860 490 0 1 {name=l45 lab=tail}
+C {devices/lab_pin.sym} 820 520 0 0 {name=l46 lab=ibn}
+C {devices/lab_pin.sym} 860 550 0 1 {name=l47 lab=vssa}
+C {devices/lab_pin.sym} 860 520 0 1 {name=l48 lab=vssa}
+T {tail 30 uA} 910 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1260 520 0 0 {name=M1 W=40 L=1 nf=4 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1280 490 0 1 {name=l49 lab=drive}
+C {devices/lab_pin.sym} 1240 520 0 0 {name=l50 lab=vd}
+C {devices/lab_pin.sym} 1280 550 0 1 {name=l51 lab=tail}
+C {devices/lab_pin.sym} 1280 520 0 1 {name=l52 lab=vssa}
+T {input pair, L 1 um for offset} 1330 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1680 520 0 0 {name=M2 W=40 L=1 nf=4 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1700 490 0 1 {name=l53 lab=load}
+C {devices/lab_pin.sym} 1660 520 0 0 {name=l54 lab=fb}
+C {devices/lab_pin.sym} 1700 550 0 1 {name=l55 lab=tail}
+C {devices/lab_pin.sym} 1700 520 0 1 {name=l56 lab=vssa}
+T {matches M1} 1750 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2100 520 0 0 {name=M3 W=12 L=1 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2120 490 0 1 {name=l57 lab=vdda}
+C {devices/lab_pin.sym} 2080 520 0 0 {name=l58 lab=load}
+C {devices/lab_pin.sym} 2120 550 0 1 {name=l59 lab=load}
+C {devices/lab_pin.sym} 2120 520 0 1 {name=l60 lab=vdda}
+T {mirror load} 2170 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 780 0 0 {name=M4 W=12 L=1 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 750 0 1 {name=l61 lab=vdda}
+C {devices/lab_pin.sym} -20 780 0 0 {name=l62 lab=load}
+C {devices/lab_pin.sym} 20 810 0 1 {name=l63 lab=drive}
+C {devices/lab_pin.sym} 20 780 0 1 {name=l64 lab=vdda}
+T {matches M3} 70 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 420 780 0 0 {name=M5 W=80 L=1 nf=8 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 440 750 0 1 {name=l65 lab=vdda}
+C {devices/lab_pin.sym} 400 780 0 0 {name=l66 lab=drive}
+C {devices/lab_pin.sym} 440 810 0 1 {name=l67 lab=out}
+C {devices/lab_pin.sym} 440 780 0 1 {name=l68 lab=vdda}
+T {second stage, 100 uA} 490 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 840 780 0 0 {name=M6 W=100 L=2 nf=20 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 860 750 0 1 {name=l69 lab=out}
+C {devices/lab_pin.sym} 820 780 0 0 {name=l70 lab=ibn}
+C {devices/lab_pin.sym} 860 810 0 1 {name=l71 lab=vssa}
+C {devices/lab_pin.sym} 860 780 0 1 {name=l72 lab=vssa}
+T {second stage sink, 100 uA} 910 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1260 780 0 0 {name=Rz W=1 L=5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1260 750 0 0 {name=l73 lab=comp}
+C {devices/lab_pin.sym} 1260 810 0 0 {name=l74 lab=drive}
+C {devices/lab_pin.sym} 1240 780 0 0 {name=l75 lab=vssa}
+T {nulling resistor} 1330 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 780 0 0 {name=Cc model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1680 750 0 0 {name=l76 lab=comp}
+C {devices/lab_pin.sym} 1680 810 0 0 {name=l77 lab=out}
+T {Miller capacitor 1.26 pF} 1750 820 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2100 780 0 0 {name=Cw_out value=40f m=1}
+C {devices/lab_pin.sym} 2100 750 0 0 {name=l78 lab=out}
+C {devices/lab_pin.sym} 2100 810 0 0 {name=l79 lab=vssa}
+T {to the first Sallen-Key, 200 um met2} 2170 820 0 0 0.2 0.2 {}

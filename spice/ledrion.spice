@@ -1,0 +1,24 @@
+* Ledrion channel: CSA, CR pole-zero stage, two Sallen-Key stages, output buffer
+
+* every feedback loop brought out, for the stability benches
+.subckt ledrion_loops in range trim2 trim1 trim0 vref vgf ibias vdda vssa
++ csa_out csa_fb pz_out pz_fb sk1_out sk1_fb sk2_out sk2_fb buf_out buf_fb
+xbias ibias vref vgf itail isink vbnc vbpc ibn_pz ibn_sk1 ibn_sk2 ibn_buf vdda vssa bias
+xctl range trim2 trim1 trim0 sel800 sel800_b t2 t2_b t1 t1_b t0 t0_b vdda vssa ctl
+
+* charge-sensitive amplifier
+xcore in vref vgf vbnc vbpc csa_out csa_fb tail f1 f2 o2 p1 p2 vdda vssa csa_core
+xload itail isink tail f1 f2 o2 p1 p2 vbnc vbpc vdda vssa csa_load
+
+* shaper, on the feedback side of the CSA break so that its return through vref is inside the loop
+xpz csa_fb pz_out pz_fb vref vgf sel800 sel800_b ibn_pz vdda vssa cr_pz
+xsk1 pz_out sk1_out sk1_fb sel800 sel800_b t0 t0_b t1 t1_b t2 t2_b ibn_sk1 vdda vssa sallen_key
+xsk2 sk1_out sk2_out sk2_fb sel800 sel800_b t0 t0_b t1 t1_b t2 t2_b ibn_sk2 vdda vssa sallen_key
+xbuf sk2_out buf_out buf_fb vref sel800 sel800_b t0 t0_b t1 t1_b t2 t2_b ibn_buf vdda vssa out_buf
+.ends
+
+* the channel, every loop closed
+.subckt ledrion in out range trim2 trim1 trim0 vref vgf ibias vdda vssa
+xloops in range trim2 trim1 trim0 vref vgf ibias vdda vssa
++ csa csa pz pz sk1 sk1 sk2 sk2 out out ledrion_loops
+.ends
