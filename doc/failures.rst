@@ -15,10 +15,15 @@ the break (``csa_fb``), so both paths are opened together and the loop gain read
 the closed channel nothing changes. The same return path is the cross-talk case of the second plan
 review (shared vref), which stays open in the pending list.
 
-Bench devices outside the kit's model bins
-------------------------------------------
+Wide devices outside the kit's model bins
+-----------------------------------------
 
-A 20 um wide reference device and a 1.6 mm wide mirror device failed with "could not find a valid
-modelname". The g5v0d10v5 models are binned on the instance's W (at most 1010 um) and L (0.5 um to
-20 um), and a W exactly on a bin edge is not found either. Wide devices are now split into
-instances of at most 1000 um, and the tail reference is 21 um wide.
+A 1.6 mm wide mirror device failed with "could not find a valid modelname". The g5v0d10v5 models
+are binned on the instance's W (at most 1010 um) and L (0.5 um to 20 um), not on W/nf. Wide
+devices are split into instances of at most 1000 um.
+
+Instance names that differ only in case
+---------------------------------------
+
+The tail fingers Mta to Mth and the tail reference Mtd gave "device already exists": SPICE names
+are not case sensitive and the fourth finger was also Mtd. The references are now Mtr and Mnr.
