@@ -9,7 +9,7 @@ PYTHON ?= python3
 
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all netlist sim test signoff demo clean
+.PHONY: all netlist sim test signoff check demo clean
 
 all: netlist
 
@@ -29,6 +29,12 @@ test:
 
 signoff: netlist
 	signoff run $(CONFIG)
+
+# what CI runs: tests, the whole sign-off, then the open items
+check: netlist test
+	signoff run $(CONFIG)
+	@echo "signoff/pending:"
+	@cat signoff/pending
 
 demo: netlist
 	$(PYTHON) -m benches.demo

@@ -9,8 +9,8 @@ C {devices/ipin.sym} -400 -170 0 0 {name=p2 lab=vref}
 C {devices/iopin.sym} -400 -140 0 0 {name=p3 lab=vgf}
 C {devices/iopin.sym} -400 -110 0 0 {name=p4 lab=itail}
 C {devices/iopin.sym} -400 -80 0 0 {name=p5 lab=isink}
-C {devices/iopin.sym} -400 -50 0 0 {name=p6 lab=vbnc}
-C {devices/iopin.sym} -400 -20 0 0 {name=p7 lab=vbpc}
+C {devices/iopin.sym} -400 -50 0 0 {name=p6 lab=icn}
+C {devices/iopin.sym} -400 -20 0 0 {name=p7 lab=icp}
 C {devices/iopin.sym} -400 10 0 0 {name=p8 lab=ibn_pz}
 C {devices/iopin.sym} -400 40 0 0 {name=p9 lab=ibn_sk1}
 C {devices/iopin.sym} -400 70 0 0 {name=p10 lab=ibn_sk2}
@@ -32,7 +32,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 440 -30 0 1 {name=l5 lab=itail}
-C {devices/lab_pin.sym} 400 0 0 0 {name=l6 lab=ibias}
+C {devices/lab_pin.sym} 400 0 0 0 {name=l6 lab=vbn}
 C {devices/lab_pin.sym} 440 30 0 1 {name=l7 lab=vssa}
 C {devices/lab_pin.sym} 440 0 0 1 {name=l8 lab=vssa}
 T {19 uA to the tail reference} 490 40 0 0 0.2 0.2 {}
@@ -40,8 +40,8 @@ C {sky130_fd_pr/nfet_g5v0d10v5.sym} 840 0 0 0 {name=Mn2 W=4 L=2 nf=1 mult=1 mode
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 860 -30 0 1 {name=l9 lab=vbpc}
-C {devices/lab_pin.sym} 820 0 0 0 {name=l10 lab=ibias}
+C {devices/lab_pin.sym} 860 -30 0 1 {name=l9 lab=icp}
+C {devices/lab_pin.sym} 820 0 0 0 {name=l10 lab=vbn}
 C {devices/lab_pin.sym} 860 30 0 1 {name=l11 lab=vssa}
 C {devices/lab_pin.sym} 860 0 0 1 {name=l12 lab=vssa}
 T {10 uA, PMOS cascode gate} 910 40 0 0 0.2 0.2 {}
@@ -50,7 +50,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1280 -30 0 1 {name=l13 lab=vbp}
-C {devices/lab_pin.sym} 1240 0 0 0 {name=l14 lab=ibias}
+C {devices/lab_pin.sym} 1240 0 0 0 {name=l14 lab=vbn}
 C {devices/lab_pin.sym} 1280 30 0 1 {name=l15 lab=vssa}
 C {devices/lab_pin.sym} 1280 0 0 1 {name=l16 lab=vssa}
 T {10 uA into the PMOS master} 1330 40 0 0 0.2 0.2 {}
@@ -68,7 +68,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2120 -30 0 1 {name=l21 lab=vdda}
-C {devices/lab_pin.sym} 2080 0 0 0 {name=l22 lab=vbp}
+C {devices/lab_pin.sym} 2080 0 0 0 {name=l22 lab=vbpf}
 C {devices/lab_pin.sym} 2120 30 0 1 {name=l23 lab=isink}
 C {devices/lab_pin.sym} 2120 0 0 1 {name=l24 lab=vdda}
 T {23.5 uA to the sink reference} 2170 40 0 0 0.2 0.2 {}
@@ -77,8 +77,8 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l25 lab=vdda}
-C {devices/lab_pin.sym} -20 260 0 0 {name=l26 lab=vbp}
-C {devices/lab_pin.sym} 20 290 0 1 {name=l27 lab=vbnc}
+C {devices/lab_pin.sym} -20 260 0 0 {name=l26 lab=vbpf}
+C {devices/lab_pin.sym} 20 290 0 1 {name=l27 lab=icn}
 C {devices/lab_pin.sym} 20 260 0 1 {name=l28 lab=vdda}
 T {10 uA, NMOS cascode gate} 70 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 420 260 0 0 {name=Mp3 W=8 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
@@ -86,7 +86,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 440 230 0 1 {name=l29 lab=vdda}
-C {devices/lab_pin.sym} 400 260 0 0 {name=l30 lab=vbp}
+C {devices/lab_pin.sym} 400 260 0 0 {name=l30 lab=vbpf}
 C {devices/lab_pin.sym} 440 290 0 1 {name=l31 lab=ibn_pz}
 C {devices/lab_pin.sym} 440 260 0 1 {name=l32 lab=vdda}
 T {10 uA, follower} 490 300 0 0 0.2 0.2 {}
@@ -95,7 +95,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 860 230 0 1 {name=l33 lab=vdda}
-C {devices/lab_pin.sym} 820 260 0 0 {name=l34 lab=vbp}
+C {devices/lab_pin.sym} 820 260 0 0 {name=l34 lab=vbpf}
 C {devices/lab_pin.sym} 860 290 0 1 {name=l35 lab=ibn_sk1}
 C {devices/lab_pin.sym} 860 260 0 1 {name=l36 lab=vdda}
 T {10 uA, first Sallen-Key} 910 300 0 0 0.2 0.2 {}
@@ -104,7 +104,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1280 230 0 1 {name=l37 lab=vdda}
-C {devices/lab_pin.sym} 1240 260 0 0 {name=l38 lab=vbp}
+C {devices/lab_pin.sym} 1240 260 0 0 {name=l38 lab=vbpf}
 C {devices/lab_pin.sym} 1280 290 0 1 {name=l39 lab=ibn_sk2}
 C {devices/lab_pin.sym} 1280 260 0 1 {name=l40 lab=vdda}
 T {10 uA, second Sallen-Key} 1330 300 0 0 0.2 0.2 {}
@@ -113,7 +113,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1700 230 0 1 {name=l41 lab=vdda}
-C {devices/lab_pin.sym} 1660 260 0 0 {name=l42 lab=vbp}
+C {devices/lab_pin.sym} 1660 260 0 0 {name=l42 lab=vbpf}
 C {devices/lab_pin.sym} 1700 290 0 1 {name=l43 lab=ibn_buf}
 C {devices/lab_pin.sym} 1700 260 0 1 {name=l44 lab=vdda}
 T {10 uA, output buffer} 1750 300 0 0 0.2 0.2 {}
@@ -150,11 +150,25 @@ C {devices/lab_pin.sym} 860 490 0 1 {name=l57 lab=vref}
 C {devices/lab_pin.sym} 820 520 0 0 {name=l58 lab=vgf}
 C {devices/lab_pin.sym} 860 550 0 1 {name=l59 lab=vgf}
 C {devices/lab_pin.sym} 860 520 0 1 {name=l60 lab=vref}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 520 0 0 {name=Cb model=cap_mim_m3_1 W=25 L=25 MF=2 spiceprefix=X}
-C {devices/lab_pin.sym} 1260 490 0 0 {name=l61 lab=vbp}
-C {devices/lab_pin.sym} 1260 550 0 0 {name=l62 lab=vdda}
-T {decouples the PMOS master} 1330 560 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1680 520 0 0 {name=Cw_vgf value=100f m=1}
-C {devices/lab_pin.sym} 1680 490 0 0 {name=l63 lab=vgf}
-C {devices/lab_pin.sym} 1680 550 0 0 {name=l64 lab=vssa}
-T {vgf line to Mf and cr_pz, 600 um met2} 1750 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1260 520 0 0 {name=Rfn W=1 L=1500 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1260 490 0 0 {name=l61 lab=ibias}
+C {devices/lab_pin.sym} 1260 550 0 0 {name=l62 lab=vbn}
+C {devices/lab_pin.sym} 1240 520 0 0 {name=l63 lab=vssa}
+T {NMOS mirror filter, 500 kohm} 1330 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 520 0 0 {name=Cfn model=cap_mim_m3_1 W=25 L=25 MF=16 spiceprefix=X}
+C {devices/lab_pin.sym} 1680 490 0 0 {name=l64 lab=vbn}
+C {devices/lab_pin.sym} 1680 550 0 0 {name=l65 lab=vssa}
+T {20 pF: 16 kHz, master noise kept out of the shaping band} 1750 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2100 520 0 0 {name=Rfp W=1 L=1500 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2100 490 0 0 {name=l66 lab=vbp}
+C {devices/lab_pin.sym} 2100 550 0 0 {name=l67 lab=vbpf}
+C {devices/lab_pin.sym} 2080 520 0 0 {name=l68 lab=vssa}
+T {PMOS mirror filter, 500 kohm} 2170 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 780 0 0 {name=Cfp model=cap_mim_m3_1 W=25 L=25 MF=16 spiceprefix=X}
+C {devices/lab_pin.sym} 0 750 0 0 {name=l69 lab=vbpf}
+C {devices/lab_pin.sym} 0 810 0 0 {name=l70 lab=vdda}
+T {20 pF, 16 kHz} 70 820 0 0 0.2 0.2 {}
+C {devices/capa.sym} 420 780 0 0 {name=Cw_vgf value=100f m=1}
+C {devices/lab_pin.sym} 420 750 0 0 {name=l71 lab=vgf}
+C {devices/lab_pin.sym} 420 810 0 0 {name=l72 lab=vssa}
+T {vgf line to Mf and cr_pz, 600 um met2} 490 820 0 0 0.2 0.2 {}

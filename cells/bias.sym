@@ -26,11 +26,11 @@ L 7 130 60 150 60 {}
 T {isink} 125 56 0 1 0.2 0.2 {}
 B 5 147.5 57.5 152.5 62.5 {name=isink dir=inout}
 L 7 130 80 150 80 {}
-T {vbnc} 125 76 0 1 0.2 0.2 {}
-B 5 147.5 77.5 152.5 82.5 {name=vbnc dir=inout}
+T {icn} 125 76 0 1 0.2 0.2 {}
+B 5 147.5 77.5 152.5 82.5 {name=icn dir=inout}
 L 7 130 100 150 100 {}
-T {vbpc} 125 96 0 1 0.2 0.2 {}
-B 5 147.5 97.5 152.5 102.5 {name=vbpc dir=inout}
+T {icp} 125 96 0 1 0.2 0.2 {}
+B 5 147.5 97.5 152.5 102.5 {name=icp dir=inout}
 L 7 130 120 150 120 {}
 T {ibn_pz} 125 116 0 1 0.2 0.2 {}
 B 5 147.5 117.5 152.5 122.5 {name=ibn_pz dir=inout}

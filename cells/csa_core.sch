@@ -150,7 +150,7 @@ C {devices/lab_pin.sym} 1280 490 0 1 {name=l61 lab=tail}
 C {devices/lab_pin.sym} 1240 520 0 0 {name=l62 lab=vref}
 C {devices/lab_pin.sym} 1280 550 0 1 {name=l63 lab=f2}
 C {devices/lab_pin.sym} 1280 520 0 1 {name=l64 lab=tail}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1680 520 0 0 {name=M3 W=200 L=1 nf=10 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1680 520 0 0 {name=M3 W=200 L=0.5 nf=10 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -158,8 +158,8 @@ C {devices/lab_pin.sym} 1700 490 0 1 {name=l65 lab=out}
 C {devices/lab_pin.sym} 1660 520 0 0 {name=l66 lab=vbnc}
 C {devices/lab_pin.sym} 1700 550 0 1 {name=l67 lab=f1}
 C {devices/lab_pin.sym} 1700 520 0 1 {name=l68 lab=vssa}
-T {folding cascode, 0.55 mA, low Vdsat for the output low end} 1750 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 520 0 0 {name=M4 W=200 L=1 nf=10 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+T {folding cascode, 0.55 mA: short L keeps the fold pole high for 60 deg at 0 pF} 1750 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 520 0 0 {name=M4 W=200 L=0.5 nf=10 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

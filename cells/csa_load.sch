@@ -6,16 +6,18 @@ S {}
 E {}
 C {devices/iopin.sym} -400 -200 0 0 {name=p1 lab=itail}
 C {devices/iopin.sym} -400 -170 0 0 {name=p2 lab=isink}
-C {devices/iopin.sym} -400 -140 0 0 {name=p3 lab=tail}
-C {devices/iopin.sym} -400 -110 0 0 {name=p4 lab=f1}
-C {devices/iopin.sym} -400 -80 0 0 {name=p5 lab=f2}
-C {devices/iopin.sym} -400 -50 0 0 {name=p6 lab=o2}
-C {devices/iopin.sym} -400 -20 0 0 {name=p7 lab=p1}
-C {devices/iopin.sym} -400 10 0 0 {name=p8 lab=p2}
-C {devices/iopin.sym} -400 40 0 0 {name=p9 lab=vbnc}
-C {devices/iopin.sym} -400 70 0 0 {name=p10 lab=vbpc}
-C {devices/iopin.sym} -400 100 0 0 {name=p11 lab=vdda}
-C {devices/iopin.sym} -400 130 0 0 {name=p12 lab=vssa}
+C {devices/iopin.sym} -400 -140 0 0 {name=p3 lab=icn}
+C {devices/iopin.sym} -400 -110 0 0 {name=p4 lab=icp}
+C {devices/iopin.sym} -400 -80 0 0 {name=p5 lab=tail}
+C {devices/iopin.sym} -400 -50 0 0 {name=p6 lab=f1}
+C {devices/iopin.sym} -400 -20 0 0 {name=p7 lab=f2}
+C {devices/iopin.sym} -400 10 0 0 {name=p8 lab=o2}
+C {devices/iopin.sym} -400 40 0 0 {name=p9 lab=p1}
+C {devices/iopin.sym} -400 70 0 0 {name=p10 lab=p2}
+C {devices/opin.sym} -400 100 0 0 {name=p11 lab=vbnc}
+C {devices/opin.sym} -400 130 0 0 {name=p12 lab=vbpc}
+C {devices/iopin.sym} -400 160 0 0 {name=p13 lab=vdda}
+C {devices/iopin.sym} -400 190 0 0 {name=p14 lab=vssa}
 T {CSA load: tail, bleeding sinks, folded-branch sources, cascode bias} 0 -440 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=Mta W=500 L=1 nf=25 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -91,15 +93,15 @@ C {devices/lab_pin.sym} 820 260 0 0 {name=l34 lab=itail}
 C {devices/lab_pin.sym} 860 290 0 1 {name=l35 lab=itail}
 C {devices/lab_pin.sym} 860 260 0 1 {name=l36 lab=vdda}
 T {tail reference, 1/190, 19 uA} 910 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1260 260 0 0 {name=Rft W=1 L=500 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1260 260 0 0 {name=Rft W=1 L=1500 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1260 230 0 0 {name=l37 lab=itail}
 C {devices/lab_pin.sym} 1260 290 0 0 {name=l38 lab=vbtf}
 C {devices/lab_pin.sym} 1240 260 0 0 {name=l39 lab=vssa}
-T {tail gate filter, 170 kohm} 1330 300 0 0 0.2 0.2 {}
+T {tail gate filter, 500 kohm} 1330 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 260 0 0 {name=Cft model=cap_mim_m3_1 W=25 L=25 MF=16 spiceprefix=X}
 C {devices/lab_pin.sym} 1680 230 0 0 {name=l40 lab=vbtf}
 C {devices/lab_pin.sym} 1680 290 0 0 {name=l41 lab=vdda}
-T {20 pF: 47 kHz corner under the shaping band} 1750 300 0 0 0.2 0.2 {}
+T {20 pF: 16 kHz corner under the shaping band} 1750 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 260 0 0 {name=Mn1a W=800 L=1 nf=40 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -173,7 +175,7 @@ C {devices/lab_pin.sym} 840 750 0 0 {name=l76 lab=nr}
 C {devices/lab_pin.sym} 840 810 0 0 {name=l77 lab=vssa}
 C {devices/lab_pin.sym} 820 780 0 0 {name=l78 lab=vssa}
 T {30 kohm, 100 x Rn1} 910 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1260 780 0 0 {name=Rfn W=1 L=500 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1260 780 0 0 {name=Rfn W=1 L=1500 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1260 750 0 0 {name=l79 lab=isink}
 C {devices/lab_pin.sym} 1260 810 0 0 {name=l80 lab=vbnf}
 C {devices/lab_pin.sym} 1240 780 0 0 {name=l81 lab=vssa}
@@ -225,12 +227,12 @@ C {devices/lab_pin.sym} 1680 1010 0 0 {name=l103 lab=vdda}
 C {devices/lab_pin.sym} 1680 1070 0 0 {name=l104 lab=s2}
 C {devices/lab_pin.sym} 1660 1040 0 0 {name=l105 lab=vssa}
 T {matches Rp1} 1750 1080 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 1040 0 0 {name=Mcn W=3.6 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 1040 0 0 {name=Mcn W=3.6 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2120 1010 0 1 {name=l106 lab=vbnc}
-C {devices/lab_pin.sym} 2080 1040 0 0 {name=l107 lab=vbnc}
+C {devices/lab_pin.sym} 2120 1010 0 1 {name=l106 lab=icn}
+C {devices/lab_pin.sym} 2080 1040 0 0 {name=l107 lab=icn}
 C {devices/lab_pin.sym} 2120 1070 0 1 {name=l108 lab=ncn}
 C {devices/lab_pin.sym} 2120 1040 0 1 {name=l109 lab=vssa}
 T {M3 replica at 10 uA} 2170 1080 0 0 0.2 0.2 {}
@@ -239,33 +241,43 @@ C {devices/lab_pin.sym} 0 1270 0 0 {name=l110 lab=ncn}
 C {devices/lab_pin.sym} 0 1330 0 0 {name=l111 lab=vssa}
 C {devices/lab_pin.sym} -20 1300 0 0 {name=l112 lab=vssa}
 T {95 kohm: fold node at 0.95 V} 70 1340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 420 1300 0 0 {name=Ccn model=cap_mim_m3_1 W=25 L=25 MF=4 spiceprefix=X}
-C {devices/lab_pin.sym} 420 1270 0 0 {name=l113 lab=vbnc}
-C {devices/lab_pin.sym} 420 1330 0 0 {name=l114 lab=vssa}
-T {decouples vbnc} 490 1340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 840 1300 0 0 {name=Rcp W=1 L=243 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 840 1270 0 0 {name=l115 lab=vdda}
-C {devices/lab_pin.sym} 840 1330 0 0 {name=l116 lab=ncp}
-C {devices/lab_pin.sym} 820 1300 0 0 {name=l117 lab=vssa}
-T {80 kohm: 0.8 V below vdda} 910 1340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1260 1300 0 0 {name=Mcp W=5.5 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/res_high_po.sym} 420 1300 0 0 {name=Rfcn W=1 L=1500 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 420 1270 0 0 {name=l113 lab=icn}
+C {devices/lab_pin.sym} 420 1330 0 0 {name=l114 lab=vbnc}
+C {devices/lab_pin.sym} 400 1300 0 0 {name=l115 lab=vssa}
+T {500 kohm filter: the 95 kohm is 40 nV/rtHz} 490 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 1300 0 0 {name=Ccn model=cap_mim_m3_1 W=25 L=25 MF=8 spiceprefix=X}
+C {devices/lab_pin.sym} 840 1270 0 0 {name=l116 lab=vbnc}
+C {devices/lab_pin.sym} 840 1330 0 0 {name=l117 lab=vssa}
+T {10 pF, 32 kHz corner} 910 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1260 1300 0 0 {name=Rcp W=1 L=243 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1260 1270 0 0 {name=l118 lab=vdda}
+C {devices/lab_pin.sym} 1260 1330 0 0 {name=l119 lab=ncp}
+C {devices/lab_pin.sym} 1240 1300 0 0 {name=l120 lab=vssa}
+T {80 kohm: 0.8 V below vdda} 1330 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1680 1300 0 0 {name=Mcp W=5.5 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1280 1270 0 1 {name=l118 lab=ncp}
-C {devices/lab_pin.sym} 1240 1300 0 0 {name=l119 lab=vbpc}
-C {devices/lab_pin.sym} 1280 1330 0 1 {name=l120 lab=vbpc}
-C {devices/lab_pin.sym} 1280 1300 0 1 {name=l121 lab=vdda}
-T {M5 replica at 10 uA} 1330 1340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 1300 0 0 {name=Ccp model=cap_mim_m3_1 W=25 L=25 MF=4 spiceprefix=X}
-C {devices/lab_pin.sym} 1680 1270 0 0 {name=l122 lab=vbpc}
-C {devices/lab_pin.sym} 1680 1330 0 0 {name=l123 lab=vdda}
-T {decouples vbpc} 1750 1340 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2100 1300 0 0 {name=Cw_vbtf value=50f m=1}
-C {devices/lab_pin.sym} 2100 1270 0 0 {name=l124 lab=vbtf}
-C {devices/lab_pin.sym} 2100 1330 0 0 {name=l125 lab=vssa}
-T {gate line along the tail, 300 um met2} 2170 1340 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 1560 0 0 {name=Cw_o2 value=40f m=1}
-C {devices/lab_pin.sym} 0 1530 0 0 {name=l126 lab=o2}
-C {devices/lab_pin.sym} 0 1590 0 0 {name=l127 lab=vssa}
-T {mirror gate line, 200 um met2} 70 1600 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1700 1270 0 1 {name=l121 lab=ncp}
+C {devices/lab_pin.sym} 1660 1300 0 0 {name=l122 lab=icp}
+C {devices/lab_pin.sym} 1700 1330 0 1 {name=l123 lab=icp}
+C {devices/lab_pin.sym} 1700 1300 0 1 {name=l124 lab=vdda}
+T {M5 replica at 10 uA} 1750 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2100 1300 0 0 {name=Rfcp W=1 L=1500 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2100 1270 0 0 {name=l125 lab=icp}
+C {devices/lab_pin.sym} 2100 1330 0 0 {name=l126 lab=vbpc}
+C {devices/lab_pin.sym} 2080 1300 0 0 {name=l127 lab=vssa}
+T {500 kohm filter} 2170 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1560 0 0 {name=Ccp model=cap_mim_m3_1 W=25 L=25 MF=8 spiceprefix=X}
+C {devices/lab_pin.sym} 0 1530 0 0 {name=l128 lab=vbpc}
+C {devices/lab_pin.sym} 0 1590 0 0 {name=l129 lab=vdda}
+T {10 pF, 32 kHz corner} 70 1600 0 0 0.2 0.2 {}
+C {devices/capa.sym} 420 1560 0 0 {name=Cw_vbtf value=50f m=1}
+C {devices/lab_pin.sym} 420 1530 0 0 {name=l130 lab=vbtf}
+C {devices/lab_pin.sym} 420 1590 0 0 {name=l131 lab=vssa}
+T {gate line along the tail, 300 um met2} 490 1600 0 0 0.2 0.2 {}
+C {devices/capa.sym} 840 1560 0 0 {name=Cw_o2 value=40f m=1}
+C {devices/lab_pin.sym} 840 1530 0 0 {name=l132 lab=o2}
+C {devices/lab_pin.sym} 840 1590 0 0 {name=l133 lab=vssa}
+T {mirror gate line, 200 um met2} 910 1600 0 0 0.2 0.2 {}

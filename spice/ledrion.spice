@@ -3,12 +3,12 @@
 * every feedback loop brought out, for the stability benches
 .subckt ledrion_loops in range trim2 trim1 trim0 vref vgf ibias vdda vssa
 + csa_out csa_fb pz_out pz_fb sk1_out sk1_fb sk2_out sk2_fb buf_out buf_fb
-xbias ibias vref vgf itail isink vbnc vbpc ibn_pz ibn_sk1 ibn_sk2 ibn_buf vdda vssa bias
+xbias ibias vref vgf itail isink icn icp ibn_pz ibn_sk1 ibn_sk2 ibn_buf vdda vssa bias
 xctl range trim2 trim1 trim0 sel800 sel800_b t2 t2_b t1 t1_b t0 t0_b vdda vssa ctl
 
 * charge-sensitive amplifier
 xcore in vref vgf vbnc vbpc csa_out csa_fb tail f1 f2 o2 p1 p2 vdda vssa csa_core
-xload itail isink tail f1 f2 o2 p1 p2 vbnc vbpc vdda vssa csa_load
+xload itail isink icn icp tail f1 f2 o2 p1 p2 vbnc vbpc vdda vssa csa_load
 
 * shaper, on the feedback side of the CSA break so that its return through vref is inside the loop
 xpz csa_fb pz_out pz_fb vref vgf sel800 sel800_b ibn_pz vdda vssa cr_pz
