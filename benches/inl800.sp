@@ -9,13 +9,30 @@ set num_threads=1
 set wr_singlescale
 tran 1n 5u 0 1n
 wrdata inl_ref.txt v(out) v(vref)
-let index = 0
-foreach charge 4e-15 1e-14 2e-14 5e-14 1e-13 2e-13 3e-13 4e-13
-  let amplitude = $charge / 18e-9
-  alter vqamp dc = $&amplitude
-  tran 1n 5u 0 1n
-  wrdata inl_$&index.txt v(out) v(vref) v(qamp)*v(qshape)
-  let index = index + 1
-end
+* 4, 10, 20, 50, 100, 200, 300 and 400 fC, as the charge amplitude over 18 ns
+alter vqamp dc = 2.22222e-07
+tran 1n 5u 0 1n
+wrdata inl_0.txt v(out) v(vref) v(qamp)*v(qshape)
+alter vqamp dc = 5.55556e-07
+tran 1n 5u 0 1n
+wrdata inl_1.txt v(out) v(vref) v(qamp)*v(qshape)
+alter vqamp dc = 1.11111e-06
+tran 1n 5u 0 1n
+wrdata inl_2.txt v(out) v(vref) v(qamp)*v(qshape)
+alter vqamp dc = 2.77778e-06
+tran 1n 5u 0 1n
+wrdata inl_3.txt v(out) v(vref) v(qamp)*v(qshape)
+alter vqamp dc = 5.55556e-06
+tran 1n 5u 0 1n
+wrdata inl_4.txt v(out) v(vref) v(qamp)*v(qshape)
+alter vqamp dc = 1.11111e-05
+tran 1n 5u 0 1n
+wrdata inl_5.txt v(out) v(vref) v(qamp)*v(qshape)
+alter vqamp dc = 1.66667e-05
+tran 1n 5u 0 1n
+wrdata inl_6.txt v(out) v(vref) v(qamp)*v(qshape)
+alter vqamp dc = 2.22222e-05
+tran 1n 5u 0 1n
+wrdata inl_7.txt v(out) v(vref) v(qamp)*v(qshape)
 .endc
 .end

@@ -30,8 +30,8 @@ at code 3} 740 50 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1200 0 0 0 {name=Cw_n5 value=20f m=1}
 C {devices/lab_pin.sym} 1200 -30 0 0 {name=l11 lab=n5}
 C {devices/lab_pin.sym} 1200 30 0 0 {name=l12 lab=vssa}
-T {R5 and C5 bank to M1 gate, 150 um of
-met2} 1140 50 0 0 0.2 0.2 {}
+T {about 170 um of met2 at 0.12 fF/um,
+R5 and C5 bank to the M1 gate} 1140 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 400 0 0 {name=C5f model=cap_mim_m3_1 W=37.33 L=37.33 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 370 0 0 {name=l13 lab=n5}
 C {devices/lab_pin.sym} 0 430 0 0 {name=l14 lab=vssa}
@@ -50,7 +50,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 400 0 0 {name=C5t2 model=cap_mim_m3_1 W=2
 C {devices/lab_pin.sym} 1200 370 0 0 {name=l19 lab=n5}
 C {devices/lab_pin.sym} 1200 430 0 0 {name=l20 lab=p2}
 T {0.332 Cu} 1140 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 800 0 0 {name=M10 W=2 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 800 0 0 {name=M10 W=4 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -58,9 +58,9 @@ C {devices/lab_pin.sym} 420 770 0 1 {name=l21 lab=p0}
 C {devices/lab_pin.sym} 420 830 0 1 {name=l22 lab=vssa}
 C {devices/lab_pin.sym} 380 800 0 0 {name=l23 lab=t0}
 C {devices/lab_pin.sym} 420 800 0 1 {name=l24 lab=vssa}
-T {on-resistance times C5t0 under 0.2
-ns, small off-state drain} 340 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 800 0 0 {name=M11 W=4 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+T {0.6 k on, 0.2 ns with C5t0, small
+drain when off} 340 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 800 0 0 {name=M11 W=8 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -69,7 +69,7 @@ C {devices/lab_pin.sym} 820 830 0 1 {name=l26 lab=vssa}
 C {devices/lab_pin.sym} 780 800 0 0 {name=l27 lab=t1}
 C {devices/lab_pin.sym} 820 800 0 1 {name=l28 lab=vssa}
 T {twice M10 for twice the plate} 740 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 800 0 0 {name=M12 W=8 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 800 0 0 {name=M12 W=16 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -87,8 +87,8 @@ C {devices/lab_pin.sym} 1820 -30 0 1 {name=l33 lab=vdda}
 C {devices/lab_pin.sym} 1820 30 0 1 {name=l34 lab=xd}
 C {devices/lab_pin.sym} 1780 0 0 0 {name=l35 lab=xd}
 C {devices/lab_pin.sym} 1820 0 0 1 {name=l36 lab=vdda}
-T {long and narrow for low gm, so the
-load adds little noise} 1740 50 0 0 0.2 0.2 {}
+T {L of 2 for low gm, so the load adds
+little noise} 1740 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2200 0 0 0 {name=M4 W=16 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -117,9 +117,9 @@ C {devices/lab_pin.sym} 1820 370 0 1 {name=l45 lab=xd}
 C {devices/lab_pin.sym} 1820 430 0 1 {name=l46 lab=tail}
 C {devices/lab_pin.sym} 1780 400 0 0 {name=l47 lab=inv}
 C {devices/lab_pin.sym} 1820 400 0 1 {name=l48 lab=vssa}
-T {gm 1.2 mS at 65 uA and 200 um2 of
-gate, 4.3 nV/rtHz each, flicker
-corner near 1 MHz} 1740 450 0 0 0.2 0.2 {}
+T {gm 1.2 mS at 65 uA, 4.3 nV/rtHz
+white each, 200 um2 of gate puts the
+flicker corner below 1 MHz} 1740 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2200 400 0 0 {name=M1 W=200 L=1 nf=8 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -139,7 +139,7 @@ left half plane} 2540 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2900 400 0 0 {name=Cc model=cap_mim_m3_1 W=34 L=34 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2900 370 0 0 {name=l56 lab=xz}
 C {devices/lab_pin.sym} 2900 430 0 0 {name=l57 lab=out}
-T {1.9 pF sets the loop crossover near
+T {2.3 pF sets the loop crossover near
 15 MHz with the gain of 4} 2840 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 800 0 0 {name=M8 W=8 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -158,8 +158,8 @@ C {devices/lab_pin.sym} 2220 770 0 1 {name=l62 lab=tail}
 C {devices/lab_pin.sym} 2220 830 0 1 {name=l63 lab=vssa}
 C {devices/lab_pin.sym} 2180 800 0 0 {name=l64 lab=ibn}
 C {devices/lab_pin.sym} 2220 800 0 1 {name=l65 lab=vssa}
-T {14 units, 140 uA tail, Vds 0.28 V at
-ss -20 C} 2140 850 0 0 0.2 0.2 {}
+T {14 units, about 130 uA tail, Vds
+0.28 V at ss -20 C} 2140 850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3000 800 0 0 {name=M6 W=8 L=1 nf=1 mult=25 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -193,24 +193,24 @@ T {matches R1, gain of 4 from the ratio} 3540 1250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4000 400 0 0 {name=Cff model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 4000 370 0 0 {name=l82 lab=inv}
 C {devices/lab_pin.sym} 4000 430 0 0 {name=l83 lab=fb}
-T {cancels the pole of the divider with
-the M2 gate, about a third of the
-node capacitance} 3940 450 0 0 0.2 0.2 {}
+T {0.13 pF, a third of the M2 gate
+node, cancels the divider pole} 3940 450 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1800 1200 0 0 {name=Cw_x1 value=30f m=1}
 C {devices/lab_pin.sym} 1800 1170 0 0 {name=l84 lab=x1}
 C {devices/lab_pin.sym} 1800 1230 0 0 {name=l85 lab=vssa}
-T {M4 drain, M5 gate and Rz, 100 um of
-met1} 1740 1250 0 0 0.2 0.2 {}
+T {about 250 um of met1 at 0.12 fF/um,
+M4 drain to M5 gate and Rz} 1740 1250 0 0 0.2 0.2 {}
 C {devices/capa.sym} 2200 1200 0 0 {name=Cw_inv value=20f m=1}
 C {devices/lab_pin.sym} 2200 1170 0 0 {name=l86 lab=inv}
 C {devices/lab_pin.sym} 2200 1230 0 0 {name=l87 lab=vssa}
-T {divider tap to M2 gate, 100 um of
-met1} 2140 1250 0 0 0.2 0.2 {}
+T {about 170 um of met1 at 0.12 fF/um,
+divider tap to the M2 gate} 2140 1250 0 0 0.2 0.2 {}
 C {devices/capa.sym} 3000 1200 0 0 {name=Cw_out value=50f m=1}
 C {devices/lab_pin.sym} 3000 1170 0 0 {name=l88 lab=out}
 C {devices/lab_pin.sym} 3000 1230 0 0 {name=l89 lab=vssa}
-T {out to the pin and the sampling
-switch, 250 um of met2} 2940 1250 0 0 0.2 0.2 {}
+T {about 400 um of met2 at 0.12 fF/um,
+out to the pin and the sampling
+switch} 2940 1250 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -500 -400 0 0 {name=p1 lab=in}
 C {devices/opin.sym} -500 -360 0 0 {name=p2 lab=out}
 C {devices/ipin.sym} -500 -320 0 0 {name=p3 lab=fb}
