@@ -24,6 +24,8 @@ def crossovers(freq, loop_gain) -> list[tuple[float, float]]:
     """(frequency, phase margin in degrees) at every crossing of |T| = 1.
 
     The phase is unwrapped from the lowest frequency, where T must be close to positive real.
+    A phase that has led past +180 degrees (an inner positive-feedback path, as in a
+    Sallen-Key stage) is read from the other side of -1, so the margin is phase - 180.
     """
     freq, gain = _sweep(freq, loop_gain)
     level = np.log(np.abs(gain))
@@ -38,7 +40,10 @@ def crossovers(freq, loop_gain) -> list[tuple[float, float]]:
         share = level[index] / (level[index] - level[index + 1])
         crossing = log_freq[index] + share * (log_freq[index + 1] - log_freq[index])
         angle = phase[index] + share * (phase[index + 1] - phase[index])
-        found.append((float(np.exp(crossing)), float(180 + angle)))
+        margin = 180 + angle
+        while margin > 180:
+            margin -= 360
+        found.append((float(np.exp(crossing)), float(margin)))
     if not found:
         raise MeasurementError(f"|T| never crosses 1 in [{freq[0]:g}, {freq[-1]:g}] Hz")
     return found

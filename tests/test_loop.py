@@ -97,3 +97,20 @@ def test_gain_at():
         assert gain_at(FREQ, loop, f) == pytest.approx(two_pole(f, 1e4, 1e3, 10e6), rel=1e-3)
     with pytest.raises(MeasurementError, match="outside"):
         gain_at(FREQ, loop, 2e10)
+
+
+def test_phase_leading_past_180_is_read_from_the_other_side():
+    # a loop whose phase rises to +254 degrees at crossover is 74 degrees from -1
+    freq = np.logspace(1, 9, 801)
+    crossover = 1e6
+    magnitude = (crossover / freq) ** 0.5
+    phase = np.radians(254 * np.log10(freq / 10) / np.log10(crossover / 10))
+    assert phase_margin(freq, magnitude * np.exp(1j * phase)) == pytest.approx(74, abs=0.5)
+
+
+def test_phase_lagging_past_minus_180_stays_negative():
+    freq = np.logspace(1, 9, 801)
+    crossover = 1e6
+    magnitude = (crossover / freq) ** 0.5
+    phase = np.radians(-200 * np.log10(freq / 10) / np.log10(crossover / 10))
+    assert phase_margin(freq, magnitude * np.exp(1j * phase)) == pytest.approx(-20, abs=0.5)
