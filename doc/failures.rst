@@ -15,6 +15,11 @@ the break (``csa_fb``), so both paths are opened together and the loop gain read
 the closed channel nothing changes. The same return path is the cross-talk case of the second plan
 review (shared vref), which stays open in the pending list.
 
+The first sk_loop run met the same path one level down: the follower's and both Sallen-Key loops
+read 28 dB at 180 degrees below 1 kHz, because the output buffer's divider also returns to vref.
+Each shaper stage's input now hangs on the feedback side of the previous stage's break, so the
+three loops read 86 dB at DC.
+
 Wide devices outside the kit's model bins
 -----------------------------------------
 

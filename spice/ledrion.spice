@@ -10,11 +10,12 @@ xctl range trim2 trim1 trim0 sel800 sel800_b t2 t2_b t1 t1_b t0 t0_b vdda vssa c
 xcore in vref vgf vbnc vbpc csa_out csa_fb tail f1 f2 o2 p1 p2 vdda vssa csa_core
 xload itail isink icn icp tail f1 f2 o2 p1 p2 vbnc vbpc vdda vssa csa_load
 
-* shaper, on the feedback side of the CSA break so that its return through vref is inside the loop
+* shaper: each stage hangs on the feedback side of the previous loop's break, so that the
+* channel's DC return through vref is opened together with the local loop
 xpz csa_fb pz_out pz_fb vref vgf sel800 sel800_b ibn_pz vdda vssa cr_pz
-xsk1 pz_out sk1_out sk1_fb sel800 sel800_b t0 t0_b t1 t1_b t2 t2_b ibn_sk1 vdda vssa sallen_key
-xsk2 sk1_out sk2_out sk2_fb sel800 sel800_b t0 t0_b t1 t1_b t2 t2_b ibn_sk2 vdda vssa sallen_key
-xbuf sk2_out buf_out buf_fb vref sel800 sel800_b t0 t0_b t1 t1_b t2 t2_b ibn_buf vdda vssa out_buf
+xsk1 pz_fb sk1_out sk1_fb sel800 sel800_b t0 t0_b t1 t1_b t2 t2_b ibn_sk1 vdda vssa sallen_key
+xsk2 sk1_fb sk2_out sk2_fb sel800 sel800_b t0 t0_b t1 t1_b t2 t2_b ibn_sk2 vdda vssa sallen_key
+xbuf sk2_fb buf_out buf_fb vref sel800 sel800_b t0 t0_b t1 t1_b t2 t2_b ibn_buf vdda vssa out_buf
 .ends
 
 * the channel, every loop closed
