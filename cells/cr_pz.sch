@@ -102,7 +102,7 @@ C {devices/lab_pin.sym} 400 520 0 0 {name=l42 lab=ibn}
 C {devices/lab_pin.sym} 440 550 0 1 {name=l43 lab=vssa}
 C {devices/lab_pin.sym} 440 520 0 1 {name=l44 lab=vssa}
 T {bias diode, 10 uA} 490 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 840 520 0 0 {name=Mt W=30 L=2 nf=6 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 840 520 0 0 {name=Mt W=90 L=2 nf=18 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -110,8 +110,8 @@ C {devices/lab_pin.sym} 860 490 0 1 {name=l45 lab=tail}
 C {devices/lab_pin.sym} 820 520 0 0 {name=l46 lab=ibn}
 C {devices/lab_pin.sym} 860 550 0 1 {name=l47 lab=vssa}
 C {devices/lab_pin.sym} 860 520 0 1 {name=l48 lab=vssa}
-T {tail 30 uA} 910 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1260 520 0 0 {name=M1 W=40 L=1 nf=4 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+T {tail 90 uA} 910 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1260 520 0 0 {name=M1 W=400 L=2 nf=40 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -119,8 +119,8 @@ C {devices/lab_pin.sym} 1280 490 0 1 {name=l49 lab=drive}
 C {devices/lab_pin.sym} 1240 520 0 0 {name=l50 lab=vd}
 C {devices/lab_pin.sym} 1280 550 0 1 {name=l51 lab=tail}
 C {devices/lab_pin.sym} 1280 520 0 1 {name=l52 lab=vssa}
-T {input pair, L 1 um for offset} 1330 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1680 520 0 0 {name=M2 W=40 L=1 nf=4 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+T {input pair: wide and long for white and 1/f noise} 1330 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1680 520 0 0 {name=M2 W=400 L=2 nf=40 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -129,7 +129,7 @@ C {devices/lab_pin.sym} 1660 520 0 0 {name=l54 lab=fb}
 C {devices/lab_pin.sym} 1700 550 0 1 {name=l55 lab=tail}
 C {devices/lab_pin.sym} 1700 520 0 1 {name=l56 lab=vssa}
 T {matches M1} 1750 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2100 520 0 0 {name=M3 W=12 L=1 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2100 520 0 0 {name=M3 W=60 L=3 nf=6 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -137,8 +137,8 @@ C {devices/lab_pin.sym} 2120 490 0 1 {name=l57 lab=vdda}
 C {devices/lab_pin.sym} 2080 520 0 0 {name=l58 lab=load}
 C {devices/lab_pin.sym} 2120 550 0 1 {name=l59 lab=load}
 C {devices/lab_pin.sym} 2120 520 0 1 {name=l60 lab=vdda}
-T {mirror load} 2170 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 780 0 0 {name=M4 W=12 L=1 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+T {mirror load, long for low gm} 2170 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 780 0 0 {name=M4 W=60.8 L=3 nf=6 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -146,8 +146,8 @@ C {devices/lab_pin.sym} 20 750 0 1 {name=l61 lab=vdda}
 C {devices/lab_pin.sym} -20 780 0 0 {name=l62 lab=load}
 C {devices/lab_pin.sym} 20 810 0 1 {name=l63 lab=drive}
 C {devices/lab_pin.sym} 20 780 0 1 {name=l64 lab=vdda}
-T {matches M3} 70 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 420 780 0 0 {name=M5 W=80 L=1 nf=8 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+T {as M3, trimmed for offset} 70 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 420 780 0 0 {name=M5 W=160 L=0.5 nf=16 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -155,8 +155,8 @@ C {devices/lab_pin.sym} 440 750 0 1 {name=l65 lab=vdda}
 C {devices/lab_pin.sym} 400 780 0 0 {name=l66 lab=drive}
 C {devices/lab_pin.sym} 440 810 0 1 {name=l67 lab=out}
 C {devices/lab_pin.sym} 440 780 0 1 {name=l68 lab=vdda}
-T {second stage, 100 uA} 490 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 840 780 0 0 {name=M6 W=100 L=2 nf=20 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+T {second stage} 490 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 840 780 0 0 {name=M6 W=60 L=2 nf=12 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -164,17 +164,20 @@ C {devices/lab_pin.sym} 860 750 0 1 {name=l69 lab=out}
 C {devices/lab_pin.sym} 820 780 0 0 {name=l70 lab=ibn}
 C {devices/lab_pin.sym} 860 810 0 1 {name=l71 lab=vssa}
 C {devices/lab_pin.sym} 860 780 0 1 {name=l72 lab=vssa}
-T {second stage sink, 100 uA} 910 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1260 780 0 0 {name=Rz W=1 L=5 model=res_high_po spiceprefix=X mult=1}
+T {second stage sink, 60 uA} 910 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1260 780 0 0 {name=Rz W=1 L=8.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1260 750 0 0 {name=l73 lab=comp}
 C {devices/lab_pin.sym} 1260 810 0 0 {name=l74 lab=drive}
 C {devices/lab_pin.sym} 1240 780 0 0 {name=l75 lab=vssa}
 T {nulling resistor} 1330 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 780 0 0 {name=Cc model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 780 0 0 {name=Cca model=cap_mim_m3_1 W=26.5 L=26.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1680 750 0 0 {name=l76 lab=comp}
 C {devices/lab_pin.sym} 1680 810 0 0 {name=l77 lab=out}
-T {Miller capacitor 1.26 pF} 1750 820 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2100 780 0 0 {name=Cw_out value=40f m=1}
-C {devices/lab_pin.sym} 2100 750 0 0 {name=l78 lab=out}
-C {devices/lab_pin.sym} 2100 810 0 0 {name=l79 lab=vssa}
-T {to the first Sallen-Key, 200 um met2} 2170 820 0 0 0.2 0.2 {}
+T {Miller capacitor, 2 x 1.42 pF} 1750 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 780 0 0 {name=Ccb model=cap_mim_m3_1 W=26.5 L=26.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2100 750 0 0 {name=l78 lab=comp}
+C {devices/lab_pin.sym} 2100 810 0 0 {name=l79 lab=out}
+C {devices/capa.sym} 0 1040 0 0 {name=Cw_out value=40f m=1}
+C {devices/lab_pin.sym} 0 1010 0 0 {name=l80 lab=out}
+C {devices/lab_pin.sym} 0 1070 0 0 {name=l81 lab=vssa}
+T {to the first Sallen-Key, 200 um met2} 70 1080 0 0 0.2 0.2 {}

@@ -100,3 +100,31 @@ def _expm1_ratio(x):
     large = np.abs(x) > 1e-12
     ratio[large] = np.expm1(x[large]) / x[large]
     return ratio
+
+
+def device_spectra_sum(spectra: dict) -> tuple[np.ndarray, list[str]]:
+    """Output noise density summed over devices, leaving out those whose density is NaN.
+
+    spectra maps ngspice's per-device output densities (V/rtHz, names starting with 'onoise')
+    to arrays. A device's own entries (thermal, flicker, ...) extend its name and are not
+    counted twice. The kit's model gives NaN thermal noise for a fully-on g5v0d10v5 switch;
+    such devices are returned by name so that the caller can report them.
+    """
+    names = [name for name in spectra if name.startswith("onoise") and name != "onoise_spectrum"]
+    devices = [name for name in names
+               if not any(name != other and name.startswith(other + sep) for other in names for sep in "._")]
+    if not devices:
+        raise MeasurementError("no per-device noise densities")
+    power = None
+    left_out = []
+    for name in devices:
+        density = np.asarray(spectra[name], dtype=float)
+        if not np.all(np.isfinite(density)):
+            left_out.append(name)
+            continue
+        if np.any(density < 0):
+            raise MeasurementError(f"{name}: negative noise density")
+        power = density**2 if power is None else power + density**2
+    if power is None:
+        raise MeasurementError("every device's noise density is NaN")
+    return np.sqrt(power), left_out

@@ -148,3 +148,22 @@ def _number(token, line):
 
 def _tail(text):
     return "\n".join(text.splitlines()[-LOG_TAIL:])
+
+
+def read_raw_ascii(path) -> dict:
+    """Real vectors of an ASCII raw file that ngspice 'write' made, by name (NaN kept as NaN)."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file")
+    lines = path.read_text(errors="replace").splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points")).split(":")[1])
+        start = lines.index("Variables:")
+        names = [lines[start + 1 + index].split()[1] for index in range(count)]
+        tokens = " ".join(lines[lines.index("Values:") + 1:]).split()
+        values = np.array([float("nan") if "nan" in token.lower() else float(token) for token in tokens])
+        table = values.reshape(points, count + 1)[:, 1:]
+    except (StopIteration, ValueError, IndexError) as error:
+        raise MeasurementError(f"{path}: not an ASCII raw file of real vectors ({error})") from None
+    return {name: table[:, index] for index, name in enumerate(names)}

@@ -5,6 +5,7 @@ import pytest
 from scipy import integrate, special
 
 from meas import MeasurementError
+from meas import enc
 from meas.enc import ELECTRON_CHARGE, enc_electrons, integrated_noise, top_contributors
 
 from conftest import crrc_peak, crrc_response, log_sweep
@@ -173,3 +174,26 @@ def test_top_contributors_flags_negative_and_nan():
 def test_top_contributors_rejects_empty():
     with pytest.raises(MeasurementError):
         top_contributors({})
+
+
+def test_device_sum_adds_powers_and_reports_nan_devices():
+    spectra = {
+        "onoise_spectrum": np.array([5.0, 5.0]),
+        "onoise.m.x1.m1": np.array([3.0, 3.0]),
+        "onoise.m.x1.m1.id": np.array([2.0, 2.0]),
+        "onoise_r.x1.r1": np.array([4.0, 4.0]),
+        "onoise_r.x1.r1_thermal": np.array([4.0, 4.0]),
+        "onoise.m.x1.switch": np.array([np.nan, 1.0]),
+    }
+    density, left_out = enc.device_spectra_sum(spectra)
+    assert density == pytest.approx([5.0, 5.0])
+    assert left_out == ["onoise.m.x1.switch"]
+
+
+def test_device_sum_rejects_negative_density_and_all_nan():
+    with pytest.raises(MeasurementError):
+        enc.device_spectra_sum({"onoise.m.a": np.array([-1.0, 1.0])})
+    with pytest.raises(MeasurementError):
+        enc.device_spectra_sum({"onoise.m.a": np.array([np.nan, 1.0])})
+    with pytest.raises(MeasurementError):
+        enc.device_spectra_sum({"onoise_spectrum": np.array([1.0])})
