@@ -32,3 +32,44 @@ Instance names that differ only in case
 
 The tail fingers Mta to Mth and the tail reference Mtd gave "device already exists": SPICE names
 are not case sensitive and the fourth finger was also Mtd. The references are now Mtr and Mnr.
+
+ENC undefined above 89 MHz in the 800 ns range
+----------------------------------------------
+
+The first ENC run of the 800 ns range stopped on NaN in ngspice's total output noise above 89 MHz.
+The kit's model gives NaN channel noise for a fully-on nfet_g5v0d10v5 with no drain-source
+voltage: the trim switches of C2 and C5, the buffer's range switch and the control inverters'
+nfets. The ENC bench now sums the per-device densities, leaves out each device whose density is
+NaN and names it in the log, and checks the sum against ngspice's total over the band where the
+total exists (within 2 %). A fully-on switch in series with a capacitor or on a static gate line
+adds well under 1 nV/rtHz.
+
+Switch sizes that abort at ss
+-----------------------------
+
+An nfet of W = 20 um, nf = 4, L = 0.5 um aborted the run at ss with a negative Pclm: the kit bins
+on the total W, but the 5 um fingers belong to another bin. Switch sizes were changed to ones that
+load at tt, ss and ff.
+
+Sallen-Key step rose in 4.45 RC instead of 3.36 RC
+--------------------------------------------------
+
+300 um range switches at the non-inverting input put about 0.23 pF on that node and split the
+double pole. R2's switch moved to the R1-R2 junction, was narrowed, and the remaining switch and
+wire load is subtracted from the fixed capacitors.
+
+Output buffer phase margin fell to 42 degrees
+---------------------------------------------
+
+Enlarging the buffer's input pair for noise made a pole from the inverting input's capacitance and
+the divider near the crossover. A small capacitor across the top of the divider cancels it.
+
+Shaper noise far above the plan's budget
+----------------------------------------
+
+The first shaper stages were sized for 20 to 30 nV/rtHz and 4 pF integrators. In the channel the
+output buffer alone gave about 2500 e- and the Sallen-Key stages 1000 to 1400 e- each at 800 ns,
+because the buffer's noise reaches the output through a gain of 4 and its own bandwidth only, and
+the last stages are filtered by one to three poles. The second cut uses 10 pF integrators with
+15 kohm resistors, quieter amplifiers (about 8 nV/rtHz), a buffer with a range-switched bandwidth
+(about 2 MHz at 800 ns and 8 MHz at 200 ns) and a lower-resistance divider.
