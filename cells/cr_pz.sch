@@ -61,16 +61,16 @@ C {devices/lab_pin.sym} 440 230 0 1 {name=l21 lab=in}
 C {devices/lab_pin.sym} 400 260 0 0 {name=l22 lab=vgf}
 C {devices/lab_pin.sym} 440 290 0 1 {name=l23 lab=vd}
 C {devices/lab_pin.sym} 440 260 0 1 {name=l24 lab=in}
-C {sky130_fd_pr/res_high_po.sym} 840 260 0 0 {name=Rd W=1 L=164 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 840 260 0 0 {name=Rd W=1 L=110.04 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 840 230 0 0 {name=l25 lab=vd}
 C {devices/lab_pin.sym} 840 290 0 0 {name=l26 lab=vref}
 C {devices/lab_pin.sym} 820 260 0 0 {name=l27 lab=vssa}
-T {Rd 54 kohm: 150 ns with Cd and the copies} 910 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1260 260 0 0 {name=Rdx W=1 L=29.6 model=res_high_po spiceprefix=X mult=1}
+T {Rd 36 kohm: the chain peaks at 800 ns at code 3} 910 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1260 260 0 0 {name=Rdx W=1 L=15.44 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1260 230 0 0 {name=l28 lab=vd}
 C {devices/lab_pin.sym} 1260 290 0 0 {name=l29 lab=rdx}
 C {devices/lab_pin.sym} 1240 260 0 0 {name=l30 lab=vssa}
-T {200 ns range: with Rd gives 8.3 kohm} 1330 300 0 0 0.2 0.2 {}
+T {200 ns range: 4.7 kohm with Rd} 1330 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1680 260 0 0 {name=Msn W=20 L=0.5 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -102,7 +102,7 @@ C {devices/lab_pin.sym} 400 520 0 0 {name=l42 lab=ibn}
 C {devices/lab_pin.sym} 440 550 0 1 {name=l43 lab=vssa}
 C {devices/lab_pin.sym} 440 520 0 1 {name=l44 lab=vssa}
 T {bias diode, 10 uA} 490 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 840 520 0 0 {name=Mt W=90 L=2 nf=18 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 840 520 0 0 {name=Mt W=85 L=2 nf=17 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -110,7 +110,7 @@ C {devices/lab_pin.sym} 860 490 0 1 {name=l45 lab=tail}
 C {devices/lab_pin.sym} 820 520 0 0 {name=l46 lab=ibn}
 C {devices/lab_pin.sym} 860 550 0 1 {name=l47 lab=vssa}
 C {devices/lab_pin.sym} 860 520 0 1 {name=l48 lab=vssa}
-T {tail 90 uA} 910 560 0 0 0.2 0.2 {}
+T {tail 85 uA} 910 560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1260 520 0 0 {name=M1 W=400 L=2 nf=40 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -138,7 +138,7 @@ C {devices/lab_pin.sym} 2080 520 0 0 {name=l58 lab=load}
 C {devices/lab_pin.sym} 2120 550 0 1 {name=l59 lab=load}
 C {devices/lab_pin.sym} 2120 520 0 1 {name=l60 lab=vdda}
 T {mirror load, long for low gm} 2170 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 780 0 0 {name=M4 W=60.8 L=3 nf=6 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 780 0 0 {name=M4 W=60.9 L=3 nf=6 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

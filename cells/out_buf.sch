@@ -4,12 +4,13 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=R5b W=1 L=88.8 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=R5b W=1 L=64.45 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 lab=in}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l2 lab=r5m}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l3 lab=vssa}
 T {800 ns part of R5, shorted by M9 at
-200 ns} -60 50 0 0 0.2 0.2 {}
+200 ns; lengths set so that the whole
+chain peaks at 800 ns at code 3} -60 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 0 0 0 {name=M9 W=40 L=0.5 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -21,23 +22,23 @@ C {devices/lab_pin.sym} 420 0 0 1 {name=l7 lab=vssa}
 T {range switch, 0.13 to 0.2 k at ss
 -20 C with the node at 1.3 to 1.45
 V, so it sits inside R5a} 340 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 800 0 0 0 {name=R5a W=1 L=22.3 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 800 0 0 0 {name=R5a W=1 L=12.04 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 800 -30 0 0 {name=l8 lab=r5m}
 C {devices/lab_pin.sym} 800 30 0 0 {name=l9 lab=n5}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l10 lab=vssa}
-T {R5 at 200 ns, switch included, 31 ns
-at code 3} 740 50 0 0 0.2 0.2 {}
+T {R5 at 200 ns, switch included: the
+chain peaks at 200 ns at code 3} 740 50 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1200 0 0 0 {name=Cw_n5 value=20f m=1}
 C {devices/lab_pin.sym} 1200 -30 0 0 {name=l11 lab=n5}
 C {devices/lab_pin.sym} 1200 30 0 0 {name=l12 lab=vssa}
 T {about 170 um of met2 at 0.12 fF/um,
-R5 and C5 bank to the M1 gate} 1140 50 0 0 0.2 0.2 {}
+R5 and C5 bank to the pair gates} 1140 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 400 0 0 {name=C5f model=cap_mim_m3_1 W=37.33 L=37.33 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 370 0 0 {name=l13 lab=n5}
 C {devices/lab_pin.sym} 0 430 0 0 {name=l14 lab=vssa}
 T {0.77 Cu less the 0.27 pF already on
-n5 (M1 gate, wires, resistor), Cu =
-4 pF} -60 450 0 0 0.2 0.2 {}
+n5 (pair gates, wires, resistor), Cu
+= 4 pF} -60 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 400 0 0 {name=C5t0 model=cap_mim_m3_1 W=12.73 L=12.73 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 370 0 0 {name=l15 lab=n5}
 C {devices/lab_pin.sym} 400 430 0 0 {name=l16 lab=p0}
@@ -79,138 +80,294 @@ C {devices/lab_pin.sym} 1180 800 0 0 {name=l31 lab=t2}
 C {devices/lab_pin.sym} 1220 800 0 1 {name=l32 lab=vssa}
 T {four times M10 for four times the
 plate} 1140 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 0 0 0 {name=M3 W=16 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 0 0 0 {name=M1a W=500 L=0.5 nf=10 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1820 -30 0 1 {name=l33 lab=vdda}
-C {devices/lab_pin.sym} 1820 30 0 1 {name=l34 lab=xd}
-C {devices/lab_pin.sym} 1780 0 0 0 {name=l35 lab=xd}
-C {devices/lab_pin.sym} 1820 0 0 1 {name=l36 lab=vdda}
-T {L of 2 for low gm, so the load adds
-little noise} 1740 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2200 0 0 0 {name=M4 W=16 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {devices/lab_pin.sym} 1820 -30 0 1 {name=l33 lab=tail}
+C {devices/lab_pin.sym} 1820 30 0 1 {name=l34 lab=c1}
+C {devices/lab_pin.sym} 1780 0 0 0 {name=l35 lab=n5}
+C {devices/lab_pin.sym} 1820 0 0 1 {name=l36 lab=tail}
+T {pfet pair, 100 uA and 1.8 mS a side,
+lower 1/f and thermal noise than
+nfet. L of 0.5 keeps the gate near
+0.2 pF (0.7 pF above the loop
+bandwidth)} 1740 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2200 0 0 0 {name=M1b W=500 L=0.5 nf=10 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2220 -30 0 1 {name=l37 lab=vdda}
-C {devices/lab_pin.sym} 2220 30 0 1 {name=l38 lab=x1}
-C {devices/lab_pin.sym} 2180 0 0 0 {name=l39 lab=xd}
-C {devices/lab_pin.sym} 2220 0 0 1 {name=l40 lab=vdda}
-T {matches M3} 2140 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3000 0 0 0 {name=M5 W=160 L=0.5 nf=4 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {devices/lab_pin.sym} 2220 -30 0 1 {name=l37 lab=tail}
+C {devices/lab_pin.sym} 2220 30 0 1 {name=l38 lab=c1}
+C {devices/lab_pin.sym} 2180 0 0 0 {name=l39 lab=n5}
+C {devices/lab_pin.sym} 2220 0 0 1 {name=l40 lab=tail}
+T {second half of the n5 side, own
+mismatch draw} 2140 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2600 0 0 0 {name=M2a W=500 L=0.5 nf=10 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 3020 -30 0 1 {name=l41 lab=vdda}
-C {devices/lab_pin.sym} 3020 30 0 1 {name=l42 lab=out}
-C {devices/lab_pin.sym} 2980 0 0 0 {name=l43 lab=x1}
-C {devices/lab_pin.sym} 3020 0 0 1 {name=l44 lab=vdda}
-T {gm 2.8 mS at 0.25 mA keeps the
-output pole well above the 15 MHz
-crossover with 6 pF} 2940 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 400 0 0 {name=M2 W=200 L=1 nf=8 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+C {devices/lab_pin.sym} 2620 -30 0 1 {name=l41 lab=tail}
+C {devices/lab_pin.sym} 2620 30 0 1 {name=l42 lab=cd}
+C {devices/lab_pin.sym} 2580 0 0 0 {name=l43 lab=inv}
+C {devices/lab_pin.sym} 2620 0 0 1 {name=l44 lab=tail}
+T {matches M1a} 2540 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3000 0 0 0 {name=M2b W=500 L=0.5 nf=10 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1820 370 0 1 {name=l45 lab=xd}
-C {devices/lab_pin.sym} 1820 430 0 1 {name=l46 lab=tail}
-C {devices/lab_pin.sym} 1780 400 0 0 {name=l47 lab=inv}
-C {devices/lab_pin.sym} 1820 400 0 1 {name=l48 lab=vssa}
-T {gm 1.2 mS at 65 uA, 4.3 nV/rtHz
-white each, 200 um2 of gate puts the
-flicker corner below 1 MHz} 1740 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2200 400 0 0 {name=M1 W=200 L=1 nf=8 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+C {devices/lab_pin.sym} 3020 -30 0 1 {name=l45 lab=tail}
+C {devices/lab_pin.sym} 3020 30 0 1 {name=l46 lab=cd}
+C {devices/lab_pin.sym} 2980 0 0 0 {name=l47 lab=inv}
+C {devices/lab_pin.sym} 3020 0 0 1 {name=l48 lab=tail}
+T {matches M1b} 2940 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3400 0 0 0 {name=M17 W=800 L=1 nf=16 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2220 370 0 1 {name=l49 lab=x1}
-C {devices/lab_pin.sym} 2220 430 0 1 {name=l50 lab=tail}
-C {devices/lab_pin.sym} 2180 400 0 0 {name=l51 lab=n5}
-C {devices/lab_pin.sym} 2220 400 0 1 {name=l52 lab=vssa}
-T {matches M2, wide to keep the tail
-above 0.25 V at ss -20 C} 2140 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2600 400 0 0 {name=Rz W=1 L=4 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2600 370 0 0 {name=l53 lab=x1}
-C {devices/lab_pin.sym} 2600 430 0 0 {name=l54 lab=xz}
-C {devices/lab_pin.sym} 2580 400 0 0 {name=l55 lab=vssa}
-T {1.7 k moves the Miller zero into the
-left half plane} 2540 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2900 400 0 0 {name=Cc model=cap_mim_m3_1 W=34 L=34 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2900 370 0 0 {name=l56 lab=xz}
-C {devices/lab_pin.sym} 2900 430 0 0 {name=l57 lab=out}
-T {2.3 pF sets the loop crossover near
-15 MHz with the gain of 4} 2840 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 800 0 0 {name=M8 W=8 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+C {devices/lab_pin.sym} 3420 -30 0 1 {name=l49 lab=c1}
+C {devices/lab_pin.sym} 3420 30 0 1 {name=l50 lab=x1}
+C {devices/lab_pin.sym} 3380 0 0 0 {name=l51 lab=ibn}
+C {devices/lab_pin.sym} 3420 0 0 1 {name=l52 lab=tail}
+T {cascode on ibn holds both pair
+drains at the same voltage, so the
+pair adds no systematic offset} 3340 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3800 0 0 0 {name=M18 W=800 L=1 nf=16 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1820 770 0 1 {name=l58 lab=ibn}
-C {devices/lab_pin.sym} 1820 830 0 1 {name=l59 lab=vssa}
-C {devices/lab_pin.sym} 1780 800 0 0 {name=l60 lab=ibn}
-C {devices/lab_pin.sym} 1820 800 0 1 {name=l61 lab=vssa}
-T {mirror unit, 10 uA} 1740 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2200 800 0 0 {name=M7 W=8 L=1 nf=1 mult=14 model=nfet_g5v0d10v5 spiceprefix=X
+C {devices/lab_pin.sym} 3820 -30 0 1 {name=l53 lab=cd}
+C {devices/lab_pin.sym} 3820 30 0 1 {name=l54 lab=xd}
+C {devices/lab_pin.sym} 3780 0 0 0 {name=l55 lab=ibn}
+C {devices/lab_pin.sym} 3820 0 0 1 {name=l56 lab=tail}
+T {matches M17} 3740 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 400 0 0 {name=M3 W=160 L=2 nf=8 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2220 770 0 1 {name=l62 lab=tail}
-C {devices/lab_pin.sym} 2220 830 0 1 {name=l63 lab=vssa}
-C {devices/lab_pin.sym} 2180 800 0 0 {name=l64 lab=ibn}
-C {devices/lab_pin.sym} 2220 800 0 1 {name=l65 lab=vssa}
-T {14 units, about 130 uA tail, Vds
-0.28 V at ss -20 C} 2140 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3000 800 0 0 {name=M6 W=8 L=1 nf=1 mult=25 model=nfet_g5v0d10v5 spiceprefix=X
+C {devices/lab_pin.sym} 1820 370 0 1 {name=l57 lab=xd}
+C {devices/lab_pin.sym} 1820 430 0 1 {name=l58 lab=s3}
+C {devices/lab_pin.sym} 1780 400 0 0 {name=l59 lab=xd}
+C {devices/lab_pin.sym} 1820 400 0 1 {name=l60 lab=vssa}
+T {degenerated mirror, its noise
+current is close to 4kT/Rs} 1740 450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2200 400 0 0 {name=M4 W=160 L=2 nf=8 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 3020 770 0 1 {name=l66 lab=out}
-C {devices/lab_pin.sym} 3020 830 0 1 {name=l67 lab=vssa}
-C {devices/lab_pin.sym} 2980 800 0 0 {name=l68 lab=ibn}
-C {devices/lab_pin.sym} 3020 800 0 1 {name=l69 lab=vssa}
-T {25 units, 250 uA output sink} 2940 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3600 0 0 0 {name=R1 W=1 L=76 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 3600 -30 0 0 {name=l70 lab=fb}
-C {devices/lab_pin.sym} 3600 30 0 0 {name=l71 lab=d1}
-C {devices/lab_pin.sym} 3580 0 0 0 {name=l72 lab=vssa}
-T {divider units of 25 k, 100 k in all,
-4.5 uA into vref at full scale} 3540 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3600 400 0 0 {name=R2 W=1 L=76 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 3600 370 0 0 {name=l73 lab=d1}
-C {devices/lab_pin.sym} 3600 430 0 0 {name=l74 lab=d2}
-C {devices/lab_pin.sym} 3580 400 0 0 {name=l75 lab=vssa}
-T {matches R1} 3540 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3600 800 0 0 {name=R3 W=1 L=76 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 3600 770 0 0 {name=l76 lab=d2}
-C {devices/lab_pin.sym} 3600 830 0 0 {name=l77 lab=inv}
-C {devices/lab_pin.sym} 3580 800 0 0 {name=l78 lab=vssa}
-T {matches R1} 3540 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3600 1200 0 0 {name=R4 W=1 L=76 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 3600 1170 0 0 {name=l79 lab=inv}
-C {devices/lab_pin.sym} 3600 1230 0 0 {name=l80 lab=vref}
-C {devices/lab_pin.sym} 3580 1200 0 0 {name=l81 lab=vssa}
-T {matches R1, gain of 4 from the ratio} 3540 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4000 400 0 0 {name=Cff model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 4000 370 0 0 {name=l82 lab=inv}
-C {devices/lab_pin.sym} 4000 430 0 0 {name=l83 lab=fb}
-T {0.13 pF, a third of the M2 gate
-node, cancels the divider pole} 3940 450 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1800 1200 0 0 {name=Cw_x1 value=30f m=1}
-C {devices/lab_pin.sym} 1800 1170 0 0 {name=l84 lab=x1}
-C {devices/lab_pin.sym} 1800 1230 0 0 {name=l85 lab=vssa}
-T {about 250 um of met1 at 0.12 fF/um,
-M4 drain to M5 gate and Rz} 1740 1250 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2200 1200 0 0 {name=Cw_inv value=20f m=1}
-C {devices/lab_pin.sym} 2200 1170 0 0 {name=l86 lab=inv}
-C {devices/lab_pin.sym} 2200 1230 0 0 {name=l87 lab=vssa}
+C {devices/lab_pin.sym} 2220 370 0 1 {name=l61 lab=x1}
+C {devices/lab_pin.sym} 2220 430 0 1 {name=l62 lab=s4}
+C {devices/lab_pin.sym} 2180 400 0 0 {name=l63 lab=xd}
+C {devices/lab_pin.sym} 2220 400 0 1 {name=l64 lab=vssa}
+T {matches M3} 2140 450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2600 400 0 0 {name=Rs3 W=2 L=23.5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2600 370 0 0 {name=l65 lab=s3}
+C {devices/lab_pin.sym} 2600 430 0 0 {name=l66 lab=vssa}
+C {devices/lab_pin.sym} 2580 400 0 0 {name=l67 lab=vssa}
+T {4.2 k, 0.42 V drop} 2540 450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 3000 400 0 0 {name=Rs4 W=2 L=23.5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 3000 370 0 0 {name=l68 lab=s4}
+C {devices/lab_pin.sym} 3000 430 0 0 {name=l69 lab=vssa}
+C {devices/lab_pin.sym} 2980 400 0 0 {name=l70 lab=vssa}
+T {matches Rs3} 2940 450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3400 400 0 0 {name=M5 W=480 L=1 nf=16 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3420 370 0 1 {name=l71 lab=out}
+C {devices/lab_pin.sym} 3420 430 0 1 {name=l72 lab=vssa}
+C {devices/lab_pin.sym} 3380 400 0 0 {name=l73 lab=x1}
+C {devices/lab_pin.sym} 3420 400 0 1 {name=l74 lab=vssa}
+T {3.3 mS at 200 uA keeps the output
+pole far above the loop crossover} 3340 450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3800 400 0 0 {name=M6 W=8 L=1 nf=1 mult=19 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3820 370 0 1 {name=l75 lab=vdda}
+C {devices/lab_pin.sym} 3820 430 0 1 {name=l76 lab=out}
+C {devices/lab_pin.sym} 3780 400 0 0 {name=l77 lab=g6}
+C {devices/lab_pin.sym} 3820 400 0 1 {name=l78 lab=vdda}
+T {19 units, 200 uA} 3740 450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4200 400 0 0 {name=Cab model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 4200 370 0 0 {name=l79 lab=x1}
+C {devices/lab_pin.sym} 4200 430 0 0 {name=l80 lab=g6}
+T {4 pF couples x1 to the M6 gate, so
+M6 sources extra current on fast
+rising edges (class AB)} 4140 450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4600 400 0 0 {name=M19a W=1 L=19 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 4620 370 0 1 {name=l81 lab=pb}
+C {devices/lab_pin.sym} 4620 430 0 1 {name=l82 lab=r1}
+C {devices/lab_pin.sym} 4580 400 0 0 {name=l83 lab=vssa}
+C {devices/lab_pin.sym} 4620 400 0 1 {name=l84 lab=pb}
+T {triode pfets, about 1 Mohm, bias the
+M6 gate from pb. Corner 24 to 44
+kHz, far above the dominant pole.
+From pb, not pbf, so Cab cannot pull
+the filtered line at power-up} 4540 450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 5000 400 0 0 {name=M19b W=1 L=19 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 5020 370 0 1 {name=l85 lab=r1}
+C {devices/lab_pin.sym} 5020 430 0 1 {name=l86 lab=g6}
+C {devices/lab_pin.sym} 4980 400 0 0 {name=l87 lab=vssa}
+C {devices/lab_pin.sym} 5020 400 0 1 {name=l88 lab=pb}
+T {matches M19a} 4940 450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1800 800 0 0 {name=Rz W=4 L=2.2 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1800 770 0 0 {name=l89 lab=x1}
+C {devices/lab_pin.sym} 1800 830 0 0 {name=l90 lab=xz}
+C {devices/lab_pin.sym} 1780 800 0 0 {name=l91 lab=vssa}
+T {270 ohm, about 1/gm of M5, cancels
+the Miller zero} 1740 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 800 0 0 {name=Cc1 model=cap_mim_m3_1 W=75 L=75 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2200 770 0 0 {name=l92 lab=xz}
+C {devices/lab_pin.sym} 2200 830 0 0 {name=l93 lab=out}
+T {11.3 pF, 8 MHz closed loop at 200 ns} 2140 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2600 800 0 0 {name=M15 W=80 L=0.5 nf=4 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2620 770 0 1 {name=l94 lab=x1}
+C {devices/lab_pin.sym} 2620 830 0 1 {name=l95 lab=xs}
+C {devices/lab_pin.sym} 2580 800 0 0 {name=l96 lab=sel800}
+C {devices/lab_pin.sym} 2620 800 0 1 {name=l97 lab=vssa}
+T {adds Cc2 at 800 ns. x1 sits near
+0.85 V, so a single nfet has 2 V of
+drive and little resistance} 2540 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 800 0 0 {name=Cc2 model=cap_mim_m3_1 W=131.5 L=131.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3000 770 0 0 {name=l98 lab=xs}
+C {devices/lab_pin.sym} 3000 830 0 0 {name=l99 lab=out}
+T {34.7 pF more, 2 MHz closed loop at
+800 ns} 2940 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3400 800 0 0 {name=Cx model=cap_mim_m3_1 W=150 L=150 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3400 770 0 0 {name=l100 lab=out}
+C {devices/lab_pin.sym} 3400 830 0 0 {name=l101 lab=po}
+T {45 pF on out at 800 ns. It cuts the
+output-stage noise that the loop
+cannot suppress above 2 MHz} 3340 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3800 800 0 0 {name=M16 W=400 L=0.5 nf=8 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3820 770 0 1 {name=l102 lab=po}
+C {devices/lab_pin.sym} 3820 830 0 1 {name=l103 lab=vssa}
+C {devices/lab_pin.sym} 3780 800 0 0 {name=l104 lab=sel800}
+C {devices/lab_pin.sym} 3820 800 0 1 {name=l105 lab=vssa}
+T {grounds the Cx plate at 800 ns} 3740 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 1200 0 0 {name=M8 W=96 L=4 nf=4 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1820 1170 0 1 {name=l106 lab=ibn}
+C {devices/lab_pin.sym} 1820 1230 0 1 {name=l107 lab=vssa}
+C {devices/lab_pin.sym} 1780 1200 0 0 {name=l108 lab=ibn}
+C {devices/lab_pin.sym} 1820 1200 0 1 {name=l109 lab=vssa}
+T {ibn sink, wide so the cascode gates
+sit low enough for the pair at ss
+-20 C} 1740 1250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2200 1200 0 0 {name=M14 W=96 L=4 nf=4 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2220 1170 0 1 {name=l110 lab=pb}
+C {devices/lab_pin.sym} 2220 1230 0 1 {name=l111 lab=vssa}
+C {devices/lab_pin.sym} 2180 1200 0 0 {name=l112 lab=ibn}
+C {devices/lab_pin.sym} 2220 1200 0 1 {name=l113 lab=vssa}
+T {ibn into the pfet diode} 2140 1250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2600 1200 0 0 {name=M13 W=8 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2620 1170 0 1 {name=l114 lab=vdda}
+C {devices/lab_pin.sym} 2620 1230 0 1 {name=l115 lab=pb}
+C {devices/lab_pin.sym} 2580 1200 0 0 {name=l116 lab=pb}
+C {devices/lab_pin.sym} 2620 1200 0 1 {name=l117 lab=vdda}
+T {pfet unit, 10 uA} 2540 1250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3000 1200 0 0 {name=M20a W=1 L=19 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3020 1170 0 1 {name=l118 lab=pb}
+C {devices/lab_pin.sym} 3020 1230 0 1 {name=l119 lab=f1}
+C {devices/lab_pin.sym} 2980 1200 0 0 {name=l120 lab=vssa}
+C {devices/lab_pin.sym} 3020 1200 0 1 {name=l121 lab=pbf}
+T {triode pfets with Cbf filter the
+pfet gate line, corner 19 to 36 kHz} 2940 1250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3400 1200 0 0 {name=M20b W=1 L=19 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3420 1170 0 1 {name=l122 lab=f1}
+C {devices/lab_pin.sym} 3420 1230 0 1 {name=l123 lab=pbf}
+C {devices/lab_pin.sym} 3380 1200 0 0 {name=l124 lab=vssa}
+C {devices/lab_pin.sym} 3420 1200 0 1 {name=l125 lab=pbf}
+T {matches M20a} 3340 1250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3800 1200 0 0 {name=Cbf model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3800 1170 0 0 {name=l126 lab=pbf}
+C {devices/lab_pin.sym} 3800 1230 0 0 {name=l127 lab=vdda}
+T {5 pF} 3740 1250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4200 1200 0 0 {name=M7 W=8 L=1 nf=1 mult=20 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 4220 1170 0 1 {name=l128 lab=vdda}
+C {devices/lab_pin.sym} 4220 1230 0 1 {name=l129 lab=tail}
+C {devices/lab_pin.sym} 4180 1200 0 0 {name=l130 lab=pbf}
+C {devices/lab_pin.sym} 4220 1200 0 1 {name=l131 lab=vdda}
+T {20 units, 200 uA tail} 4140 1250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 5800 0 0 0 {name=R1 W=2 L=13 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 5800 -30 0 0 {name=l132 lab=fb}
+C {devices/lab_pin.sym} 5800 30 0 0 {name=l133 lab=d1}
+C {devices/lab_pin.sym} 5780 0 0 0 {name=l134 lab=vssa}
+T {divider units of 2.3 k, 9.2 k in
+all. Parallel 1.7 k gives 5.3
+nV/rtHz and 49 uA into vref at 0.45
+V} 5740 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 5800 400 0 0 {name=R2 W=2 L=13 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 5800 370 0 0 {name=l135 lab=d1}
+C {devices/lab_pin.sym} 5800 430 0 0 {name=l136 lab=d2}
+C {devices/lab_pin.sym} 5780 400 0 0 {name=l137 lab=vssa}
+T {matches R1} 5740 450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 5800 800 0 0 {name=R3 W=2 L=13 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 5800 770 0 0 {name=l138 lab=d2}
+C {devices/lab_pin.sym} 5800 830 0 0 {name=l139 lab=inv}
+C {devices/lab_pin.sym} 5780 800 0 0 {name=l140 lab=vssa}
+T {matches R1} 5740 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 5800 1200 0 0 {name=R4 W=2 L=13 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 5800 1170 0 0 {name=l141 lab=inv}
+C {devices/lab_pin.sym} 5800 1230 0 0 {name=l142 lab=vref}
+C {devices/lab_pin.sym} 5780 1200 0 0 {name=l143 lab=vssa}
+T {matches R1, gain of 4 from the ratio} 5740 1250 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1800 1600 0 0 {name=Cw_x1 value=40f m=1}
+C {devices/lab_pin.sym} 1800 1570 0 0 {name=l144 lab=x1}
+C {devices/lab_pin.sym} 1800 1630 0 0 {name=l145 lab=vssa}
+T {about 330 um of met1 at 0.12 fF/um,
+M4 drain to M5 gate, Rz, M15 and Cab} 1740 1650 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2200 1600 0 0 {name=Cw_inv value=20f m=1}
+C {devices/lab_pin.sym} 2200 1570 0 0 {name=l146 lab=inv}
+C {devices/lab_pin.sym} 2200 1630 0 0 {name=l147 lab=vssa}
 T {about 170 um of met1 at 0.12 fF/um,
-divider tap to the M2 gate} 2140 1250 0 0 0.2 0.2 {}
-C {devices/capa.sym} 3000 1200 0 0 {name=Cw_out value=50f m=1}
-C {devices/lab_pin.sym} 3000 1170 0 0 {name=l88 lab=out}
-C {devices/lab_pin.sym} 3000 1230 0 0 {name=l89 lab=vssa}
-T {about 400 um of met2 at 0.12 fF/um,
-out to the pin and the sampling
-switch} 2940 1250 0 0 0.2 0.2 {}
+divider tap to the M2 gates} 2140 1650 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2600 1600 0 0 {name=Cw_out value=0.5p m=1}
+C {devices/lab_pin.sym} 2600 1570 0 0 {name=l148 lab=out}
+C {devices/lab_pin.sym} 2600 1630 0 0 {name=l149 lab=vssa}
+T {bottom plates of Cc1 and Cc2 (23000
+um2 of m3 at 0.02 fF/um2) and 400 um
+of met2 to the pin} 2540 1650 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3000 1600 0 0 {name=Cw_tail value=30f m=1}
+C {devices/lab_pin.sym} 3000 1570 0 0 {name=l150 lab=tail}
+C {devices/lab_pin.sym} 3000 1630 0 0 {name=l151 lab=vssa}
+T {about 250 um of met1 at 0.12 fF/um
+across the pair} 2940 1650 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3400 1600 0 0 {name=Cw_po value=0.45p m=1}
+C {devices/lab_pin.sym} 3400 1570 0 0 {name=l152 lab=po}
+C {devices/lab_pin.sym} 3400 1630 0 0 {name=l153 lab=vssa}
+T {bottom plate of Cx, 22500 um2 of m3
+at 0.02 fF/um2} 3340 1650 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -500 -400 0 0 {name=p1 lab=in}
 C {devices/opin.sym} -500 -360 0 0 {name=p2 lab=out}
 C {devices/ipin.sym} -500 -320 0 0 {name=p3 lab=fb}
