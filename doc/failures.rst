@@ -73,3 +73,19 @@ because the buffer's noise reaches the output through a gain of 4 and its own ba
 the last stages are filtered by one to three poles. The second cut uses 10 pF integrators with
 15 kohm resistors, quieter amplifiers (about 8 nV/rtHz), a buffer with a range-switched bandwidth
 (about 2 MHz at 800 ns and 8 MHz at 200 ns) and a lower-resistance divider.
+
+Output buffer: second-cut failures
+----------------------------------
+
+- A nulling resistor of 1 kohm, above 1/gm of the output device, let the input noise through at a
+  gain near 1 up to the output pole (94 uV at the output). It is now about 1/gm (270 ohm).
+- With a 2 MHz loop, the output stage's own noise reached the output unsuppressed. 45 pF is
+  switched onto the output in the 800 ns range.
+- The class-A output starved on rising edges (pulse nonlinearity 0.3 to 0.4 %). A 4 pF capacitor
+  from the first stage to the output sink's gate makes it class AB (0.03 %).
+- At ff and 70 C the class-AB capacitor pulled the filtered bias line low at power-up and the
+  output sat at 0 V for 10 us. The sink's gate is now biased from the unfiltered diode node.
+- Long pfet units (W = 16, L = 2) drew 0.85 uA each of impact-ionisation current at ff and 70 C
+  with 2.3 V across them. They are now W = 8, L = 1.
+- A 2 mm long-channel input pair loaded the fifth-pole node with up to 2.2 pF once the loop slowed
+  to 2 MHz, bending the trim law. The pair is now 1 mm a side at L = 0.5 um.
