@@ -19,7 +19,7 @@ subprocess.run(["signoff", "sim", "signoff/ledrion.toml", "pulse", "--corner", "
 
 figure, axes = plt.subplots(figsize=(6.4, 3.6))
 for range_, label in ((0, "200 ns range"), (1, "800 ns range")):
-    folder = RUNS / f"tt_range_{range_}"
+    folder, = RUNS.glob(f"tt_range_{range_}*")
     shot = bench.shot(folder / "pulse_sig.txt", folder / "pulse_ref.txt")
     print(f"{label}: {shot.charge * 1e15:.1f} fC gives {shot.pulse.amplitude * 1e3:.2f} mV "
           f"({shot.gain_mv_fc:.3f} mV/fC), peaking at {shot.pulse.peaking_time * 1e9:.0f} ns")

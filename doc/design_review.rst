@@ -39,15 +39,15 @@ now covers it. A case whose covering run is not built yet says so, and stands in
      - At 0 pF the CSA loop gain is much larger than at 270 pF and the folding node carries the
        large pair's drain capacitance: the phase margin falls to 37 to 50 degrees.
      - Misses csa_pm
-     - Cc (5 pF) on the CSA output, the folded branches at 0.55 mA each and short folding
+     - Cc (4 pF) on the CSA output, the folded branches at 0.55 mA each and short folding
        cascodes, checked at ff_cold and 0 pF in both ranges.
      - csa_loop at 0 and 270 pF, both ranges, every corner
    * - 5
      - With a 3 us feedback time constant the residual moves by 0.12 % of the peak per 1 % of
        pole-zero error, and mismatch and the CR node's swing add to that error.
      - Misses residual
-     - Rf near 1 Mohm (tau_f about 1 us at idle), five identical feedback units of 160 um2, each
-       in its own n-well.
+     - Rf near 1 Mohm at 100 mV (about 0.5 us for small signals at idle), five identical
+       feedback units of 160 um2, each in its own n-well.
      - residual at every corner; residual_mismatch, 10 samples
    * - 6
      - A long PMOS Mf in a well on vdda has too little gate room at ss and -20 C: with body effect

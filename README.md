@@ -24,6 +24,39 @@ sinks carry 2.35 mA of each side's current, so the folded branches run at 0.55 m
 resistance, and with it the open-loop gain, stays high. Range (200 ns or 800 ns) switches the
 resistor banks, and a 3-bit trim code scales every integrator capacitor by 0.77 + 0.083 code.
 
+## Results
+
+All figures below come from one run of `signoff run signoff/ledrion.toml` on the schematic
+netlists (xschem leaves with estimated wire loads; no layout is extracted yet), at the five
+corners of the specification: tt (3.3 V, 27 C), ss_cold and ss_hot (ss, 3.0 V, -20 C and 70 C,
+resistors and capacitors high) and ff_cold and ff_hot (ff, 3.6 V, -20 C and 70 C, low). The
+verdict of that run was SIGNOFF FAIL: the rows marked missed below, the model row and the
+parts not built yet stand in `signoff/pending`.
+
+| Row | Limit | tt | Worst | Status |
+|---|---|---|---|---|
+| Conversion gain, 100 fC, 800 ns | 0.3 to 1.2 mV/fC | 0.717 | 0.642 (ss_hot) | met |
+| ENC at 270 pF, 800 ns | at most 3500 e- | 2737 | 3112 (ff_hot) | met |
+| ENC at 270 pF, 200 ns | at most 6000 e- | 5803 | 7024 (ff_hot) | missed at ss_hot and ff_hot |
+| Peaking time, 800 ns, trimmed at 27 C | 720 to 880 ns | 802 | 730 (ff_cold), 852 (ss_hot) | met |
+| Peaking time, 200 ns, trimmed at 27 C | 180 to 220 ns | 200 | 181 (ff_cold), 220 (ss_hot) | met |
+| Peak nonlinearity, 4 fC to 400 fC, 800 ns | at most 2 % | 0.47 | 0.78 (ff_hot) | met |
+| Peak nonlinearity, 4 fC to 400 fC, 200 ns | at most 2 % | 0.24 | 0.31 (ss_cold) | met |
+| Residual 3 us after a 400 fC peak | at most 1 % | 0.57 | 1.14 (ss_hot) | missed at ss_hot |
+| Residual under mismatch, 10 samples | at most 1 % | | | not measured: one sample fails its operating point |
+| CSA phase margin, 0 and 270 pF, both ranges | at least 55 deg | 62.1 | 60.9 (ss_cold, 0 pF) | met |
+| Follower and Sallen-Key phase margin | at least 55 deg | 58.0 | 43.6 (ff_hot, 200 ns, code 0) | missed |
+| Output buffer phase margin | at least 55 deg | 74.0 | 72.7 (ff_hot) | met |
+| Supply power, tt | at most 20 mW | 18.8 | | met |
+| ENC at 800 ns, stretch | at most 2500 e- | 2737 | 3112 (ff_hot) | missed (stretch) |
+| Baseline sigma under mismatch, stretch | at most 10 mV | | 69.9 | missed (stretch) |
+
+At 100 fC and tt the output peaks 71.7 mV above its idle level (vref + 54.5 mV) after 800 ns,
+and 35.4 mV after 200 ns in the fast range, where the CSA's own pole (about 60 ns at 270 pF) and
+the output buffer's bandwidth (8 MHz) cost half of the gain (doc/pulse.png, from `make demo`).
+The Mf gate pin idles between 0.17 V (ss_cold) and 0.41 V (ff_hot), and Mf carries the 100 nA
+of leakage with 107 mV to 132 mV across it (pulse bench of the same run).
+
 ## Pins
 
 | Pin | Level | Function |
@@ -36,3 +69,49 @@ resistor banks, and a 3-bit trim code scales every integrator capacitor by 0.77 
 | vgf | 0.17 V to 0.41 V | Mf gate; sink 0.5 uA from the pin, the on-chip replica sets the voltage |
 | ibias | about 1 V | master bias, source 10 uA into the pin |
 | vdda, vssa | 3.0 V to 3.6 V | supply |
+
+## Running it
+
+A fresh machine of this kind needs two commands, from the repository root:
+
+| Command | What it does |
+|---|---|
+| `make demo` | netlists the cells and shoots 100 fC through the channel in both ranges at tt, printing the peak and peaking time and writing doc/pulse.png |
+| `bash .ci/run` | installs scipy, matplotlib and pytest, then runs `make check`: netlists, the measurement tests, the whole `signoff run signoff/ledrion.toml` and the pending list |
+
+The project needs ngspice, xschem, the SKY130 kit under `$PDK_ROOT` and `signoff`, the sign-off
+command of this machine. signoff runs every bench at the five corners of the specification and
+judges each figure against the locked limits; its last line is the verdict, and only
+`SIGNOFF PASS` is signed off. Anything not met yet stands in `signoff/pending`, which CI prints.
+While designing, `make sim BENCH=pulse CORNER=tt` runs one bench at one corner.
+
+## Layout of the repository
+
+| Folder | Holds |
+|---|---|
+| cells/ | the xschem leaf cells and their symbols: bias, csa_core, csa_load, cr_pz, sallen_key, out_buf, ctl |
+| spice/ | ledrion.spice, the channel above the leaves, with every loop also brought out |
+| benches/ | ngspice decks, the fixture they share (detector, references, output load), the command benches and their readers |
+| meas/ | measurement code (ENC, peak, nonlinearity, residual, trim search, loop gain), tested in tests/ |
+| signoff/ | the configuration, the copied locked limits and the pending list |
+| doc/ | design review table, design failures, plots |
+
+## Benches
+
+Every bench feeds the channel from the same fixture: an APD of 270 pF with 100 nA of leakage (a
+reverse-biased diode, so its shot noise appears in .noise), 2 ohm and 5 nH in series, charge as a
+trapezoid current with 2 ns edges, vref through 1 kohm with 100 nF, 10 uA into ibias, 0.5 uA
+sunk from vgf, the control pins through 1 kohm, and at the output 5 pF plus a g5v0d10v5
+transmission gate into 1 pF clocked at 10 MHz with 2 ns edges. Pulse figures subtract a run
+without charge, which removes the idle level and the switch's kick-back.
+
+| Bench | What it measures |
+|---|---|
+| pulse | gain and peaking time at 100 fC, 800 ns, code 3; idle level; vgf and Mf's drain-source voltage |
+| trim | finds the code for each range at 27 C for the corner's process, then the peaking time at the corner |
+| enc800, enc200 | find their own code the same way, then ENC: the .noise output from 1 kHz to 1 GHz over the peak per electron of a 10 fC pulse; the log lists the largest contributors |
+| inl800, inl200 | best-line nonlinearity of the peaks from 4 fC to 400 fC, of full scale |
+| residual | finds its code, then the output 3 us after the peak of 400 fC, as a magnitude of the peak |
+| csa_loop, sk_loop, buf_loop | loop gain by double injection at each amplifier's out/fb break, phase margin |
+| power | supply power from a transient of the idle channel, bench bias currents included |
+| baseline | idle output above vref, for the mismatch row |
