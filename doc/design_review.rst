@@ -54,8 +54,9 @@ now covers it. A case whose covering run is not built yet says so, and stands in
        it conducts the leakage only once the CSA output is half a volt up.
      - Blocks the design
      - Mf and its copies sit in wells on the CSA output, vref is 1.3 V, and an on-chip replica
-       sets vgf from a 0.5 uA sink. The vgf pin idles at 0.17 V (ss_cold) to 0.41 V (ff_hot).
-     - pulse at ss_cold with the bench's 100 nA of leakage
+       sets vgf from a 0.5 uA sink. In the sign-off run's pulse bench vgf idles at 0.17 V
+       (ss_cold) to 0.41 V (ff_hot) and Mf carries 100 nA with 108 mV to 132 mV across it.
+     - pulse at ss_cold with the bench's 100 nA of leakage (vgf and Mf's voltage in its log)
    * - 7
      - Benches at a fixed trim code measure the wrong shaping at ss and ff, so ENC reads low or
        high without a miss, and the shaper loops never run at the trim extremes.
