@@ -89,3 +89,14 @@ Output buffer: second-cut failures
   with 2.3 V across them. They are now W = 8, L = 1.
 - A 2 mm long-channel input pair loaded the fifth-pole node with up to 2.2 pF once the loop slowed
   to 2 MHz, bending the trim law. The pair is now 1 mm a side at L = 0.5 um.
+
+Sallen-Key margin in the channel's 200 ns range
+-----------------------------------------------
+
+Once the shaper resistors were shortened so that the whole chain peaks at 200 ns at code 3, the
+first Sallen-Key stage drives the second stage's 1.65 kohm input and sk_loop reads 43.6 degrees at
+ff_hot, code 0 (58 degrees at tt); the stage alone with 3 kohm had at least 68. Two attempts are
+recorded. Doubling the nulling resistor to 5.9 kohm gave 65 degrees there but dropped the 800 ns
+range to 21 degrees. Doubling the Miller capacitor to 5.7 pF gave 55 to 72 degrees over ff_hot,
+ff_cold and tt, but slowed the stage so that tt peaked at 222 ns, and shortening the resistors
+again to pull it back lowers the margin. Both were reverted; the row stays open.
