@@ -29,9 +29,9 @@ resistor banks, and a 3-bit trim code scales every integrator capacitor by 0.77 
 All figures below come from one run of `signoff run signoff/ledrion.toml` on the schematic
 netlists (xschem leaves with estimated wire loads; no layout is extracted yet), at the five
 corners of the specification: tt (3.3 V, 27 C), ss_cold and ss_hot (ss, 3.0 V, -20 C and 70 C,
-resistors and capacitors high) and ff_cold and ff_hot (ff, 3.6 V, -20 C and 70 C, low). The
-verdict of that run was SIGNOFF FAIL: the rows marked missed below, the model row and the
-parts not built yet stand in `signoff/pending`.
+resistors and capacitors high) and ff_cold and ff_hot (ff, 3.6 V, -20 C and 70 C, low). With
+the pending list in place the run ends in SIGNOFF OPEN, which is not a sign-off: the rows marked
+missed below, the model row and the parts not built yet stand in `signoff/pending`.
 
 | Row | Limit | tt | Worst | Status |
 |---|---|---|---|---|
