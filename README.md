@@ -17,11 +17,12 @@ multichannel chip. Its main figure is the equivalent noise charge (ENC) with a 2
 ```
 
 The detector's electrons are integrated on a 1 pF MIM capacitor. A PMOS MOS resistor (Mf) in its
-own n-well on the CSA output discharges it with a time constant near 1 us, and four identical
+own n-well on the CSA output discharges it with a time constant of 0.5 us to 1 us, and four identical
 copies of Mf across Cd = 4 pF in the CR stage cancel that pole, all on one gate voltage (vgf) set
-by an on-chip replica. The CSA is a folded cascode with a PMOS input pair of 8 mm a side: bleeding
-sinks carry 2.35 mA of each side's current, so the folded branches run at 0.55 mA and the output
-resistance, and with it the open-loop gain, stays high. Range (200 ns or 800 ns) switches the
+by an on-chip replica. The CSA is a folded cascode with a PMOS input pair of 8 mm a side at
+1.8 mA each. Degenerated bleeding sinks of 2.35 mA take the pair's current at the folding nodes,
+so the folded branches run at only 0.55 mA, and the output resistance and with it the open-loop
+gain stay high. Range (200 ns or 800 ns) switches the
 resistor banks, and a 3-bit trim code scales every integrator capacitor by 0.77 + 0.083 code.
 
 ## Results
