@@ -1,5 +1,5 @@
 * Bench fixture: detector, references, control pins and the output load
-* Nodes for the deck: in, out, det, vdda, vref, vgf, ibias, range, trim2..0.
+* Nodes for the deck: in, out, det, vdda, vref, vrefs, vgf, ibias, range, trim2..0.
 * Parameters the deck sets: cdet, range, code, qin (C), tq (s).
 
 vsupply vdda 0 {vdd}
@@ -20,6 +20,11 @@ vqshape qshape 0 pwl(0 0 {tq} 0 {tq + 2n} 1 {tq + 18n} 1 {tq + 20n} 0)
 vrefdac vref_dac 0 1.3
 rref vref_dac vref 1k
 cref vref 0 100n
+
+* shaper reference, a second DAC output with its own bypass
+vrefsdac vrefs_dac 0 1.3
+rrefs vrefs_dac vrefs 1k
+crefs vrefs 0 100n
 
 * bias currents drawn from vdda
 iibias vdda ibias 10u

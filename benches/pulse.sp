@@ -2,7 +2,7 @@
 .param cdet=270p range=1 code=3 qin=100f tq=0.5u
 .include $ROOT/spice/ledrion.spice
 .include $ROOT/benches/fixture.spice
-xdut in out range trim2 trim1 trim0 vref vgf ibias vdda 0 ledrion
+xdut in out range trim2 trim1 trim0 vref vrefs vgf ibias vdda 0 ledrion
 .save v(out) v(vref) v(qamp) v(qshape) v(vgf) v(in) v(xdut.csa)
 .control
 set num_threads=1

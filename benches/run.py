@@ -44,7 +44,7 @@ def simulate(where: Corner, name: str, params: dict, control: str, temp=None, ma
     # the last .temp card holds, so a trim search runs at 27 C at any corner
     if temp is not None:
         lines.append(f".temp {temp}")
-    lines += ["xdut in out range trim2 trim1 trim0 vref vgf ibias vdda 0 ledrion",
+    lines += ["xdut in out range trim2 trim1 trim0 vref vrefs vgf ibias vdda 0 ledrion",
               ".control", "set num_threads=1", "set wr_singlescale", control.strip(), ".endc", ".end"]
     deck = where.folder / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n")
