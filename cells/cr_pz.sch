@@ -14,20 +14,14 @@ C {devices/ipin.sym} -400 -20 0 0 {name=p7 lab=sel800_b}
 C {devices/iopin.sym} -400 10 0 0 {name=p8 lab=ibn}
 C {devices/iopin.sym} -400 40 0 0 {name=p9 lab=vdda}
 C {devices/iopin.sym} -400 70 0 0 {name=p10 lab=vssa}
-T {CR differentiator with pole-zero cancellation and follower} 0 -440 0 0 0.35 0.35 {}
+T {CR differentiator with pole-zero cancellation and a gain-of-2 stage} 0 -440 0 0 0.35 0.35 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=Cd1 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 lab=vd}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l2 lab=in}
-T {Cd = 4 Cf, unit as Cf, bottom plate on the CSA output} 70 40 0 0 0.2 0.2 {}
+T {Cd = 2 Cf, unit as Cf, bottom plate on the CSA output: a lighter CSA load for a faster rise} 70 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 420 0 0 0 {name=Cd2 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -30 0 0 {name=l3 lab=vd}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l4 lab=in}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 840 0 0 0 {name=Cd3 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 840 -30 0 0 {name=l5 lab=vd}
-C {devices/lab_pin.sym} 840 30 0 0 {name=l6 lab=in}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 0 0 0 {name=Cd4 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1260 -30 0 0 {name=l7 lab=vd}
-C {devices/lab_pin.sym} 1260 30 0 0 {name=l8 lab=in}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1680 0 0 0 {name=Mz1 W=8 L=20 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -36,7 +30,7 @@ C {devices/lab_pin.sym} 1700 -30 0 1 {name=l9 lab=in}
 C {devices/lab_pin.sym} 1660 0 0 0 {name=l10 lab=vgf}
 C {devices/lab_pin.sym} 1700 30 0 1 {name=l11 lab=vd}
 C {devices/lab_pin.sym} 1700 0 0 1 {name=l12 lab=in}
-T {copy of Mf, own well on the CSA output: Rf / 4 cancels the CSA pole} 1750 40 0 0 0.2 0.2 {}
+T {copy of Mf, own well on the CSA output: Rf / 2 cancels the CSA pole} 1750 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2100 0 0 0 {name=Mz2 W=8 L=20 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -45,32 +39,16 @@ C {devices/lab_pin.sym} 2120 -30 0 1 {name=l13 lab=in}
 C {devices/lab_pin.sym} 2080 0 0 0 {name=l14 lab=vgf}
 C {devices/lab_pin.sym} 2120 30 0 1 {name=l15 lab=vd}
 C {devices/lab_pin.sym} 2120 0 0 1 {name=l16 lab=in}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 260 0 0 {name=Mz3 W=8 L=20 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 230 0 1 {name=l17 lab=in}
-C {devices/lab_pin.sym} -20 260 0 0 {name=l18 lab=vgf}
-C {devices/lab_pin.sym} 20 290 0 1 {name=l19 lab=vd}
-C {devices/lab_pin.sym} 20 260 0 1 {name=l20 lab=in}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 420 260 0 0 {name=Mz4 W=8 L=20 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 440 230 0 1 {name=l21 lab=in}
-C {devices/lab_pin.sym} 400 260 0 0 {name=l22 lab=vgf}
-C {devices/lab_pin.sym} 440 290 0 1 {name=l23 lab=vd}
-C {devices/lab_pin.sym} 440 260 0 1 {name=l24 lab=in}
-C {sky130_fd_pr/res_high_po.sym} 840 260 0 0 {name=Rd W=1 L=110.04 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 840 260 0 0 {name=Rd W=1 L=248.69 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 840 230 0 0 {name=l25 lab=vd}
 C {devices/lab_pin.sym} 840 290 0 0 {name=l26 lab=vref}
 C {devices/lab_pin.sym} 820 260 0 0 {name=l27 lab=vssa}
-T {Rd 36 kohm: the chain peaks at 800 ns at code 3} 910 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1260 260 0 0 {name=Rdx W=1 L=15.44 model=res_high_po spiceprefix=X mult=1}
+T {Rd 81 kohm: the chain peaks at 800 ns at code 3} 910 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1260 260 0 0 {name=Rdx W=1 L=35.99 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1260 230 0 0 {name=l28 lab=vd}
 C {devices/lab_pin.sym} 1260 290 0 0 {name=l29 lab=rdx}
 C {devices/lab_pin.sym} 1240 260 0 0 {name=l30 lab=vssa}
-T {200 ns range: 4.7 kohm with Rd} 1330 300 0 0 0.2 0.2 {}
+T {200 ns range: 10.4 kohm with Rd} 1330 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1680 260 0 0 {name=Msn W=20 L=0.5 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -125,7 +103,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1700 490 0 1 {name=l53 lab=load}
-C {devices/lab_pin.sym} 1660 520 0 0 {name=l54 lab=fb}
+C {devices/lab_pin.sym} 1660 520 0 0 {name=l54 lab=inm}
 C {devices/lab_pin.sym} 1700 550 0 1 {name=l55 lab=tail}
 C {devices/lab_pin.sym} 1700 520 0 1 {name=l56 lab=vssa}
 T {matches M1} 1750 560 0 0 0.2 0.2 {}
@@ -181,3 +159,13 @@ C {devices/capa.sym} 0 1040 0 0 {name=Cw_out value=40f m=1}
 C {devices/lab_pin.sym} 0 1010 0 0 {name=l80 lab=out}
 C {devices/lab_pin.sym} 0 1070 0 0 {name=l81 lab=vssa}
 T {to the first Sallen-Key, 200 um met2} 70 1080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 420 1040 0 0 {name=Ra W=2 L=18 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 420 1010 0 0 {name=l82 lab=inm}
+C {devices/lab_pin.sym} 420 1070 0 0 {name=l83 lab=fb}
+C {devices/lab_pin.sym} 400 1040 0 0 {name=l84 lab=vssa}
+T {gain of 2 after the CR node, so the shaper and buffer noise counts half} 490 1080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 840 1040 0 0 {name=Rb W=2 L=18 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 840 1010 0 0 {name=l85 lab=vref}
+C {devices/lab_pin.sym} 840 1070 0 0 {name=l86 lab=inm}
+C {devices/lab_pin.sym} 820 1040 0 0 {name=l87 lab=vssa}
+T {3 kohm each: 5 nV/rtHz, under the amplifier's own} 910 1080 0 0 0.2 0.2 {}

@@ -199,10 +199,10 @@ C {devices/lab_pin.sym} 1240 780 0 0 {name=l84 lab=vgf}
 C {devices/lab_pin.sym} 1280 810 0 1 {name=l85 lab=in}
 C {devices/lab_pin.sym} 1280 780 0 1 {name=l86 lab=fb}
 T {feedback resistor, 160 um2, own well on fb: about 1 Mohm at 100 nA} 1330 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 780 0 0 {name=Cc model=cap_mim_m3_1 W=22.2 L=22.2 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 780 0 0 {name=Cc model=cap_mim_m3_1 W=22.2 L=22.2 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 1680 750 0 0 {name=l87 lab=out}
 C {devices/lab_pin.sym} 1680 810 0 0 {name=l88 lab=vssa}
-T {4 pF: 60 deg at 0 pF and ff_cold, CSA pole near 60 ns at 270 pF} 1750 820 0 0 0.2 0.2 {}
+T {2 pF: 59 deg at 0 pF and tt with the lighter load mirror, rise 80 ns (10-90) at 270 pF} 1750 820 0 0 0.2 0.2 {}
 C {devices/capa.sym} 2100 780 0 0 {name=Cw_in value=100f m=1}
 C {devices/lab_pin.sym} 2100 750 0 0 {name=l89 lab=in}
 C {devices/lab_pin.sym} 2100 810 0 0 {name=l90 lab=vssa}

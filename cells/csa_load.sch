@@ -184,7 +184,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 780 0 0 {name=Cfn model=cap_mim_m3_1 W=25
 C {devices/lab_pin.sym} 1680 750 0 0 {name=l82 lab=vbnf}
 C {devices/lab_pin.sym} 1680 810 0 0 {name=l83 lab=vssa}
 T {20 pF filter} 1750 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2100 780 0 0 {name=Mp1a W=800 L=1 nf=40 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2100 780 0 0 {name=Mp1a W=200 L=1 nf=10 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -192,8 +192,8 @@ C {devices/lab_pin.sym} 2120 750 0 1 {name=l84 lab=s1}
 C {devices/lab_pin.sym} 2080 780 0 0 {name=l85 lab=o2}
 C {devices/lab_pin.sym} 2120 810 0 1 {name=l86 lab=p1}
 C {devices/lab_pin.sym} 2120 780 0 1 {name=l87 lab=vdda}
-T {folded branch 0.55 mA, wide for headroom at ss_cold} 2170 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1040 0 0 {name=Mp1b W=800 L=1 nf=40 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+T {folded branch 0.55 mA: narrow, so the mirror node stays light for csa_pm, Rp sets the noise} 2170 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1040 0 0 {name=Mp1b W=200 L=1 nf=10 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -206,7 +206,7 @@ C {devices/lab_pin.sym} 420 1010 0 0 {name=l92 lab=vdda}
 C {devices/lab_pin.sym} 420 1070 0 0 {name=l93 lab=s1}
 C {devices/lab_pin.sym} 400 1040 0 0 {name=l94 lab=vssa}
 T {730 ohm, 0.4 V: low source noise} 490 1080 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 840 1040 0 0 {name=Mp2a W=800 L=1 nf=40 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 840 1040 0 0 {name=Mp2a W=200 L=1 nf=10 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -214,7 +214,7 @@ C {devices/lab_pin.sym} 860 1010 0 1 {name=l95 lab=s2}
 C {devices/lab_pin.sym} 820 1040 0 0 {name=l96 lab=o2}
 C {devices/lab_pin.sym} 860 1070 0 1 {name=l97 lab=p2}
 C {devices/lab_pin.sym} 860 1040 0 1 {name=l98 lab=vdda}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1260 1040 0 0 {name=Mp2b W=800 L=1 nf=40 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1260 1040 0 0 {name=Mp2b W=200 L=1 nf=10 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

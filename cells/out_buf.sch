@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=R5b W=1 L=64.45 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=R5b W=1 L=72.46 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 lab=in}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l2 lab=r5m}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l3 lab=vssa}
@@ -22,7 +22,7 @@ C {devices/lab_pin.sym} 420 0 0 1 {name=l7 lab=vssa}
 T {range switch, 0.13 to 0.2 k at ss
 -20 C with the node at 1.3 to 1.45
 V, so it sits inside R5a} 340 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 800 0 0 0 {name=R5a W=1 L=12.04 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 800 0 0 0 {name=R5a W=1 L=13.98 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 800 -30 0 0 {name=l8 lab=r5m}
 C {devices/lab_pin.sym} 800 30 0 0 {name=l9 lab=n5}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l10 lab=vssa}
@@ -324,24 +324,24 @@ C {devices/lab_pin.sym} 5800 -30 0 0 {name=l132 lab=fb}
 C {devices/lab_pin.sym} 5800 30 0 0 {name=l133 lab=d1}
 C {devices/lab_pin.sym} 5780 0 0 0 {name=l134 lab=vssa}
 T {divider units of 2.3 k, 9.2 k in
-all. Parallel 1.7 k gives 5.3
-nV/rtHz and 49 uA into vref at 0.45
+all. Parallel 2.3 k gives 6.2
+nV/rtHz and 49 uA into vrefs at 0.45
 V} 5740 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 5800 400 0 0 {name=R2 W=2 L=13 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 5800 370 0 0 {name=l135 lab=d1}
-C {devices/lab_pin.sym} 5800 430 0 0 {name=l136 lab=d2}
+C {devices/lab_pin.sym} 5800 430 0 0 {name=l136 lab=inv}
 C {devices/lab_pin.sym} 5780 400 0 0 {name=l137 lab=vssa}
 T {matches R1} 5740 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 5800 800 0 0 {name=R3 W=2 L=13 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 5800 770 0 0 {name=l138 lab=d2}
-C {devices/lab_pin.sym} 5800 830 0 0 {name=l139 lab=inv}
+C {devices/lab_pin.sym} 5800 770 0 0 {name=l138 lab=inv}
+C {devices/lab_pin.sym} 5800 830 0 0 {name=l139 lab=d2}
 C {devices/lab_pin.sym} 5780 800 0 0 {name=l140 lab=vssa}
 T {matches R1} 5740 850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 5800 1200 0 0 {name=R4 W=2 L=13 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 5800 1170 0 0 {name=l141 lab=inv}
+C {devices/lab_pin.sym} 5800 1170 0 0 {name=l141 lab=d2}
 C {devices/lab_pin.sym} 5800 1230 0 0 {name=l142 lab=vref}
 C {devices/lab_pin.sym} 5780 1200 0 0 {name=l143 lab=vssa}
-T {matches R1, gain of 4 from the ratio} 5740 1250 0 0 0.2 0.2 {}
+T {matches R1, gain of 2 from the ratio} 5740 1250 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1800 1600 0 0 {name=Cw_x1 value=40f m=1}
 C {devices/lab_pin.sym} 1800 1570 0 0 {name=l144 lab=x1}
 C {devices/lab_pin.sym} 1800 1630 0 0 {name=l145 lab=vssa}

@@ -21,7 +21,7 @@ C {devices/iopin.sym} -400 -80 0 0 {name=p14 lab=vssa}
 T {range bank} -60 -520 0 0 0.4 0.4 {}
 T {trim bank} -60 -170 0 0 0.4 0.4 {}
 T {shaper amplifier} 4140 -520 0 0 0.4 0.4 {}
-C {sky130_fd_pr/res_high_po.sym} 0 -400 0 0 {name=R1B W=2 L=50.91 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 -400 0 0 {name=R1B W=2 L=57.23 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 -430 0 1 {name=l1 lab=in}
 C {devices/lab_pin.sym} 0 -370 0 1 {name=l2 lab=r1tap}
 C {devices/lab_pin.sym} -20 -400 0 0 {name=l3 lab=vssa}
@@ -49,14 +49,14 @@ C {devices/lab_pin.sym} 620 -400 0 1 {name=l11 lab=vdda}
 T {wide: conducts 1.5 to 2.0 V} 540 -350 0 0 0.2 0.2 {}
 T {at ss 3.0 V -20 C} 540 -330 0 0 0.2 0.2 {}
 T {TG 42 ohm tt, 80 max} 540 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 900 -400 0 0 {name=R1A W=2 L=9.52 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 900 -400 0 0 {name=R1A W=2 L=11.05 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 900 -430 0 1 {name=l12 lab=r1tap}
 C {devices/lab_pin.sym} 900 -370 0 1 {name=l13 lab=mid}
 C {devices/lab_pin.sym} 880 -400 0 0 {name=l14 lab=vssa}
 T {200 ns part, 1.65 kohm} 840 -350 0 0 0.2 0.2 {}
 T {plus 42 ohm switch:} 840 -330 0 0 0.2 0.2 {}
 T {chain peaks at 200 ns, code 3} 840 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 -400 0 0 {name=R2B W=2 L=50.91 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1200 -400 0 0 {name=R2B W=2 L=57.23 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 -430 0 1 {name=l15 lab=mid}
 C {devices/lab_pin.sym} 1200 -370 0 1 {name=l16 lab=r2tap}
 C {devices/lab_pin.sym} 1180 -400 0 0 {name=l17 lab=vssa}
@@ -81,7 +81,7 @@ C {devices/lab_pin.sym} 1780 -400 0 0 {name=l23 lab=sel800}
 C {devices/lab_pin.sym} 1820 -370 0 1 {name=l24 lab=r2tap}
 C {devices/lab_pin.sym} 1820 -400 0 1 {name=l25 lab=vdda}
 T {same as MR1P} 1740 -350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2100 -400 0 0 {name=R2A W=2 L=9.52 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2100 -400 0 0 {name=R2A W=2 L=11.05 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2100 -430 0 1 {name=l26 lab=r2tap}
 C {devices/lab_pin.sym} 2100 -370 0 1 {name=l27 lab=plus}
 C {devices/lab_pin.sym} 2080 -400 0 0 {name=l28 lab=vssa}
@@ -289,7 +289,7 @@ C {devices/lab_pin.sym} 4780 -400 0 0 {name=l112 lab=drive}
 C {devices/lab_pin.sym} 4820 -370 0 1 {name=l113 lab=out}
 C {devices/lab_pin.sym} 4820 -400 0 1 {name=l114 lab=vdda}
 T {wide, near weak inversion:} 4740 -350 0 0 0.2 0.2 {}
-T {gm for the 1 kohm load} 4740 -330 0 0 0.2 0.2 {}
+T {gm for the 0.6 kohm load} 4740 -330 0 0 0.2 0.2 {}
 T {of the 200 ns range} 4740 -310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4200 -50 0 0 {name=M2 W=400 L=2 nf=40 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -312,47 +312,66 @@ T {42.5 uA, 800 um2 gate:} 4440 0 0 0 0.2 0.2 {}
 T {white and flicker noise} 4440 20 0 0 0.2 0.2 {}
 T {W/L = 200 keeps the tail} 4440 40 0 0 0.2 0.2 {}
 T {out of triode at 1.25 V in} 4440 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 4800 -50 0 0 {name=RZ W=1 L=8.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 4800 -50 0 0 {name=RZ W=1 L=14 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 4800 -80 0 1 {name=l123 lab=drive}
 C {devices/lab_pin.sym} 4800 -20 0 1 {name=l124 lab=comp}
 C {devices/lab_pin.sym} 4780 -50 0 0 {name=l125 lab=vssa}
-T {3.1 kohm above 1/gm5:} 4740 0 0 0 0.2 0.2 {}
+T {4.9 kohm above 1/gm5:} 4740 0 0 0 0.2 0.2 {}
 T {zero in left half plane} 4740 20 0 0 0.2 0.2 {}
+T {for the 200 ns range} 4740 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 5100 250 0 0 {name=RZP W=1 L=14 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 5100 220 0 1 {name=l126 lab=drive}
+C {devices/lab_pin.sym} 5100 280 0 1 {name=l127 lab=rzp}
+C {devices/lab_pin.sym} 5080 250 0 0 {name=l128 lab=vssa}
+T {in parallel at 800 ns:} 5040 300 0 0 0.2 0.2 {}
+T {2.6 kohm there, the} 5040 320 0 0 0.2 0.2 {}
+T {lighter load needs a} 5040 340 0 0 0.2 0.2 {}
+T {lower zero} 5040 360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 5400 250 0 0 {name=MRZ W=40 L=0.5 nf=4 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 5420 220 0 1 {name=l129 lab=rzp}
+C {devices/lab_pin.sym} 5380 250 0 0 {name=l130 lab=sel800_b}
+C {devices/lab_pin.sym} 5420 280 0 1 {name=l131 lab=comp}
+C {devices/lab_pin.sym} 5420 250 0 1 {name=l132 lab=vdda}
+T {on at 800 ns,} 5340 300 0 0 0.2 0.2 {}
+T {0.3 to 0.6 kohm} 5340 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 5100 -50 0 0 {name=CCa model=cap_mim_m3_1 W=26.5 L=26.5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 5100 -80 0 1 {name=l126 lab=comp}
-C {devices/lab_pin.sym} 5100 -20 0 1 {name=l127 lab=out}
+C {devices/lab_pin.sym} 5100 -80 0 1 {name=l133 lab=comp}
+C {devices/lab_pin.sym} 5100 -20 0 1 {name=l134 lab=out}
 T {2.84 pF Miller in two:} 5040 0 0 0 0.2 0.2 {}
-T {65 deg worst margin} 5040 20 0 0 0.2 0.2 {}
+T {63 deg worst margin} 5040 20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 5400 -50 0 0 {name=CCb model=cap_mim_m3_1 W=26.5 L=26.5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 5400 -80 0 1 {name=l128 lab=comp}
-C {devices/lab_pin.sym} 5400 -20 0 1 {name=l129 lab=out}
+C {devices/lab_pin.sym} 5400 -80 0 1 {name=l135 lab=comp}
+C {devices/lab_pin.sym} 5400 -20 0 1 {name=l136 lab=out}
 T {same as CCa} 5340 0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4200 250 0 0 {name=MB W=10 L=2 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 4220 220 0 1 {name=l130 lab=ibn}
-C {devices/lab_pin.sym} 4180 250 0 0 {name=l131 lab=ibn}
-C {devices/lab_pin.sym} 4220 280 0 1 {name=l132 lab=vssa}
-C {devices/lab_pin.sym} 4220 250 0 1 {name=l133 lab=vssa}
+C {devices/lab_pin.sym} 4220 220 0 1 {name=l137 lab=ibn}
+C {devices/lab_pin.sym} 4180 250 0 0 {name=l138 lab=ibn}
+C {devices/lab_pin.sym} 4220 280 0 1 {name=l139 lab=vssa}
+C {devices/lab_pin.sym} 4220 250 0 1 {name=l140 lab=vssa}
 T {ibn diode, 10 uA} 4140 300 0 0 0.2 0.2 {}
 T {L = 2 for matching} 4140 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4500 250 0 0 {name=MT W=85 L=2 nf=17 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 4520 220 0 1 {name=l134 lab=tail}
-C {devices/lab_pin.sym} 4480 250 0 0 {name=l135 lab=ibn}
-C {devices/lab_pin.sym} 4520 280 0 1 {name=l136 lab=vssa}
-C {devices/lab_pin.sym} 4520 250 0 1 {name=l137 lab=vssa}
+C {devices/lab_pin.sym} 4520 220 0 1 {name=l141 lab=tail}
+C {devices/lab_pin.sym} 4480 250 0 0 {name=l142 lab=ibn}
+C {devices/lab_pin.sym} 4520 280 0 1 {name=l143 lab=vssa}
+C {devices/lab_pin.sym} 4520 250 0 1 {name=l144 lab=vssa}
 T {8.5 x MB: 85 uA tail} 4440 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4800 250 0 0 {name=M6 W=60 L=2 nf=12 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 4820 220 0 1 {name=l138 lab=out}
-C {devices/lab_pin.sym} 4780 250 0 0 {name=l139 lab=ibn}
-C {devices/lab_pin.sym} 4820 280 0 1 {name=l140 lab=vssa}
-C {devices/lab_pin.sym} 4820 250 0 1 {name=l141 lab=vssa}
+C {devices/lab_pin.sym} 4820 220 0 1 {name=l145 lab=out}
+C {devices/lab_pin.sym} 4780 250 0 0 {name=l146 lab=ibn}
+C {devices/lab_pin.sym} 4820 280 0 1 {name=l147 lab=vssa}
+C {devices/lab_pin.sym} 4820 250 0 1 {name=l148 lab=vssa}
 T {6 x MB: 60 uA sink} 4740 300 0 0 0.2 0.2 {}
 T {slews the C1 bank} 4740 320 0 0 0.2 0.2 {}
