@@ -3,12 +3,16 @@
 .include $ROOT/spice/ledrion.spice
 .include $ROOT/benches/fixture.spice
 xdut in range trim2 trim1 trim0 vref vrefs vgf ibias vdda 0 csa csa pz pz sk1 sk1 sk2 sk2 out buf_fb ledrion_loops
+.nodeset v(csa)={csa_idle}
 vinj buf_j out dc 0 ac 0
 vsense buf_j buf_fb 0
 iinj 0 buf_j dc 0 ac 0
 .control
 set num_threads=1
 set wr_singlescale
+set csa_node = csa
+op
+.include $ROOT/benches/start_check.ctl
 alter vinj ac = 1
 ac dec 40 10 1g
 let tv = -v(out) / v(buf_fb)

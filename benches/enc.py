@@ -19,6 +19,8 @@ test = run.shot(where, f"enc_r{RANGE}", RANGE, code, TEST_CHARGE, run.stop_for(R
 params = dict(cdet="270p", range=RANGE, code=code, qin=0, tq="0.5u")
 control = f"""
 set filetype=ascii
+op
+{run.START_CHECK}
 alter vrefdac ac = 1
 noise v(out) vrefdac dec 50 1k 1g 1
 setplot noise1

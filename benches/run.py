@@ -9,6 +9,7 @@ from meas.errors import SimulationError
 
 ROOT = Path(__file__).resolve().parents[1]
 TRIM_TEMP = 27
+START_CHECK = f".include {ROOT / 'benches' / 'start_check.ctl'}"
 
 
 @dataclass(frozen=True)
@@ -45,14 +46,17 @@ def simulate(where: Corner, name: str, params: dict, control: str, temp=None, ma
     if temp is not None:
         lines.append(f".temp {temp}")
     lines += ["xdut in out range trim2 trim1 trim0 vref vrefs vgf ibias vdda 0 ledrion",
-              ".control", "set num_threads=1", "set wr_singlescale", control.strip(), ".endc", ".end"]
+              ".nodeset v(xdut.csa)={csa_idle}",
+              ".control", "set num_threads=1", "set wr_singlescale", "set csa_node = xdut.csa",
+              control.strip(), ".endc", ".end"]
     deck = where.folder / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n")
     return spice.run(deck, where.folder, may_fail=set(may_fail))
 
 
 def record(stop: float) -> str:
-    return f"tran 1n {stop:g} 0 1n"
+    """A transient from the DC point, whose start state is checked before the charge."""
+    return f"tran 1n {stop:g} 0 1n\n{START_CHECK}"
 
 
 def shot(where: Corner, name: str, range_: int, code: int, charge: float, stop: float,

@@ -3,6 +3,7 @@
 .include $ROOT/spice/ledrion.spice
 .include $ROOT/benches/fixture.spice
 xdut in range trim2 trim1 trim0 vref vrefs vgf ibias vdda 0 csa csa pz_out pz_fb sk1_out sk1_fb sk2_out sk2_fb out out ledrion_loops
+.nodeset v(csa)={csa_idle}
 vinj_pz pz_j pz_out dc 0 ac 0
 vsense_pz pz_j pz_fb 0
 iinj_pz 0 pz_j dc 0 ac 0
@@ -15,6 +16,9 @@ iinj_sk2 0 sk2_j dc 0 ac 0
 .control
 set num_threads=1
 set wr_singlescale
+set csa_node = csa
+op
+.include $ROOT/benches/start_check.ctl
 alter vinj_pz ac = 1
 ac dec 40 10 1g
 let tv = -v(pz_out) / v(pz_fb)

@@ -22,6 +22,14 @@ ERROR_MARKERS = (
     "could not find a valid modelname",
     "is not available or has zero length",
     "instance line, ignored",
+    "Nodeset on non-existent node",
+    # every stepping method failed, and ngspice took its operating point from a transient
+    # (or failed that too); a failed dynamic gmin step followed by true gmin is converged
+    "source stepping failed",
+    "Transient op started",
+    "Transient op failed",
+    "could not be simulated successfully",
+    "DC solution failed",
 )
 
 FAILED_MEASURE = re.compile(r"^\s*\.?meas(?:ure)?\s+\w+\s+(\S+).*\bfailed", re.IGNORECASE)

@@ -113,6 +113,7 @@ def test_log_errors_keeps_unrelated_errors():
         "Warning: can't find model, could not find a valid modelname",
         "Warning from checkvalid: vector qq is not available or has zero length.",
         "Warning: 'r1 in out' is not a valid resistor instance line, ignored!",
+        "Warning : Nodeset on non-existent node - nosuch, ignored",
     ],
 )
 def test_log_errors_markers(line):
@@ -123,7 +124,38 @@ def test_log_errors_clean_log(cases):
     assert spice.log_errors((cases / "rc_meas.log").read_text()) == []
 
 
+# operating point
+
+@pytest.mark.parametrize(
+    "name, lines",
+    [
+        ("op_fallback.log", ["Warning: source stepping failed", "Note: Transient op started"]),
+        ("op_failed.log", ["Warning: source stepping failed", "Note: Transient op started",
+                           "Error: Transient op failed, timestep too small"]),
+    ],
+)
+def test_log_errors_refuses_failed_stepping(cases, name, lines):
+    problems = spice.log_errors((cases / name).read_text())
+    assert all(line in problems for line in lines)
+
+
+def test_log_errors_accepts_true_gmin_stepping(cases):
+    text = (cases / "op_gmin_tt.log").read_text()
+    assert "Warning: Dynamic gmin stepping failed" in text
+    assert spice.log_errors(text) == []
+
+
 # ngspice runs
+
+def test_run_refuses_transient_fallback_with_exit_status_zero(cases, tmp_path):
+    with pytest.raises(SimulationError, match="Transient op started"):
+        spice.run(cases / "op_fallback.sp", tmp_path)
+
+
+def test_run_refuses_failed_operating_point(cases, tmp_path):
+    with pytest.raises(SimulationError, match="exit status 1"):
+        spice.run(cases / "op_failed.sp", tmp_path)
+
 
 def test_run_returns_log_and_writes_in_cwd(cases, tmp_path):
     text = spice.run(cases / "rc_good.sp", tmp_path)
