@@ -9,7 +9,7 @@ PYTHON ?= python3
 
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all netlist sim test signoff check demo clean
+.PHONY: all netlist sim test signoff check demo powerup-mismatch clean
 
 all: netlist
 
@@ -38,6 +38,10 @@ check: netlist test
 
 demo: netlist
 	$(PYTHON) -m benches.demo
+
+# power-up at ten mismatch samples, both ranges; too long for CI, recorded in doc/powerup.rst
+powerup-mismatch: netlist
+	signoff sim -j 2 benches/powerup_mismatch.toml powerup --corner tt --samples 10
 
 clean:
 	rm -rf build

@@ -26,8 +26,8 @@ where = run.corner()
 params = dict(cdet="270p", range=RANGE, code=CODE, qin=0, tq="0.5u")
 
 
-def ramp(source, level, kind="pwl"):
-    return f"alter @{source}[{kind}] = [ 0 0 {RAMP:g} {level:g} ]"
+def ramp(source, level):
+    return f"alter @{source}[pwl] = [ 0 0 {RAMP:g} {level:g} ]"
 
 
 # The DC point with the nodesets, then every source from zero. The transient solves its own

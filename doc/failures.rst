@@ -100,3 +100,33 @@ recorded. Doubling the nulling resistor to 5.9 kohm gave 65 degrees there but dr
 range to 21 degrees. Doubling the Miller capacitor to 5.7 pF gave 55 to 72 degrees over ff_hot,
 ff_cold and tt, but slowed the stage so that tt peaked at 222 ns, and shortening the resistors
 again to pull it back lowers the margin. Both were reverted; the row stays open.
+
+False start states from ngspice's transient fallback
+----------------------------------------------------
+
+In mismatch sample 2 of the channel before vrefs existed (tt, 800 ns range), dynamic and true
+gmin stepping and source stepping all failed, and ngspice took the end of a transient as the
+operating point: vref at 0.77 V and out 278 mV below it, with exit status 0. A full set of
+nodesets (vref, in, the CSA output, out and vgf) did not rescue that sample, while smaller sets
+did, so nodesets only bias the solver. In the present channel all 30 samples converge in the
+800 ns range, but in the 200 ns range samples 2 and 10 (sample 2 alone without nodesets) fall
+back to vref near 0.85 V, vgf at -0.17 V and out 440 mV to 480 mV below vref. Powered up from
+zero, sample 2 settles to a normal 6.1 mV, so the state belongs to the solver. Every deck now
+checks its start state and quits with status 1 outside the windows, and the command benches
+refuse a log that shows failed source stepping or the transient fallback. The 200 ns range's
+DC point under mismatch stays open.
+
+Start-state check that passed on an error
+-----------------------------------------
+
+The first start-state check passed a deck in which its own expressions failed. In ngspice's
+control language ``<`` and ``>`` inside ``let`` redirect to a file, and an ``if`` whose condition
+cannot be evaluated takes the ``else`` branch silently. The check now uses ``lt`` and ``gt``, sets
+its result to failed before each test, and quits unless the combined test evaluates true.
+
+Power-up that started from the nodesets
+---------------------------------------
+
+The first power-up run used ``tran ... uic`` and started with vref, in, out and vgf already at
+their idle levels, because ngspice loads nodesets as initial conditions under ``uic``. The
+transient now solves its own start with every source at zero at t = 0.

@@ -84,7 +84,9 @@ The project needs ngspice, xschem, the SKY130 kit under `$PDK_ROOT` and `signoff
 command of this machine. signoff runs every bench at the five corners of the specification and
 judges each figure against the locked limits; its last line is the verdict, and only
 `SIGNOFF PASS` is signed off. Anything not met yet stands in `signoff/pending`, which CI prints.
-While designing, `make sim BENCH=pulse CORNER=tt` runs one bench at one corner.
+While designing, `make sim BENCH=pulse CORNER=tt` runs one bench at one corner, and
+`make powerup-mismatch` runs the power-up bench at ten mismatch samples, outside CI
+(doc/powerup.rst).
 
 ## Layout of the repository
 
@@ -104,7 +106,9 @@ reverse-biased diode, so its shot noise appears in .noise), 2 ohm and 5 nH in se
 trapezoid current with 2 ns edges, vref through 1 kohm with 100 nF, 10 uA into ibias, 0.5 uA
 sunk from vgf, the control pins through 1 kohm, and at the output 5 pF plus a g5v0d10v5
 transmission gate into 1 pF clocked at 10 MHz with 2 ns edges. Pulse figures subtract a run
-without charge, which removes the idle level and the switch's kick-back.
+without charge, which removes the idle level and the switch's kick-back. The fixture also sets
+nodesets at the tt idle levels, and every deck checks vref, the CSA output and out against
+windows before any charge and quits with an error on a false state (doc/powerup.rst).
 
 | Bench | What it measures |
 |---|---|
@@ -116,3 +120,4 @@ without charge, which removes the idle level and the switch's kick-back.
 | csa_loop, sk_loop, buf_loop | loop gain by double injection at each amplifier's out/fb break, phase margin |
 | power | supply power from a transient of the idle channel, bench bias currents included |
 | baseline | idle output above vref, for the mismatch row |
+| powerup | supply, references and bias currents ramped from zero in 10 us; the baseline's distance from the DC point after 1.5 ms and its settling time, in both ranges |
