@@ -16,6 +16,17 @@ every run:
   (``benches/start_check.ctl``) quits ngspice with status 1 on a false state, which voids the run.
 - The command benches refuse a log in which source stepping failed or the transient fallback ran.
 
+Operating point under mismatch
+------------------------------
+
+With the nodesets and the check in place, ``signoff sim signoff/ledrion.toml baseline --corner tt
+--samples 30`` converges in every sample of the 800 ns range (29 after true gmin stepping, one
+after dynamic gmin stepping), with a baseline of 60.71 mV mean and 6.64 mV sigma (48.4 mV to
+74.7 mV, schematic). The same run in the 200 ns range (``--at range=0``) converges in 28 samples
+and voids samples 2 and 10, whose DC point falls back to a false state (see the failure notes).
+``signoff sim signoff/ledrion.toml residual --corner tt --samples 10`` converges in every sample
+and reads 0.0067 % to 0.060 % (schematic).
+
 Start-state windows
 -------------------
 
