@@ -5,7 +5,7 @@ import sys
 import numpy as np
 
 from benches import run
-from meas import enc, spice
+from meas import enc, pulse, spice
 from meas.errors import MeasurementError
 
 RANGE = int(sys.argv[1])
@@ -13,7 +13,11 @@ TEST_CHARGE = 10e-15
 
 where = run.corner()
 code = run.trim_code(where, RANGE)
-test = run.shot(where, f"enc_r{RANGE}", RANGE, code, TEST_CHARGE, run.stop_for(RANGE))
+test = run.shot(where, f"enc_r{RANGE}", RANGE, code, TEST_CHARGE, run.stop_for(RANGE), csa=True)
+
+# the CSA's own rise at 270 pF, 10 % to 90 % of its peak
+csa = spice.read_wrdata(where.folder / f"enc_r{RANGE}_csa.txt", 2)
+csa_rise = pulse.rise_time(csa[:, 0], csa[:, 1], test.onset)
 
 # .noise at the output with every device's density; vrefdac only names the input
 params = dict(cdet="270p", range=RANGE, code=code, qin=0, tq="0.5u")
@@ -63,5 +67,10 @@ totals = {name: power for name, power in totals.items()
 for name, power, share in enc.top_contributors(totals):
     print(f"# noise share {share * 100:6.2f} %  {power ** 0.5 * 1e6:8.3f} uV  {name}")
 
+# noise power from the stages after the CSA: the CR stage, both Sallen-Key stages and the buffer
+after_csa = enc.share_of(totals, ["xpz", "xsk1", "xsk2", "xbuf"])
+
+print(f"csa_rise_ns = {csa_rise * 1e9:.4g}")
+print(f"post_csa_share_pct = {after_csa * 100:.4g}")
 print(f"code = {code}")
 print(f"enc_e = {electrons:.5g}")

@@ -128,3 +128,20 @@ def device_spectra_sum(spectra: dict) -> tuple[np.ndarray, list[str]]:
     if power is None:
         raise MeasurementError("every device's noise density is NaN")
     return np.sqrt(power), left_out
+
+
+def share_of(totals: dict[str, float], stages) -> float:
+    """Share of the finite, non-negative noise power whose device sits in one of the given instances.
+
+    A device is in instance X when its name holds '.X.' (ngspice's flattened paths, such as
+    r.xdut.xloops.xpz.xrd.rbody for xpz).
+    """
+    stages = tuple(stages)
+    if not stages:
+        raise MeasurementError("no instances to count")
+    valid = {name: float(power) for name, power in totals.items() if math.isfinite(power) and power >= 0}
+    total = math.fsum(valid.values())
+    if not total > 0:
+        raise MeasurementError(f"total noise power {total:g} V^2 is not positive")
+    inside = math.fsum(power for name, power in valid.items() if any(f".{stage}." in f".{name}." for stage in stages))
+    return inside / total

@@ -53,6 +53,29 @@ def find_peak(t, v, t0, polarity=+1, min_amplitude=1e-6) -> Pulse:
     return Pulse(idle, amplitude, t_peak, t_peak - t0)
 
 
+def rise_time(t, v, t0, polarity=+1, low=0.1, high=0.9) -> float:
+    """Time from low to high of the way from the idle level to the peak, by linear interpolation."""
+    if not 0 < low < high < 1:
+        raise MeasurementError(f"rise levels must satisfy 0 < low < high < 1, not {low}, {high}")
+    t, v = record(t, v)
+    pulse = find_peak(t, v, t0, polarity)
+    sign = _sign(polarity)
+    lift = sign * (v - pulse.idle) / (sign * pulse.amplitude)
+    start = int(np.count_nonzero(t < t0))
+    end = int(np.searchsorted(t, pulse.t_peak))
+    crossings = [_first_crossing(t[start:end + 1], lift[start:end + 1], level) for level in (low, high)]
+    return crossings[1] - crossings[0]
+
+
+def _first_crossing(t, share, level):
+    above = np.flatnonzero(share >= level)
+    if above.size == 0 or above[0] == 0:
+        raise MeasurementError(f"the edge does not cross {level:g} of the peak after t0")
+    index = int(above[0])
+    left, right = share[index - 1], share[index]
+    return float(t[index - 1] + (level - left) / (right - left) * (t[index] - t[index - 1]))
+
+
 def value_at(t, v, t_query) -> float:
     t, v = record(t, v)
     t_query = checks.finite(t_query, "query time")

@@ -197,3 +197,24 @@ def test_device_sum_rejects_negative_density_and_all_nan():
         enc.device_spectra_sum({"onoise.m.a": np.array([np.nan, 1.0])})
     with pytest.raises(MeasurementError):
         enc.device_spectra_sum({"onoise_spectrum": np.array([1.0])})
+
+
+def test_share_of_counts_only_the_named_instances():
+    from meas.enc import share_of
+    totals = {"m.xdut.xloops.xcore.xm1a.msky130_fd_pr__pfet_g5v0d10v5": 3.0,
+              "r.xdut.xloops.xpz.xrd.rbody": 1.0,
+              "m.xdut.xloops.xsk1.xm1.msky130_fd_pr__nfet_g5v0d10v5": 0.5,
+              "m.xdut.xloops.xsk10.xm1.msky130_fd_pr__nfet_g5v0d10v5": 0.25,
+              "dleak": 0.25,
+              "m.xdut.xloops.xctl.xmn.msky130_fd_pr__nfet_g5v0d10v5": float("nan")}
+    assert share_of(totals, ["xpz", "xsk1"]) == pytest.approx(1.5 / 5.0)
+    assert share_of(totals, ["xsk1", "xpz"]) == pytest.approx(1.5 / 5.0)
+    assert share_of(totals, ["xcore"]) == pytest.approx(3.0 / 5.0)
+
+
+def test_share_of_refuses_empty_input():
+    from meas.enc import share_of
+    with pytest.raises(MeasurementError):
+        share_of({}, ["xpz"])
+    with pytest.raises(MeasurementError):
+        share_of({"r.xdut.xloops.xpz.xrd.rbody": 1.0}, [])

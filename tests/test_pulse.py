@@ -108,3 +108,39 @@ def test_value_at_interpolates_and_bounds():
         value_at(t, v, 3.1e-6)
     with pytest.raises(MeasurementError, match="outside"):
         value_at(t, v, -1e-9)
+
+
+@pytest.mark.parametrize("amplitude, polarity", [(0.3, +1), (-0.3, -1)])
+def test_rise_time_of_a_decaying_step(amplitude, polarity):
+    from meas.pulse import rise_time
+    tau_rise, tau_fall = 30e-9, 1e-6
+    t = np.linspace(0, 4e-6, 40001)
+    after = np.clip(t - T0, 0, None)
+    v = 1.3 + amplitude * (np.exp(-after / tau_fall) - np.exp(-after / tau_rise)) * (t > T0)
+    peak = find_peak(t, v, T0, polarity)
+    share = (np.exp(-after / tau_fall) - np.exp(-after / tau_rise)) / (peak.amplitude / amplitude)
+    inside = (t > T0) & (t < peak.t_peak)
+    expected = np.interp(0.9, share[inside], t[inside]) - np.interp(0.1, share[inside], t[inside])
+    assert rise_time(t, v, T0, polarity) == pytest.approx(expected, rel=1e-3)
+    assert 1.5 * tau_rise < expected < 2.2 * tau_rise
+
+
+def test_rise_time_of_a_slower_step_is_longer():
+    from meas.pulse import rise_time
+    t = np.linspace(0, 4e-6, 40001)
+    after = np.clip(t - T0, 0, None)
+    fast = (np.exp(-after / 1e-6) - np.exp(-after / 20e-9)) * (t > T0)
+    slow = (np.exp(-after / 1e-6) - np.exp(-after / 40e-9)) * (t > T0)
+    assert rise_time(t, slow, T0) == pytest.approx(2 * rise_time(t, fast, T0), rel=0.1)
+
+
+def test_rise_time_refuses_bad_levels_and_garbled_input():
+    from meas.pulse import rise_time
+    t = np.linspace(0, 4e-6, 4001)
+    v = np.where(t > T0, np.exp(-(t - T0) / 1e-6) - np.exp(-(t - T0) / 30e-9), 0)
+    with pytest.raises(MeasurementError):
+        rise_time(t, v, T0, low=0.9, high=0.1)
+    with pytest.raises(MeasurementError):
+        rise_time(t, np.where(t > 3e-6, np.nan, v), T0)
+    with pytest.raises(MeasurementError):
+        rise_time(t[:10], v[:10], T0)
