@@ -203,23 +203,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 780 0 0 {name=Cc model=cap_mim_m3_1 W=22.
 C {devices/lab_pin.sym} 1680 750 0 0 {name=l87 lab=out}
 C {devices/lab_pin.sym} 1680 810 0 0 {name=l88 lab=vssa}
 T {4 pF: 60 deg at 0 pF and ff_cold, CSA pole near 60 ns at 270 pF} 1750 820 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2100 780 0 0 {name=Cw_in value=100f m=1}
-C {devices/lab_pin.sym} 2100 750 0 0 {name=l89 lab=in}
-C {devices/lab_pin.sym} 2100 810 0 0 {name=l90 lab=vssa}
-T {pad route to the pair, 500 um of met3} 2170 820 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 1040 0 0 {name=Cw_out value=50f m=1}
-C {devices/lab_pin.sym} 0 1010 0 0 {name=l91 lab=out}
-C {devices/lab_pin.sym} 0 1070 0 0 {name=l92 lab=vssa}
-T {to cr_pz, 250 um of met3} 70 1080 0 0 0.2 0.2 {}
-C {devices/capa.sym} 420 1040 0 0 {name=Cw_f1 value=40f m=1}
-C {devices/lab_pin.sym} 420 1010 0 0 {name=l93 lab=f1}
-C {devices/lab_pin.sym} 420 1070 0 0 {name=l94 lab=vssa}
-T {fold node strap over the pair} 490 1080 0 0 0.2 0.2 {}
-C {devices/capa.sym} 840 1040 0 0 {name=Cw_f2 value=40f m=1}
-C {devices/lab_pin.sym} 840 1010 0 0 {name=l95 lab=f2}
-C {devices/lab_pin.sym} 840 1070 0 0 {name=l96 lab=vssa}
-T {fold node strap over the pair} 910 1080 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1260 1040 0 0 {name=Cw_tail value=40f m=1}
-C {devices/lab_pin.sym} 1260 1010 0 0 {name=l97 lab=tail}
-C {devices/lab_pin.sym} 1260 1070 0 0 {name=l98 lab=vssa}
-T {tail strap over the pair} 1330 1080 0 0 0.2 0.2 {}
