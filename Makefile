@@ -2,6 +2,7 @@
 
 CELLS := bias csa_core csa_load cr_pz sallen_key out_buf ctl
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG := signoff/ledrion.toml
 BENCH ?= pulse
 CORNER ?= tt
@@ -9,7 +10,7 @@ PYTHON ?= python3
 
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all netlist sim test signoff check demo clean
+.PHONY: all netlist layout sim test signoff check demo clean
 
 all: netlist
 
@@ -20,6 +21,14 @@ build/cells/%.spice: cells/%.sch cells/%.sym
 	@mkdir -p build/cells $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/cells $<
 	@test -s $@ || { echo "no netlist for $<"; exit 1; }
+
+# Magic writes the generated device cells beside the top cell, so it runs in build/layout
+layout: build/layout/csa_core.mag
+
+build/layout/csa_core.mag: layout/csa_core.tcl
+	@mkdir -p build/layout
+	cd build/layout && rm -f *.mag csa_core.gds && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/csa_core.tcl > magic.log 2>&1
+	@test -s $@ || { echo "no layout from layout/csa_core.tcl, see build/layout/magic.log"; exit 1; }
 
 sim: netlist
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)

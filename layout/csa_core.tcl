@@ -69,8 +69,9 @@ proc ring {kind x0 y0 x1 y1 {metal_sides {l r t b}}} {
     } else {
         set types [dict create plus_diff_type mvpsd plus_contact_type mvpsc sub_type psub]
     }
+    # side metal stops short of the corners, where the kit's vias would crowd
     set sides [dict create viagl 0 viagr 0 viagt 0 viagb 0]
-    foreach side $metal_sides { dict set sides viag$side 100 }
+    foreach side $metal_sides { dict set sides viag$side 96 }
     set params [dict merge $sky130::ruleset $types $sides [dict create full_metal 1]]
     set cx [expr {($x0 + $x1) / 2.0}]
     set cy [expr {($y0 + $y1) / 2.0}]
@@ -229,12 +230,15 @@ foreach column $columns {
     # gate bars in every channel, taken up to a metal3 column
     set gate_x0 [expr {$x0 + 2}]
     set gate_x1 [expr {$x0 + 6}]
+    # two 1 um bars a channel, each under 3 um so that the 0.205 um gap to the strips holds
     foreach channel $channels {
         lassign $channel y0 y1
-        rect m1 $x0 $y0 [expr {$x0 + $width}] $y1
-        rect m2 $gate_x0 [expr {$y0 + 0.2}] $gate_x1 [expr {$y1 - 0.2}]
-        rect via1 [expr {$gate_x0 + 0.1}] [expr {$y0 + 0.3}] [expr {$gate_x1 - 0.1}] [expr {$y0 + 1.4}]
-        rect via2 [expr {$gate_x0 + 0.1}] [expr {$y1 - 1.5}] [expr {$gate_x1 - 0.1}] [expr {$y1 - 0.3}]
+        rect m1 $x0 $y0 [expr {$x0 + $width}] [expr {$y0 + 1.0}]
+        rect m1 $x0 [expr {$y1 - 1.0}] [expr {$x0 + $width}] $y1
+        rect m2 $gate_x0 $y0 $gate_x1 $y1
+        rect via1 [expr {$gate_x0 + 0.1}] [expr {$y0 + 0.1}] [expr {$gate_x1 - 0.1}] [expr {$y0 + 0.9}]
+        rect via1 [expr {$gate_x0 + 0.1}] [expr {$y1 - 0.9}] [expr {$gate_x1 - 0.1}] [expr {$y1 - 0.1}]
+        rect via2 [expr {$gate_x0 + 0.1}] [expr {$y0 + 1.2}] [expr {$gate_x1 - 0.1}] [expr {$y1 - 1.2}]
     }
     set gate_bus [expr {$kind == "A" ? $in_bus : $vref_bus}]
     lassign $gate_bus b0 b1
@@ -276,12 +280,12 @@ rect m2 [expr {$cascode_x - 2}] -40 [expr {$cascode_x + 2}] -21
 # M3, M4 gates (vbnc) on the top contacts; their substrate ring on vssa
 set fold_pad [expr {$fold_y + $fold_w / 2.0 + 0.16}]
 rect m1 [expr {$fold_x - $fold_half}] $fold_pad [expr {$cascode_x + $fold_half}] [expr {$fold_pad + 0.8}]
-rect m1 308 $fold_pad 314 -5
+rect m1 309.6 $fold_pad 312.4 -5
 
 # M5, M6 gates (vbpc); their well and ring on vdda
 set load_pad [expr {$load_y + $load_w / 2.0 + 0.205}]
 rect m1 [expr {$fold_x - $load_half}] $load_pad [expr {$cascode_x + $load_half}] [expr {$load_pad + 0.8}]
-rect m1 308 $load_pad 314 [expr {$load_pad + 6}]
+rect m1 309.6 $load_pad 312.4 [expr {$load_pad + 6}]
 set load_ring [list [expr {$fold_x - $load_half - 1.6}] [expr {$load_y - $load_w / 2.0 - 1.6}] \
                    [expr {$cascode_x + $load_half + 1.6}] [expr {$load_y + $load_w / 2.0 + 2.0}]]
 lassign $load_ring lx0 ly0 lx1 ly1
@@ -350,7 +354,7 @@ rect m3 [expr {$cf_x + 10}] [expr {$mf_bottom + 0.2}] [expr {$mx1 + 3}] [expr {$
 # gate bar on the top contact, out to the vgf pin
 set mf_pad [expr {$mf_top + 0.205}]
 rect m1 [expr {$mf_left + 0.4}] $mf_pad [expr {$mf_right - 0.4}] [expr {$mf_pad + 0.8}]
-rect m1 [expr {$mf_x - 3}] $mf_pad [expr {$mf_x + 3}] [expr {$my1 + 3}]
+rect m1 [expr {$mf_x - 1.4}] $mf_pad [expr {$mf_x + 1.4}] [expr {$my1 + 3}]
 
 # Cc: top plate on out, bottom plate on vssa
 set cc_x 120.0
@@ -380,9 +384,9 @@ rect m1 [expr {$cascode_x + $fold_half + 1.4}] -27 [expr {$edge_x1 + 0.1}] -25
 
 pin in m2 -5 98 -3 102
 pin vref m2 -5 92 -3 96
-pin vgf m1 [expr {$mf_x - 3}] [expr {$my1 + 1}] [expr {$mf_x + 3}] [expr {$my1 + 3}]
-pin vbnc m1 308 -7 314 -5
-pin vbpc m1 308 [expr {$load_pad + 4}] 314 [expr {$load_pad + 6}]
+pin vgf m1 [expr {$mf_x - 1.4}] [expr {$my1 + 1}] [expr {$mf_x + 1.4}] [expr {$my1 + 3}]
+pin vbnc m1 309.6 -7 312.4 -5
+pin vbpc m1 309.6 [expr {$load_pad + 4}] 312.4 [expr {$load_pad + 6}]
 pin out m3 $out_x0 [expr {$load_y + $load_w / 2.0 + 1}] $out_x1 [expr {$load_y + $load_w / 2.0 + 3}]
 pin fb m3 [expr {$mx1 - 4}] [expr {$mf_bottom + 0.2}] [expr {$mx1 - 2}] [expr {$mf_top - 0.2}]
 pin tail m2 -5 -26 -3 -21
