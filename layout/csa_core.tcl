@@ -224,6 +224,8 @@ foreach column $columns {
     if {$kind == "D"} {
         rect m1 $x0 -26 [expr {$x0 + $width}] [lindex $channels end 1]
         rect via1 [expr {$x0 + 0.3}] -25.7 [expr {$x0 + $width - 0.3}] -21.3
+        set side [expr {$x0 < 1 ? -2.4 : $pair_right + 2.4}]
+        rect m1 [expr {min($side, $x0)}] [expr {$row_pitch / 2.0 - 1}] [expr {max($side, $x0 + $width)}] [expr {$row_pitch / 2.0 + 1}]
         continue
     }
 
