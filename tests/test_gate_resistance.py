@@ -1,0 +1,85 @@
+import pytest
+
+from meas import gate_resistance as rg
+from meas.errors import MeasurementError
+
+
+@pytest.fixture
+def kit(cases):
+    return rg.kit_resistances((cases / "magic_extract_typical.tech").read_text())
+
+
+def device(cases, name):
+    return rg.fingers(rg.read_mag((cases / name).read_text()))
+
+
+def test_typical_block_is_read(kit):
+    assert kit == rg.Kit(poly=48.2, metal1=0.125, licon=152.0, mcon=9.3)
+
+
+def test_missing_value_fails(cases):
+    text = (cases / "magic_extract_typical.tech").read_text().replace(" contact mcon\t\t\t  9300\n", "", 1)
+    with pytest.raises(MeasurementError):
+        rg.kit_resistances(text)
+
+
+def test_fingers_of_the_generated_cell(cases):
+    fingers = device(cases, "pair_two_ends.mag")
+    assert len(fingers) == 2
+    assert fingers[0].width == pytest.approx(20) and fingers[0].length == pytest.approx(1)
+    assert fingers[0].ends == 2 and fingers[0].licon_cuts == 2 and fingers[0].mcon_cuts == 2
+    assert fingers[0].access == pytest.approx(0.235)
+    assert device(cases, "pair_one_end.mag")[0].ends == 1
+
+
+def test_both_ends_count_a_twelfth(kit, cases):
+    # 48.2 * 20 / 12 + (48.2 * 0.235 + 152 / 2 + 9.3 / 2) / 2 per finger, two in parallel,
+    # and a 2.87 um bar of 1 um at each end fed from one end
+    finger = 48.2 * 20 / 12 + (48.2 * 0.235 + 76 + 4.65) / 2
+    expected = finger / 2 + 0.125 * 2.87 / 3 / 2
+    assert rg.device_ohm(kit, device(cases, "pair_two_ends.mag")) == pytest.approx(expected, rel=1e-3)
+
+
+def test_one_end_counts_a_third(kit, cases):
+    finger = 48.2 * 20 / 3 + 48.2 * 0.235 + 76 + 4.65
+    expected = finger / 2 + 0.125 * 2.87 / 3
+    one = rg.device_ohm(kit, device(cases, "pair_one_end.mag"))
+    assert one == pytest.approx(expected, rel=1e-3)
+    assert one > 3 * rg.device_ohm(kit, device(cases, "pair_two_ends.mag"))
+
+
+def test_sides_follow_their_own_gate_nets(kit, cases):
+    netlist = (cases / "pair_fingers.spice").read_text()
+    counted = rg.devices_by_gate(netlist, 20, 1, 2)
+    assert counted["in"] == 2 and counted["vref"] == 1 and counted["tail"] == 1
+    swapped = rg.devices_by_gate(netlist.replace(" in ", " x ").replace(" vref ", " in ").replace(" x ", " vref "), 20, 1, 2)
+    assert swapped["in"] == 1 and swapped["vref"] == 2
+    one = device(cases, "pair_two_ends.mag")
+    assert rg.side_ohm(kit, one, counted["vref"]) == pytest.approx(2 * rg.side_ohm(kit, one, counted["in"]))
+
+
+def test_command_prints_both_sides(cases, capsys):
+    code = rg.main(["--tech", str(cases / "magic_extract_typical.tech"), "--cell", str(cases / "pair_two_ends.mag"),
+                    "--netlist", str(cases / "pair_fingers.spice"), "--limit", "100"])
+    printed = capsys.readouterr().out
+    assert code == 0
+    assert "rg_in_ohm = 31.6" in printed and "rg_vref_ohm = 63.2" in printed
+    assert rg.main(["--tech", str(cases / "magic_extract_typical.tech"), "--cell", str(cases / "pair_two_ends.mag"),
+                    "--netlist", str(cases / "pair_fingers.spice"), "--limit", "40"]) == 1
+
+
+def test_missing_or_garbled_inputs_fail(cases, tmp_path):
+    with pytest.raises(MeasurementError):
+        rg.main(["--tech", str(tmp_path / "none.tech"), "--cell", str(cases / "pair_two_ends.mag"),
+                 "--netlist", str(cases / "pair_fingers.spice")])
+    garbled = tmp_path / "garbled.mag"
+    garbled.write_text((cases / "pair_two_ends.mag").read_text().replace("rect ", "rect 1 ", 1))
+    with pytest.raises(MeasurementError):
+        rg.read_mag(garbled.read_text())
+    with pytest.raises(MeasurementError):
+        rg.read_mag("magic\n<< poly >>\nrect 0 0 10 10\n")
+    no_vref = tmp_path / "no_vref.spice"
+    no_vref.write_text("\n".join(l for l in (cases / "pair_fingers.spice").read_text().splitlines() if " vref " not in l))
+    with pytest.raises(MeasurementError):
+        rg.main(["--tech", str(cases / "magic_extract_typical.tech"), "--cell", str(cases / "pair_two_ends.mag"),
+                 "--netlist", str(no_vref)])
