@@ -10,7 +10,7 @@ PYTHON ?= python3
 
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all netlist layout sim test signoff check demo clean
+.PHONY: all netlist subckt layout layout-picture gate-resistance sim test signoff check demo clean
 
 all: netlist
 
@@ -22,6 +22,15 @@ build/cells/%.spice: cells/%.sch cells/%.sym
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/cells $<
 	@test -s $@ || { echo "no netlist for $<"; exit 1; }
 
+# the same leaves as subcircuits, for a deck that includes leaves its configuration does not list
+SUBCKTS := $(CELLS:%=build/subckt/%.spice)
+
+subckt: $(SUBCKTS)
+
+build/subckt/%.spice: build/cells/%.spice
+	@mkdir -p build/subckt
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $< > $@
+
 # Magic writes the generated device cells beside the top cell, so it runs in build/layout
 layout: build/layout/csa_core.mag
 
@@ -29,6 +38,14 @@ build/layout/csa_core.mag: layout/csa_core.tcl
 	@mkdir -p build/layout
 	cd build/layout && rm -f *.mag csa_core.gds && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/csa_core.tcl > magic.log 2>&1
 	@test -s $@ || { echo "no layout from layout/csa_core.tcl, see build/layout/magic.log"; exit 1; }
+
+layout-picture: layout
+	$(PYTHON_EXE) layout/picture.py build/layout/csa_core.gds doc/csa_core_layout.png
+
+# the input pair's poly gate resistance, which no extracted netlist carries
+gate-resistance: layout netlist
+	signoff extract signoff/csa_core.toml csa_core
+	$(PYTHON) -m meas.gate_resistance --cell build/layout/$$(cat build/layout/pair_cell).mag
 
 sim: netlist
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
@@ -39,9 +56,10 @@ test:
 signoff: netlist
 	signoff run $(CONFIG)
 
-# what CI runs: tests, the whole sign-off, then the open items
-check: netlist test
+# what CI runs: tests, the whole sign-off of each configuration, then the open items
+check: netlist subckt layout test
 	signoff run $(CONFIG)
+	signoff run signoff/csa_core.toml
 	@echo "signoff/pending:"
 	@cat signoff/pending
 

@@ -1,5 +1,11 @@
-* core_loop: CSA loop gain on the drawn core, the other blocks as schematics
+* core_loop: CSA loop gain on the drawn core; the other leaves are included as schematic subcircuits
 .param cdet=270p range=1 code=3 qin=0 tq=0.5u
+.include $ROOT/build/subckt/bias.spice
+.include $ROOT/build/subckt/csa_load.spice
+.include $ROOT/build/subckt/cr_pz.spice
+.include $ROOT/build/subckt/sallen_key.spice
+.include $ROOT/build/subckt/out_buf.spice
+.include $ROOT/build/subckt/ctl.spice
 .include $ROOT/spice/ledrion.spice
 .include $ROOT/benches/fixture.spice
 xdut in range trim2 trim1 trim0 vref vrefs vgf ibias vdda 0 csa_out csa_fb pz pz sk1 sk1 sk2 sk2 out out ledrion_loops

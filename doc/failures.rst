@@ -100,3 +100,40 @@ recorded. Doubling the nulling resistor to 5.9 kohm gave 65 degrees there but dr
 range to 21 degrees. Doubling the Miller capacitor to 5.7 pF gave 55 to 72 degrees over ff_hot,
 ff_cold and tt, but slowed the stage so that tt peaked at 222 ns, and shortening the resistors
 again to pull it back lowers the margin. Both were reverted; the row stays open.
+
+Drawn core: every pair device on a floating well
+------------------------------------------------
+
+The first extraction of the drawn core found each pair device on a well of its own and no
+n-well in the top cell. The kit's guard-ring procedure fills the inside of a ring with the
+ring's substrate type, so the outer substrate ring painted p-well over the whole core and
+replaced every n-well drawn before it. The substrate rings are now drawn first and their p-well
+fill is erased.
+
+Drawn core: wide gate bars too close to the source and drain strips
+-------------------------------------------------------------------
+
+One 3.6 um metal1 bar per channel joined the gate contacts of the rows above and below, and
+both Magic and KLayout gave 1632 spacing errors: metal1 wider than 3 um needs 0.28 um, and the
+generator's source and drain strips end 0.205 um from the gate contacts. Each channel now has two
+1 um bars, joined through the metal2 pad of the gate via stack.
+
+Drawn core: tap ring corners and the pair's well tie
+----------------------------------------------------
+
+Metal on all four sides of the kit's guard ring put the corner mcon arrays 0.19 um apart and
+left slivers of metal1 under 0.14 um. The side metal now covers 96 % of each side. That opened
+the pair's well: its ring had reached tail only through the end dummies' metal1 crossing the
+ring's bottom side, and LVS found the well as a net of its own. The end dummies now strap to the
+ring's sides.
+
+Loop bench on the drawn core: leaves not supplied
+-------------------------------------------------
+
+The core's own configuration lists only csa_core, and every run of the loop bench first stopped
+on "unknown subckt" for bias. signoff supplies only the cells that a configuration lists and pastes
+a deck's includes in as they are, and an xschem leaf netlist keeps its subcircuit line commented
+out. Listing the other leaves with an empty layout ran the bench, but then the row counted as met
+on the schematic only and the spec check failed. The build now also writes each leaf as a
+subcircuit (build/subckt), which the bench includes, so only the drawn core comes from the
+configuration and the row is judged on its extraction.
