@@ -402,6 +402,11 @@ pin vssa m1 [expr {$edge_x0 - 0.1}] 40 [expr {$edge_x0 + 0.1}] 44
 
 property FIXED_BBOX {}
 select top cell
+
+# the pair device's cell, for the gate resistance estimate
+set record [open pair_cell w]
+puts $record $pair_cell
+close $record
 writeall force
 gds write csa_core.gds
 quit -noprompt

@@ -58,6 +58,39 @@ the output buffer's bandwidth (8 MHz) cost half of the gain (doc/pulse.png, from
 The Mf gate pin idles between 0.17 V (ss_cold) and 0.41 V (ff_hot), and Mf carries the 100 nA
 of leakage with 107 mV to 132 mV across it (pulse bench of the same run).
 
+## Drawn core
+
+The CSA core (csa_core) is drawn in Magic by layout/csa_core.tcl with the kit's own device
+generators and hand-placed wires, and `make layout` writes it to build/layout. The input pair's
+16 devices of 50 fingers sit in four rows of the same ABBA order (M1 in the outer columns, M2 in
+the inner ones), so that both sides share one centroid, with a two-finger dummy tied to tail at
+each end of every row. Every gate finger is contacted at both ends. The pair's n-well is tied to
+tail by a tap ring and by a tap strip between rows, which keeps every finger within the 15 um
+latch-up reach of a tap. The cascodes sit to the right (M3 and M4 in a substrate ring, M5 and
+M6 in an n-well on vdda), Cf and Mf (in its own n-well on fb) above the pair's input bus, and the
+Cc units beside them, joined to out through metal4. The numbers of Cc and Cf units are variables
+at the top of the script.
+
+The core has its own configuration, signoff/csa_core.toml, whose one row is the CSA's phase
+margin on the extracted core with the other leaves as schematics (benches/core_loop.sp). From
+one `signoff run signoff/csa_core.toml`, which ends in SIGNOFF PASS:
+
+| Figure | Value | From |
+|---|---|---|
+| DRC, KLayout deck and Magic's full rules | no error | drawn layout |
+| LVS against the schematic | match | extracted layout |
+| Area | 72749 um2 | drawn layout |
+| CSA phase margin, 0 pF and 270 pF, both ranges | 63.4 deg at tt, 61.5 deg worst (ss_cold, 0 pF, 800 ns) | extracted core |
+| Gate resistance of each side of the pair | 0.48 ohm | drawn fingers (`make gate-resistance`) |
+
+The kit's MOS models carry no gate resistance and the extraction is capacitance only, so the
+pair's poly is estimated apart: a finger contacted at both ends counts a twelfth of its poly
+resistance, plus its poly contacts and the metal1 bar that feeds each row, with the sheet and
+contact resistances of the kit's Magic technology file. The planted layout fault (Mf's well
+strapped to in) is caught by LVS.
+
+![Drawn CSA core](doc/csa_core_layout.png)
+
 ## Pins
 
 | Pin | Level | Function |
@@ -93,7 +126,8 @@ While designing, `make sim BENCH=pulse CORNER=tt` runs one bench at one corner.
 | cells/ | the xschem leaf cells and their symbols: bias, csa_core, csa_load, cr_pz, sallen_key, out_buf, ctl |
 | spice/ | ledrion.spice, the channel above the leaves, with every loop also brought out |
 | benches/ | ngspice decks, the fixture they share (detector, references, output load), the command benches and their readers |
-| meas/ | measurement code (ENC, peak, nonlinearity, residual, trim search, loop gain), tested in tests/ |
+| layout/ | csa_core.tcl, the CSA core drawn in Magic with the kit's device generators, and the script for its picture |
+| meas/ | measurement code (ENC, peak, nonlinearity, residual, trim search, loop gain, the pair's gate resistance), tested in tests/ |
 | signoff/ | the configuration, the copied locked limits and the pending list |
 | doc/ | design review table, design failures, plots |
 
