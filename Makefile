@@ -47,13 +47,13 @@ gate-resistance: layout netlist
 	signoff extract signoff/csa_core.toml csa_core
 	$(PYTHON) -m meas.gate_resistance --cell build/layout/$$(cat build/layout/pair_cell).mag
 
-sim: netlist
+sim: netlist layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist
+signoff: netlist subckt layout
 	signoff run $(CONFIG)
 
 # what CI runs: tests, the whole sign-off of each configuration, then the open items
@@ -63,11 +63,11 @@ check: netlist subckt layout test
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-demo: netlist
+demo: netlist layout
 	$(PYTHON) -m benches.demo
 
 # power-up at ten mismatch samples, both ranges; too long for CI, recorded in doc/powerup.rst
-powerup-mismatch: netlist
+powerup-mismatch: netlist layout
 	signoff sim -j 2 benches/powerup_mismatch.toml powerup --corner tt --samples 10
 
 clean:

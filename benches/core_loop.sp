@@ -9,12 +9,16 @@
 .include $ROOT/spice/ledrion.spice
 .include $ROOT/benches/fixture.spice
 xdut in range trim2 trim1 trim0 vref vrefs vgf ibias vdda 0 csa_out csa_fb pz pz sk1 sk1 sk2 sk2 out out ledrion_loops
+.nodeset v(csa_out)={csa_idle} v(csa_fb)={csa_idle}
 vinj csa_j csa_out dc 0 ac 0
 vsense csa_j csa_fb 0
 iinj 0 csa_j dc 0 ac 0
 .control
 set num_threads=1
 set wr_singlescale
+set csa_node = csa_out
+op
+.include $ROOT/benches/start_check.ctl
 alter vinj ac = 1
 ac dec 40 10 1g
 let tv = -v(csa_out) / v(csa_fb)

@@ -11,7 +11,9 @@ from meas.errors import MeasurementError
 RANGE = int(sys.argv[1])
 TEST_CHARGE = 10e-15
 
-where = run.corner()
+where, gate_ohms = run.with_gate_resistance(run.corner())
+for net, ohm in gate_ohms.items():
+    print(f"rg_{net}_ohm = {ohm:.4g}")
 code = run.trim_code(where, RANGE)
 test = run.shot(where, f"enc_r{RANGE}", RANGE, code, TEST_CHARGE, run.stop_for(RANGE), csa=True)
 

@@ -1,7 +1,7 @@
 """Decks that the command benches write, run and read back."""
 
 import os
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from meas import bench, pulse, spice
@@ -95,3 +95,26 @@ def trim_code(where: Corner, range_: int) -> int:
     for tried_code, tp in sorted(tried.items()):
         print(f"# trim search, range {range_}: code {tried_code} peaks at {tp * 1e9:.1f} ns")
     return code
+
+
+def with_gate_resistance(where: Corner) -> tuple[Corner, dict]:
+    """The corner with its extracted CSA core's pair gates behind their drawn poly resistance.
+
+    The kit's MOS models have no gate resistance and the core is extracted with capacitance
+    only, so each side's effective gate resistance is computed from the drawn pair device
+    (build/layout) and put in series with that side's gates.
+    """
+    from meas import gate_resistance
+    layout = ROOT / "build" / "layout"
+    try:
+        tech = Path(os.path.expandvars("$PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech")).read_text()
+        cell = (layout / f"{(layout / 'pair_cell').read_text().strip()}.mag").read_text()
+        netlist = where.netlist.read_text()
+    except OSError as error:
+        raise SimulationError(f"gate resistance: {error}") from None
+    core = netlist[netlist.find(".subckt csa_core "):]
+    ohms = gate_resistance.pair_ohms(tech, cell, core[:core.find(".ends")])
+    device = gate_resistance.fingers(gate_resistance.read_mag(cell))[0]
+    changed = where.folder / "cells_gate_resistance.spice"
+    changed.write_text(gate_resistance.insert_gate_resistors(netlist, "csa_core", ohms, device.width, device.length))
+    return replace(where, netlist=changed), ohms

@@ -158,6 +158,55 @@ def devices_by_gate(netlist: str, width: float, length: float, nf: int) -> Count
     return Counter({net: count / nf for net, count in counted.items()})
 
 
+def pair_ohms(tech_text: str, cell_text: str, netlist: str) -> dict:
+    """Effective gate resistance of each side (gate nets in and vref), from the drawn pair device
+    and the number of such devices on each gate net of an extracted netlist."""
+    kit = kit_resistances(tech_text)
+    device = fingers(read_mag(cell_text))
+    per_gate = devices_by_gate(netlist, device[0].width, device[0].length, len(device))
+    ohms = {}
+    for net in ("in", "vref"):
+        if per_gate.get(net, 0) < 1 or per_gate[net] != int(per_gate[net]):
+            raise MeasurementError(f"gate net {net}: {per_gate.get(net, 0)} devices in the extracted netlist")
+        ohms[net] = side_ohm(kit, device, int(per_gate[net]))
+    return ohms
+
+
+def insert_gate_resistors(netlist: str, cell: str, ohms: dict, width: float, length: float) -> str:
+    """The netlist with each pair side's gate resistance in series with its gates.
+
+    Inside subcircuit CELL, every pfet finger of the given width and length whose gate is one of
+    the nets of ohms gets its gate on NET_g instead, and a resistor joins NET to NET_g.
+    """
+    lines = netlist.splitlines()
+    start = next((index for index, line in enumerate(lines)
+                  if line.split()[:2] == [".subckt", cell]), None)
+    if start is None:
+        raise MeasurementError(f"no subcircuit {cell} in the netlist")
+    end = next((index for index in range(start + 1, len(lines)) if lines[index].split()[:1] == [".ends"]), None)
+    if end is None:
+        raise MeasurementError(f"subcircuit {cell} has no .ends")
+    moved = {net: 0 for net in ohms}
+    for index in range(start + 1, end):
+        fields = lines[index].split()
+        if len(fields) < 6 or not fields[0].upper().startswith("X") or "pfet_g5v0d10v5" not in fields[5]:
+            continue
+        size = dict(field.split("=", 1) for field in fields[6:] if "=" in field)
+        try:
+            same = abs(float(size["w"]) - width) < 1e-6 and abs(float(size["l"]) - length) < 1e-6
+        except (KeyError, ValueError):
+            raise MeasurementError(f"device without w or l: {lines[index].strip()!r}") from None
+        if same and fields[2] in ohms:
+            moved[fields[2]] += 1
+            fields[2] += "_g"
+            lines[index] = " ".join(fields)
+    for net, count in moved.items():
+        if count == 0:
+            raise MeasurementError(f"no pair finger of {cell} has its gate on {net}")
+    resistors = [f"Rgate_{net} {net} {net}_g {ohm:.6g}" for net, ohm in ohms.items()]
+    return "\n".join(lines[:end] + resistors + lines[end:]) + "\n"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--tech", default=os.path.expandvars("$PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech"))

@@ -83,3 +83,37 @@ def test_missing_or_garbled_inputs_fail(cases, tmp_path):
     with pytest.raises(MeasurementError):
         rg.main(["--tech", str(cases / "magic_extract_typical.tech"), "--cell", str(cases / "pair_two_ends.mag"),
                  "--netlist", str(no_vref)])
+
+
+NETLIST = """* two cells
+.subckt other in vref
+X0 a in b b sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1
+.ends
+.subckt csa_core in vref tail f1 f2
+X1 tail in f1 tail sky130_fd_pr__pfet_g5v0d10v5 ad=2.9 pd=20.29 as=2.9 ps=20.29 w=20 l=1
+X2 f2 vref tail tail sky130_fd_pr__pfet_g5v0d10v5 ad=2.9 pd=20.29 as=2.9 ps=20.29 w=20 l=1
+X3 tail tail tail tail sky130_fd_pr__pfet_g5v0d10v5 ad=2.9 pd=20.29 as=2.9 ps=20.29 w=20 l=1
+X4 in vgf fb fb sky130_fd_pr__pfet_g5v0d10v5 ad=2.3 pd=16.6 as=2.3 ps=16.6 w=8 l=20
+Cw0 in tail 1e-13
+.ends
+"""
+
+
+def test_gate_resistors_go_in_series_with_the_pair_gates_only():
+    out = rg.insert_gate_resistors(NETLIST, "csa_core", {"in": 0.5, "vref": 0.25}, 20, 1)
+    lines = out.splitlines()
+    assert "X0 a in b b sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1" in lines
+    assert lines[5].split()[2] == "in_g" and lines[6].split()[2] == "vref_g"
+    assert lines[7].split()[2] == "tail" and lines[8].split()[2] == "vgf"
+    assert lines[9] == "Cw0 in tail 1e-13"
+    assert lines[10:12] == ["Rgate_in in in_g 0.5", "Rgate_vref vref vref_g 0.25"]
+    assert lines[12] == ".ends"
+
+
+def test_gate_resistors_need_the_cell_and_its_pair():
+    with pytest.raises(MeasurementError):
+        rg.insert_gate_resistors(NETLIST, "nokit_core", {"in": 0.5}, 20, 1)
+    with pytest.raises(MeasurementError):
+        rg.insert_gate_resistors(NETLIST, "csa_core", {"in": 0.5}, 10, 1)
+    with pytest.raises(MeasurementError):
+        rg.insert_gate_resistors(NETLIST.replace("w=20 l=1\nX2", "l=1\nX2"), "csa_core", {"in": 0.5}, 20, 1)
