@@ -1,15 +1,19 @@
 * Bench fixture: detector, references, control pins and the output load
-* Nodes for the deck: in, out, det, vdda, vref, vrefs, vgf, ibias, range, trim2..0.
+* Nodes for the deck: in, out, det, vdda, vref, vrefs, vgf, ibias, range, trim2..0, clk, clk_b.
+* Subcircuits for further channels: apd (det in) and sampled_load (out clk clk_b vdda).
 * Parameters the deck sets: cdet, range, code, qin (C), tq (s).
 
 vsupply vdda 0 {vdd}
 
 * APD: 270 pF, 100 nA leakage with its shot noise, 2 ohm and 5 nH
+.subckt apd det in
 cdet det 0 {max(cdet, 1e-15)}
 dleak 0 det apd_leak
-.model apd_leak d is=100n n=1 cjo=0 eg=1e-3 xti=0
 rdet det det_s 2
 ldet det_s in 5n
+.ends
+.model apd_leak d is=100n n=1 cjo=0 eg=1e-3 xti=0
+xapd det in apd
 
 * charge: electrons leave det in a trapezoid, 2 ns edges and 18 ns of area
 bq det 0 i = v(qamp) * v(qshape)
@@ -42,10 +46,13 @@ vtrim0 trim0_drv 0 {vdd * (code - 2 * floor(code / 2))}
 rtrim0 trim0_drv trim0 1k
 
 * output load: 5 pF and the next stage's sampling switch into 1 pF
+.subckt sampled_load out clk clk_b vdda
 cload out 0 5p
 xswn out clk hold 0 sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xswp out clk_b hold vdda sky130_fd_pr__pfet_g5v0d10v5 W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 chold hold 0 1p
+.ends
+xload out clk clk_b vdda sampled_load
 vclk clk_drv 0 pulse(0 {vdd} 100n 2n 2n 48n 100n)
 rclk clk_drv clk 100
 vclkb clkb_drv 0 pulse({vdd} 0 100n 2n 2n 48n 100n)
