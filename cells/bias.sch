@@ -7,6 +7,7 @@ E {}
 C {devices/iopin.sym} -400 -200 0 0 {name=p1 lab=ibias}
 C {devices/ipin.sym} -400 -170 0 0 {name=p2 lab=vref}
 C {devices/iopin.sym} -400 -140 0 0 {name=p3 lab=vgf}
+C {devices/iopin.sym} -400 190 0 0 {name=p14 lab=vgf_hold}
 C {devices/iopin.sym} -400 -110 0 0 {name=p4 lab=itail}
 C {devices/iopin.sym} -400 -80 0 0 {name=p5 lab=isink}
 C {devices/iopin.sym} -400 -50 0 0 {name=p6 lab=icn}
@@ -17,7 +18,7 @@ C {devices/iopin.sym} -400 70 0 0 {name=p10 lab=ibn_sk2}
 C {devices/iopin.sym} -400 100 0 0 {name=p11 lab=ibn_buf}
 C {devices/iopin.sym} -400 130 0 0 {name=p12 lab=vdda}
 C {devices/iopin.sym} -400 160 0 0 {name=p13 lab=vssa}
-T {Bias: master mirror, reference currents, Mf replica} 0 -440 0 0 0.35 0.35 {}
+T {Bias: master mirror, reference currents, Mf replica and held gate line} 0 -440 0 0 0.35 0.35 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=Mn0 W=4 L=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -168,7 +169,16 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 780 0 0 {name=Cfp model=cap_mim_m3_1 W=25 L=
 C {devices/lab_pin.sym} 0 750 0 0 {name=l69 lab=vbpf}
 C {devices/lab_pin.sym} 0 810 0 0 {name=l70 lab=vdda}
 T {20 pF, 16 kHz} 70 820 0 0 0.2 0.2 {}
-C {devices/capa.sym} 420 780 0 0 {name=Cw_vgf value=100f m=1}
-C {devices/lab_pin.sym} 420 750 0 0 {name=l71 lab=vgf}
+C {devices/capa.sym} 420 780 0 0 {name=Cw_vgf_hold value=100f m=1}
+C {devices/lab_pin.sym} 420 750 0 0 {name=l71 lab=vgf_hold}
 C {devices/lab_pin.sym} 420 810 0 0 {name=l72 lab=vssa}
-T {vgf line to Mf and cr_pz, 600 um met2} 490 820 0 0 0.2 0.2 {}
+T {gate line to Mf and cr_pz, 600 um met2} 490 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 840 780 0 0 {name=Rh W=1 L=2400 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 840 750 0 0 {name=l73 lab=vgf}
+C {devices/lab_pin.sym} 840 810 0 0 {name=l74 lab=vgf_hold}
+C {devices/lab_pin.sym} 820 780 0 0 {name=l75 lab=vssa}
+T {800 kohm: with Ch, 40 us, so the charge that a hit puts on the gates hardly reaches the shared pin} 910 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 780 0 0 {name=Ch model=cap_mim_m3_1 W=25 L=25 MF=40 spiceprefix=X}
+C {devices/lab_pin.sym} 1260 750 0 0 {name=l76 lab=vgf_hold}
+C {devices/lab_pin.sym} 1260 810 0 0 {name=l77 lab=vssa}
+T {50 pF to vssa, not vref: the gates' 0.7 pC at 400 fC moves the line by 13 mV and stays off the CSA reference} 1330 820 0 0 0.2 0.2 {}

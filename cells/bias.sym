@@ -49,3 +49,6 @@ B 5 147.5 197.5 152.5 202.5 {name=vdda dir=inout}
 L 7 130 220 150 220 {}
 T {vssa} 125 216 0 1 0.2 0.2 {}
 B 5 147.5 217.5 152.5 222.5 {name=vssa dir=inout}
+L 7 130 240 150 240 {}
+T {vgf_hold} 125 236 0 1 0.2 0.2 {}
+B 5 147.5 237.5 152.5 242.5 {name=vgf_hold dir=inout}

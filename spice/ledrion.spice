@@ -3,17 +3,19 @@
 * every feedback loop brought out, for the stability benches
 .subckt ledrion_loops in range trim2 trim1 trim0 vref vrefs vgf ibias vdda vssa
 + csa_out csa_fb pz_out pz_fb sk1_out sk1_fb sk2_out sk2_fb buf_out buf_fb
-xbias ibias vref vgf itail isink icn icp ibn_pz ibn_sk1 ibn_sk2 ibn_buf vdda vssa bias
+* Mf and its copies sit on vgf_hold, the shared pin's replica voltage behind 800 kohm and 50 pF,
+* so that their gate charge neither moves the pin nor flows into vref
+xbias ibias vref vgf itail isink icn icp ibn_pz ibn_sk1 ibn_sk2 ibn_buf vdda vssa vgf_hold bias
 xctl range trim2 trim1 trim0 sel800 sel800_b t2 t2_b t1 t1_b t0 t0_b vdda vssa ctl
 
 * charge-sensitive amplifier
-xcore in vref vgf vbnc vbpc csa_out csa_fb tail f1 f2 o2 p1 p2 vdda vssa csa_core
+xcore in vref vgf_hold vbnc vbpc csa_out csa_fb tail f1 f2 o2 p1 p2 vdda vssa csa_core
 xload itail isink icn icp tail f1 f2 o2 p1 p2 vbnc vbpc vdda vssa csa_load
 
 * shaper: its returns (Rd, the buffer's divider) go to vrefs, so that vref, the CSA's
 * reference, carries no signal current; each stage hangs on the feedback side of the
 * previous loop's break, so that a stability bench opens one loop at a time
-xpz csa_fb pz_out pz_fb vrefs vgf sel800 sel800_b ibn_pz vdda vssa cr_pz
+xpz csa_fb pz_out pz_fb vrefs vgf_hold sel800 sel800_b ibn_pz vdda vssa cr_pz
 xsk1 pz_fb sk1_out sk1_fb sel800 sel800_b t0 t0_b t1 t1_b t2 t2_b ibn_sk1 vdda vssa sallen_key
 xsk2 sk1_fb sk2_out sk2_fb sel800 sel800_b t0 t0_b t1 t1_b t2 t2_b ibn_sk2 vdda vssa sallen_key
 xbuf sk2_fb buf_out buf_fb vrefs sel800 sel800_b t0 t0_b t1 t1_b t2 t2_b ibn_buf vdda vssa out_buf
