@@ -180,15 +180,7 @@ C {devices/lab_pin.sym} 3380 400 0 0 {name=l73 lab=x1}
 C {devices/lab_pin.sym} 3420 400 0 1 {name=l74 lab=vssa}
 T {3.3 mS at 200 uA keeps the output
 pole far above the loop crossover} 3340 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3800 400 0 0 {name=M6 W=8 L=1 nf=1 mult=19 model=pfet_g5v0d10v5 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 3820 370 0 1 {name=l75 lab=vdda}
-C {devices/lab_pin.sym} 3820 430 0 1 {name=l76 lab=out}
-C {devices/lab_pin.sym} 3780 400 0 0 {name=l77 lab=g6}
-C {devices/lab_pin.sym} 3820 400 0 1 {name=l78 lab=vdda}
-T {19 units, 200 uA} 3740 450 0 0 0.2 0.2 {}
+T {M6a to M6s: 19 units, 200 uA, each its own instance so that each draws its own mismatch} -60 1850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4200 400 0 0 {name=Cab model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 4200 370 0 0 {name=l79 lab=x1}
 C {devices/lab_pin.sym} 4200 430 0 0 {name=l80 lab=g6}
@@ -310,15 +302,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 3800 1200 0 0 {name=Cbf model=cap_mim_m3_1 W=5
 C {devices/lab_pin.sym} 3800 1170 0 0 {name=l126 lab=pbf}
 C {devices/lab_pin.sym} 3800 1230 0 0 {name=l127 lab=vdda}
 T {5 pF} 3740 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4200 1200 0 0 {name=M7 W=8 L=1 nf=1 mult=20 model=pfet_g5v0d10v5 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 4220 1170 0 1 {name=l128 lab=vdda}
-C {devices/lab_pin.sym} 4220 1230 0 1 {name=l129 lab=tail}
-C {devices/lab_pin.sym} 4180 1200 0 0 {name=l130 lab=pbf}
-C {devices/lab_pin.sym} 4220 1200 0 1 {name=l131 lab=vdda}
-T {20 units, 200 uA tail} 4140 1250 0 0 0.2 0.2 {}
+T {M7a to M7t: 20 units, 200 uA tail, each its own instance} -60 2250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 5800 0 0 0 {name=R1 W=2 L=13 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 5800 -30 0 0 {name=l132 lab=fb}
 C {devices/lab_pin.sym} 5800 30 0 0 {name=l133 lab=d1}
@@ -383,3 +367,315 @@ C {devices/ipin.sym} -500 40 0 0 {name=p12 lab=t2_b}
 C {devices/iopin.sym} -500 80 0 0 {name=p13 lab=ibn}
 C {devices/iopin.sym} -500 120 0 0 {name=p14 lab=vdda}
 C {devices/iopin.sym} -500 160 0 0 {name=p15 lab=vssa}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1800 0 0 {name=M6a W=8 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 1770 0 1 {name=l1000 lab=vdda}
+C {devices/lab_pin.sym} 20 1830 0 1 {name=l1001 lab=out}
+C {devices/lab_pin.sym} -20 1800 0 0 {name=l1002 lab=g6}
+C {devices/lab_pin.sym} 20 1800 0 1 {name=l1003 lab=vdda}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 1800 0 0 {name=M6b W=8 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 220 1770 0 1 {name=l1004 lab=vdda}
+C {devices/lab_pin.sym} 220 1830 0 1 {name=l1005 lab=out}
+C {devices/lab_pin.sym} 180 1800 0 0 {name=l1006 lab=g6}
+C {devices/lab_pin.sym} 220 1800 0 1 {name=l1007 lab=vdda}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 1800 0 0 {name=M6c W=8 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 420 1770 0 1 {name=l1008 lab=vdda}
+C {devices/lab_pin.sym} 420 1830 0 1 {name=l1009 lab=out}
+C {devices/lab_pin.sym} 380 1800 0 0 {name=l1010 lab=g6}
+C {devices/lab_pin.sym} 420 1800 0 1 {name=l1011 lab=vdda}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 1800 0 0 {name=M6d W=8 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 620 1770 0 1 {name=l1012 lab=vdda}
+C {devices/lab_pin.sym} 620 1830 0 1 {name=l1013 lab=out}
+C {devices/lab_pin.sym} 580 1800 0 0 {name=l1014 lab=g6}
+C {devices/lab_pin.sym} 620 1800 0 1 {name=l1015 lab=vdda}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 1800 0 0 {name=M6e W=8 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 820 1770 0 1 {name=l1016 lab=vdda}
+C {devices/lab_pin.sym} 820 1830 0 1 {name=l1017 lab=out}
+C {devices/lab_pin.sym} 780 1800 0 0 {name=l1018 lab=g6}
+C {devices/lab_pin.sym} 820 1800 0 1 {name=l1019 lab=vdda}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 1800 0 0 {name=M6f W=8 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1020 1770 0 1 {name=l1020 lab=vdda}
+C {devices/lab_pin.sym} 1020 1830 0 1 {name=l1021 lab=out}
+C {devices/lab_pin.sym} 980 1800 0 0 {name=l1022 lab=g6}
+C {devices/lab_pin.sym} 1020 1800 0 1 {name=l1023 lab=vdda}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 1800 0 0 {name=M6g W=8 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1220 1770 0 1 {name=l1024 lab=vdda}
+C {devices/lab_pin.sym} 1220 1830 0 1 {name=l1025 lab=out}
+C {devices/lab_pin.sym} 1180 1800 0 0 {name=l1026 lab=g6}
+C {devices/lab_pin.sym} 1220 1800 0 1 {name=l1027 lab=vdda}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 1800 0 0 {name=M6h W=8 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1420 1770 0 1 {name=l1028 lab=vdda}
+C {devices/lab_pin.sym} 1420 1830 0 1 {name=l1029 lab=out}
+C {devices/lab_pin.sym} 1380 1800 0 0 {name=l1030 lab=g6}
+C {devices/lab_pin.sym} 1420 1800 0 1 {name=l1031 lab=vdda}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 1800 0 0 {name=M6i W=8 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1620 1770 0 1 {name=l1032 lab=vdda}
+C {devices/lab_pin.sym} 1620 1830 0 1 {name=l1033 lab=out}
+C {devices/lab_pin.sym} 1580 1800 0 0 {name=l1034 lab=g6}
+C {devices/lab_pin.sym} 1620 1800 0 1 {name=l1035 lab=vdda}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 1800 0 0 {name=M6j W=8 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1820 1770 0 1 {name=l1036 lab=vdda}
+C {devices/lab_pin.sym} 1820 1830 0 1 {name=l1037 lab=out}
+C {devices/lab_pin.sym} 1780 1800 0 0 {name=l1038 lab=g6}
+C {devices/lab_pin.sym} 1820 1800 0 1 {name=l1039 lab=vdda}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2000 1800 0 0 {name=M6k W=8 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2020 1770 0 1 {name=l1040 lab=vdda}
+C {devices/lab_pin.sym} 2020 1830 0 1 {name=l1041 lab=out}
+C {devices/lab_pin.sym} 1980 1800 0 0 {name=l1042 lab=g6}
+C {devices/lab_pin.sym} 2020 1800 0 1 {name=l1043 lab=vdda}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2200 1800 0 0 {name=M6l W=8 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2220 1770 0 1 {name=l1044 lab=vdda}
+C {devices/lab_pin.sym} 2220 1830 0 1 {name=l1045 lab=out}
+C {devices/lab_pin.sym} 2180 1800 0 0 {name=l1046 lab=g6}
+C {devices/lab_pin.sym} 2220 1800 0 1 {name=l1047 lab=vdda}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2400 1800 0 0 {name=M6m W=8 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2420 1770 0 1 {name=l1048 lab=vdda}
+C {devices/lab_pin.sym} 2420 1830 0 1 {name=l1049 lab=out}
+C {devices/lab_pin.sym} 2380 1800 0 0 {name=l1050 lab=g6}
+C {devices/lab_pin.sym} 2420 1800 0 1 {name=l1051 lab=vdda}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2600 1800 0 0 {name=M6n W=8 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2620 1770 0 1 {name=l1052 lab=vdda}
+C {devices/lab_pin.sym} 2620 1830 0 1 {name=l1053 lab=out}
+C {devices/lab_pin.sym} 2580 1800 0 0 {name=l1054 lab=g6}
+C {devices/lab_pin.sym} 2620 1800 0 1 {name=l1055 lab=vdda}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2800 1800 0 0 {name=M6o W=8 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2820 1770 0 1 {name=l1056 lab=vdda}
+C {devices/lab_pin.sym} 2820 1830 0 1 {name=l1057 lab=out}
+C {devices/lab_pin.sym} 2780 1800 0 0 {name=l1058 lab=g6}
+C {devices/lab_pin.sym} 2820 1800 0 1 {name=l1059 lab=vdda}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3000 1800 0 0 {name=M6p W=8 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3020 1770 0 1 {name=l1060 lab=vdda}
+C {devices/lab_pin.sym} 3020 1830 0 1 {name=l1061 lab=out}
+C {devices/lab_pin.sym} 2980 1800 0 0 {name=l1062 lab=g6}
+C {devices/lab_pin.sym} 3020 1800 0 1 {name=l1063 lab=vdda}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3200 1800 0 0 {name=M6q W=8 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3220 1770 0 1 {name=l1064 lab=vdda}
+C {devices/lab_pin.sym} 3220 1830 0 1 {name=l1065 lab=out}
+C {devices/lab_pin.sym} 3180 1800 0 0 {name=l1066 lab=g6}
+C {devices/lab_pin.sym} 3220 1800 0 1 {name=l1067 lab=vdda}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3400 1800 0 0 {name=M6r W=8 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3420 1770 0 1 {name=l1068 lab=vdda}
+C {devices/lab_pin.sym} 3420 1830 0 1 {name=l1069 lab=out}
+C {devices/lab_pin.sym} 3380 1800 0 0 {name=l1070 lab=g6}
+C {devices/lab_pin.sym} 3420 1800 0 1 {name=l1071 lab=vdda}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3600 1800 0 0 {name=M6s W=8 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3620 1770 0 1 {name=l1072 lab=vdda}
+C {devices/lab_pin.sym} 3620 1830 0 1 {name=l1073 lab=out}
+C {devices/lab_pin.sym} 3580 1800 0 0 {name=l1074 lab=g6}
+C {devices/lab_pin.sym} 3620 1800 0 1 {name=l1075 lab=vdda}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 2200 0 0 {name=M7a W=8 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 2170 0 1 {name=l1076 lab=vdda}
+C {devices/lab_pin.sym} 20 2230 0 1 {name=l1077 lab=tail}
+C {devices/lab_pin.sym} -20 2200 0 0 {name=l1078 lab=pbf}
+C {devices/lab_pin.sym} 20 2200 0 1 {name=l1079 lab=vdda}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 2200 0 0 {name=M7b W=8 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 220 2170 0 1 {name=l1080 lab=vdda}
+C {devices/lab_pin.sym} 220 2230 0 1 {name=l1081 lab=tail}
+C {devices/lab_pin.sym} 180 2200 0 0 {name=l1082 lab=pbf}
+C {devices/lab_pin.sym} 220 2200 0 1 {name=l1083 lab=vdda}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 2200 0 0 {name=M7c W=8 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 420 2170 0 1 {name=l1084 lab=vdda}
+C {devices/lab_pin.sym} 420 2230 0 1 {name=l1085 lab=tail}
+C {devices/lab_pin.sym} 380 2200 0 0 {name=l1086 lab=pbf}
+C {devices/lab_pin.sym} 420 2200 0 1 {name=l1087 lab=vdda}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 2200 0 0 {name=M7d W=8 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 620 2170 0 1 {name=l1088 lab=vdda}
+C {devices/lab_pin.sym} 620 2230 0 1 {name=l1089 lab=tail}
+C {devices/lab_pin.sym} 580 2200 0 0 {name=l1090 lab=pbf}
+C {devices/lab_pin.sym} 620 2200 0 1 {name=l1091 lab=vdda}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 2200 0 0 {name=M7e W=8 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 820 2170 0 1 {name=l1092 lab=vdda}
+C {devices/lab_pin.sym} 820 2230 0 1 {name=l1093 lab=tail}
+C {devices/lab_pin.sym} 780 2200 0 0 {name=l1094 lab=pbf}
+C {devices/lab_pin.sym} 820 2200 0 1 {name=l1095 lab=vdda}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 2200 0 0 {name=M7f W=8 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1020 2170 0 1 {name=l1096 lab=vdda}
+C {devices/lab_pin.sym} 1020 2230 0 1 {name=l1097 lab=tail}
+C {devices/lab_pin.sym} 980 2200 0 0 {name=l1098 lab=pbf}
+C {devices/lab_pin.sym} 1020 2200 0 1 {name=l1099 lab=vdda}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 2200 0 0 {name=M7g W=8 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1220 2170 0 1 {name=l1100 lab=vdda}
+C {devices/lab_pin.sym} 1220 2230 0 1 {name=l1101 lab=tail}
+C {devices/lab_pin.sym} 1180 2200 0 0 {name=l1102 lab=pbf}
+C {devices/lab_pin.sym} 1220 2200 0 1 {name=l1103 lab=vdda}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 2200 0 0 {name=M7h W=8 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1420 2170 0 1 {name=l1104 lab=vdda}
+C {devices/lab_pin.sym} 1420 2230 0 1 {name=l1105 lab=tail}
+C {devices/lab_pin.sym} 1380 2200 0 0 {name=l1106 lab=pbf}
+C {devices/lab_pin.sym} 1420 2200 0 1 {name=l1107 lab=vdda}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 2200 0 0 {name=M7i W=8 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1620 2170 0 1 {name=l1108 lab=vdda}
+C {devices/lab_pin.sym} 1620 2230 0 1 {name=l1109 lab=tail}
+C {devices/lab_pin.sym} 1580 2200 0 0 {name=l1110 lab=pbf}
+C {devices/lab_pin.sym} 1620 2200 0 1 {name=l1111 lab=vdda}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 2200 0 0 {name=M7j W=8 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1820 2170 0 1 {name=l1112 lab=vdda}
+C {devices/lab_pin.sym} 1820 2230 0 1 {name=l1113 lab=tail}
+C {devices/lab_pin.sym} 1780 2200 0 0 {name=l1114 lab=pbf}
+C {devices/lab_pin.sym} 1820 2200 0 1 {name=l1115 lab=vdda}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2000 2200 0 0 {name=M7k W=8 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2020 2170 0 1 {name=l1116 lab=vdda}
+C {devices/lab_pin.sym} 2020 2230 0 1 {name=l1117 lab=tail}
+C {devices/lab_pin.sym} 1980 2200 0 0 {name=l1118 lab=pbf}
+C {devices/lab_pin.sym} 2020 2200 0 1 {name=l1119 lab=vdda}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2200 2200 0 0 {name=M7l W=8 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2220 2170 0 1 {name=l1120 lab=vdda}
+C {devices/lab_pin.sym} 2220 2230 0 1 {name=l1121 lab=tail}
+C {devices/lab_pin.sym} 2180 2200 0 0 {name=l1122 lab=pbf}
+C {devices/lab_pin.sym} 2220 2200 0 1 {name=l1123 lab=vdda}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2400 2200 0 0 {name=M7m W=8 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2420 2170 0 1 {name=l1124 lab=vdda}
+C {devices/lab_pin.sym} 2420 2230 0 1 {name=l1125 lab=tail}
+C {devices/lab_pin.sym} 2380 2200 0 0 {name=l1126 lab=pbf}
+C {devices/lab_pin.sym} 2420 2200 0 1 {name=l1127 lab=vdda}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2600 2200 0 0 {name=M7n W=8 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2620 2170 0 1 {name=l1128 lab=vdda}
+C {devices/lab_pin.sym} 2620 2230 0 1 {name=l1129 lab=tail}
+C {devices/lab_pin.sym} 2580 2200 0 0 {name=l1130 lab=pbf}
+C {devices/lab_pin.sym} 2620 2200 0 1 {name=l1131 lab=vdda}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2800 2200 0 0 {name=M7o W=8 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2820 2170 0 1 {name=l1132 lab=vdda}
+C {devices/lab_pin.sym} 2820 2230 0 1 {name=l1133 lab=tail}
+C {devices/lab_pin.sym} 2780 2200 0 0 {name=l1134 lab=pbf}
+C {devices/lab_pin.sym} 2820 2200 0 1 {name=l1135 lab=vdda}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3000 2200 0 0 {name=M7p W=8 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3020 2170 0 1 {name=l1136 lab=vdda}
+C {devices/lab_pin.sym} 3020 2230 0 1 {name=l1137 lab=tail}
+C {devices/lab_pin.sym} 2980 2200 0 0 {name=l1138 lab=pbf}
+C {devices/lab_pin.sym} 3020 2200 0 1 {name=l1139 lab=vdda}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3200 2200 0 0 {name=M7q W=8 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3220 2170 0 1 {name=l1140 lab=vdda}
+C {devices/lab_pin.sym} 3220 2230 0 1 {name=l1141 lab=tail}
+C {devices/lab_pin.sym} 3180 2200 0 0 {name=l1142 lab=pbf}
+C {devices/lab_pin.sym} 3220 2200 0 1 {name=l1143 lab=vdda}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3400 2200 0 0 {name=M7r W=8 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3420 2170 0 1 {name=l1144 lab=vdda}
+C {devices/lab_pin.sym} 3420 2230 0 1 {name=l1145 lab=tail}
+C {devices/lab_pin.sym} 3380 2200 0 0 {name=l1146 lab=pbf}
+C {devices/lab_pin.sym} 3420 2200 0 1 {name=l1147 lab=vdda}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3600 2200 0 0 {name=M7s W=8 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3620 2170 0 1 {name=l1148 lab=vdda}
+C {devices/lab_pin.sym} 3620 2230 0 1 {name=l1149 lab=tail}
+C {devices/lab_pin.sym} 3580 2200 0 0 {name=l1150 lab=pbf}
+C {devices/lab_pin.sym} 3620 2200 0 1 {name=l1151 lab=vdda}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3800 2200 0 0 {name=M7t W=8 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3820 2170 0 1 {name=l1152 lab=vdda}
+C {devices/lab_pin.sym} 3820 2230 0 1 {name=l1153 lab=tail}
+C {devices/lab_pin.sym} 3780 2200 0 0 {name=l1154 lab=pbf}
+C {devices/lab_pin.sym} 3820 2200 0 1 {name=l1155 lab=vdda}
