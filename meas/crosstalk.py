@@ -9,6 +9,9 @@ from . import checks, pulse, spice
 from .bench import QUIET
 from .errors import MeasurementError
 
+# both runs must start from one operating point; ngspice's transient fallback can leave one elsewhere
+SAME_START = 1e-4
+
 
 @dataclass(frozen=True)
 class Crosstalk:
@@ -53,6 +56,11 @@ def from_runs(signal_file: Path, quiet_file: Path) -> Crosstalk:
     onset = float(time[max(flowing[0] - 1, 0)])
     if quiet[-1, 0] < time[-1] or quiet[0, 0] > onset:
         raise MeasurementError(f"{quiet_file}: the quiet run does not span the charged run")
+    before = time < onset
+    apart = max(np.abs(hit[before]).max(), np.abs(neighbour[before]).max())
+    if apart > SAME_START:
+        raise MeasurementError(f"the two runs start {apart * 1e3:.3g} mV apart before the charge: "
+                               "one operating point is not the channel's")
     return crosstalk(time, hit, neighbour, onset)
 
 

@@ -64,6 +64,8 @@ def test_from_runs_subtracts_the_quiet_run(cases):
     ("xtalk_sig.txt", "xtalk_quiet_short.txt", "does not span"),
     ("xtalk_sig.txt", "xtalk_one_output.txt", "expected at least 3"),
     ("tran_empty.txt", "xtalk_quiet.txt", "columns|empty"),
+    ("xtalk_sig.txt", "xtalk_quiet_hit_elsewhere.txt", "start 980 mV apart"),
+    ("xtalk_sig.txt", "xtalk_quiet_neighbour_elsewhere.txt", "start 980 mV apart"),
 ])
 def test_from_runs_refuses_bad_tables(cases, signal, quiet, message):
     with pytest.raises(MeasurementError, match=message):
