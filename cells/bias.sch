@@ -181,4 +181,4 @@ T {800 kohm: with Ch, 40 us, so the charge that a hit puts on the gates hardly r
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 780 0 0 {name=Ch model=cap_mim_m3_1 W=25 L=25 MF=40 spiceprefix=X}
 C {devices/lab_pin.sym} 1260 750 0 0 {name=l76 lab=vgf_hold}
 C {devices/lab_pin.sym} 1260 810 0 0 {name=l77 lab=vssa}
-T {50 pF to vssa, not vref: the gates' 0.7 pC at 400 fC moves the line by 13 mV and stays off the CSA reference} 1330 820 0 0 0.2 0.2 {}
+T {50 pF to vssa, not vref: the gates' 0.35 pC at 400 fC moves the line by 7 mV and stays off the CSA reference} 1330 820 0 0 0.2 0.2 {}

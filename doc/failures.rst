@@ -100,3 +100,41 @@ recorded. Doubling the nulling resistor to 5.9 kohm gave 65 degrees there but dr
 range to 21 degrees. Doubling the Miller capacitor to 5.7 pF gave 55 to 72 degrees over ff_hot,
 ff_cold and tt, but slowed the stage so that tt peaked at 222 ns, and shortening the resistors
 again to pull it back lowers the margin. Both were reverted; the row stays open.
+
+A hit moved the shared Mf gate pin
+----------------------------------
+
+The first run of the two-channel xtalk bench at tt, with Mf and its four copies on the vgf pin
+itself, read 0.28 % cross-talk (the neighbour's output moved by 0.81 mV against a 289.6 mV peak at
+400 fC, schematic). The five gates sit over channels in wells on the CSA output, so the CSA step
+pushes about 0.35 pC into the gate line. On the shared pin that charge met only the replicas' high
+impedance: the pin rose by 17 mV and fell back through the replicas into vref, and both channels'
+Mf moved with it. The gates now sit on a line of their own per channel (vgf_hold), fed from the pin
+through 800 kohm and held by 50 pF to vssa. No DC current flows in the resistor, so the gates keep
+the replica's voltage. At 400 fC the hit channel's line moves by 6.7 mV, the pin by 0.18 mV and the
+neighbour's line by 7 uV (xtalk bench at tt, schematic). A variant of the bench with a separate
+vrefs source per channel reads 0.0045 %. The
+firmer gate also changed the channel at tt: nonlinearity at 800 ns went from 0.45 % to 0.22 % and
+the residual from 0.03 % to 0.16 % (0.17 % to 0.34 % at ss_hot).
+
+Cross-talk through the shared vrefs
+-----------------------------------
+
+With the gate line held, the xtalk bench still reads 0.13 % to 0.16 % (schematic, tt, ss_cold,
+ss_hot, ff_hot). The output buffer's divider returns the output pulse's charge into vrefs: about
+24 pC at 400 fC (0.21 V us over 8.7 kohm), which lifts the 100 nF bypass by 236 uV and leaves it
+there for the 100 us of the reference's 1 kohm. The neighbour's buffer, whose divider also sits on
+vrefs, first answers with about -3 times that step, while its own shaper lags, and then follows it
+at about +0.8. The cross-talk falls with the return charge or with the reference's impedance: the
+shaper's returns need a path that does not end on the shared pin (a per-channel follower of vrefs
+for Rd and the divider, or a higher-resistance divider). Not fixed yet.
+
+Two channels found no operating point at ff_cold
+------------------------------------------------
+
+At ff_cold the xtalk bench's first run failed gmin and source stepping and started from ngspice's
+transient fallback, with vref at 0.92 V and the output at 0.38 V. The bench first read this as a
+truncated pulse. The reader now refuses two runs whose outputs differ before the charge. Nodesets
+on both channels' references, inputs, CSA outputs, outputs and gate lines did not help, and more
+gmin and source steps were stopped after several minutes. One channel alone converges at ff_cold.
+Not fixed yet.

@@ -19,7 +19,9 @@ multichannel chip. Its main figure is the equivalent noise charge (ENC) with a 2
 The detector's electrons are integrated on a 1 pF MIM capacitor. A PMOS MOS resistor (Mf) in its
 own n-well on the CSA output discharges it with a time constant of 0.5 us to 1 us, and four identical
 copies of Mf across Cd = 4 pF in the CR stage cancel that pole, all on one gate voltage (vgf) set
-by an on-chip replica. The CSA is a folded cascode with a PMOS input pair of 8 mm a side at
+by an on-chip replica. The five gates sit on a line of their own in each channel, fed from the vgf
+pin through 800 kohm and held by 50 pF, so that the charge a hit puts on them stays off the pin
+that a chip shares between its channels. The CSA is a folded cascode with a PMOS input pair of 8 mm a side at
 1.8 mA each. Degenerated bleeding sinks of 2.35 mA take the pair's current at the folding nodes,
 so the folded branches run at only 0.55 mA, and the output resistance and with it the open-loop
 gain stay high. Range (200 ns or 800 ns) switches the
@@ -67,7 +69,8 @@ of leakage with 107 mV to 132 mV across it (pulse bench of the same run).
 | range | 0 or vdda | 0 selects 200 ns, 1 selects 800 ns |
 | trim2, trim1, trim0 | 0 or vdda | capacitor trim code, 3 nominal |
 | vref | 1.3 V | CSA reference and shaper baseline, from the chip's reference DAC (bypass 100 nF) |
-| vgf | 0.17 V to 0.41 V | Mf gate; sink 0.5 uA from the pin, the on-chip replica sets the voltage |
+| vrefs | 1.3 V | shaper reference for Rd and the buffer's divider, from the reference DAC (bypass 100 nF); each channel returns about 6 uA into it |
+| vgf | 0.17 V to 0.41 V | Mf gate bias; sink 0.5 uA per channel from the pin, the on-chip replica sets the voltage; the gates settle to it with a 40 us time constant |
 | ibias | about 1 V | master bias, source 10 uA into the pin |
 | vdda, vssa | 3.0 V to 3.6 V | supply |
 
@@ -116,3 +119,4 @@ without charge, which removes the idle level and the switch's kick-back.
 | csa_loop, sk_loop, buf_loop | loop gain by double injection at each amplifier's out/fb break, phase margin |
 | power | supply power from a transient of the idle channel, bench bias currents included |
 | baseline | idle output above vref, for the mismatch row |
+| xtalk | two channels on one vref, vrefs and vgf (one 1 uA sink), each with its own detector and load; 400 fC into one at 800 ns, code 3; the other's largest output excursion after subtracting a quiet run, of the hit peak; the DC current each channel returns into vref, vrefs and vgf |
