@@ -1,6 +1,6 @@
 # Ledrion channel: netlists, benches, tests and sign-off
 
-CELLS := bias csa_core csa_load cr_pz sallen_key out_buf ctl
+CELLS := bias csa_core csa_load cr_pz sallen_key out_buf ctl ref_buf
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG := signoff/ledrion.toml
@@ -10,7 +10,7 @@ PYTHON ?= python3
 
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all netlist subckt layout layout-picture gate-resistance sim test signoff check demo powerup-mismatch clean
+.PHONY: all netlist subckt layout layout-picture gate-resistance sim test signoff check demo powerup-mismatch crossings clean
 
 all: netlist
 
@@ -72,3 +72,14 @@ powerup-mismatch: netlist layout
 
 clean:
 	rm -rf build
+
+# each block's shortest bench at the three corner crossings; too long for CI, recorded in doc/crossings.rst
+CROSSINGS := x_ff_3v0_hot x_ss_cold_rc_low x_ff_cold_rc_high
+CROSSING_BENCHES := csa_loop sk_loop buf_loop pulse powerup
+
+crossings: netlist subckt layout
+	@mkdir -p build/crossings
+	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	    echo "== $$bench at $$corner"; \
+	    signoff sim benches/crossings.toml $$bench --corner $$corner 2>&1 | tee build/crossings/$$bench.$$corner.log | grep -E "^$$bench |^row " ; \
+	done; done

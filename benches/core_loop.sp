@@ -6,9 +6,10 @@
 .include $ROOT/build/subckt/sallen_key.spice
 .include $ROOT/build/subckt/out_buf.spice
 .include $ROOT/build/subckt/ctl.spice
+.include $ROOT/build/subckt/ref_buf.spice
 .include $ROOT/spice/ledrion.spice
 .include $ROOT/benches/fixture.spice
-xdut in range trim2 trim1 trim0 vref vrefs vgf ibias vdda 0 csa_out csa_fb pz pz sk1 sk1 sk2 sk2 out out ledrion_loops
+xdut in range trim2 trim1 trim0 vref vrefs vgf ibias vdda 0 csa_out csa_fb pz pz sk1 sk1 sk2 sk2 out out vrefs_int vrefs_int ledrion_loops
 .nodeset v(csa_out)={csa_idle} v(csa_fb)={csa_idle}
 vinj csa_j csa_out dc 0 ac 0
 vsense csa_j csa_fb 0

@@ -2,7 +2,7 @@
 .param cdet=270p range=1 code=3 qin=0 tq=0.5u
 .include $ROOT/spice/ledrion.spice
 .include $ROOT/benches/fixture.spice
-xdut in range trim2 trim1 trim0 vref vrefs vgf ibias vdda 0 csa_out csa_fb pz pz sk1 sk1 sk2 sk2 out out ledrion_loops
+xdut in range trim2 trim1 trim0 vref vrefs vgf ibias vdda 0 csa_out csa_fb pz pz sk1 sk1 sk2 sk2 out out vrefs_int vrefs_int ledrion_loops
 .nodeset v(csa_out)={csa_idle} v(csa_fb)={csa_idle}
 vinj csa_j csa_out dc 0 ac 0
 vsense csa_j csa_fb 0

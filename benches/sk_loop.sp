@@ -2,7 +2,7 @@
 .param cdet=270p range=1 code=3 qin=0 tq=0.5u
 .include $ROOT/spice/ledrion.spice
 .include $ROOT/benches/fixture.spice
-xdut in range trim2 trim1 trim0 vref vrefs vgf ibias vdda 0 csa csa pz_out pz_fb sk1_out sk1_fb sk2_out sk2_fb out out ledrion_loops
+xdut in range trim2 trim1 trim0 vref vrefs vgf ibias vdda 0 csa csa pz_out pz_fb sk1_out sk1_fb sk2_out sk2_fb out out vrefs_int vrefs_int ledrion_loops
 .nodeset v(csa)={csa_idle}
 vinj_pz pz_j pz_out dc 0 ac 0
 vsense_pz pz_j pz_fb 0

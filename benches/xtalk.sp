@@ -22,15 +22,17 @@ xb in_b out_b range trim2 trim1 trim0 vref_b vrefs_b vgf_b ibias_b vdda 0 ledrio
 .nodeset v(vref)=1.3 v(vrefs)=1.3 v(vgf)=0.3 v(in)=1.3 v(in_b)=1.3 v(out)=1.36 v(out_b)=1.36
 .nodeset v(xa.csa)=1.42 v(xb.csa)=1.42 v(xa.xloops.vgf_hold)=0.3 v(xb.xloops.vgf_hold)=0.3
 
-.save v(out) v(out_b) v(qamp) v(qshape) v(vgf) v(vref) v(vrefs) v(xa.xloops.vgf_hold) v(xb.xloops.vgf_hold)
+.save v(xa.csa) v(out) v(out_b) v(qamp) v(qshape) v(vgf) v(vref) v(vrefs) v(xa.xloops.vgf_hold) v(xb.xloops.vgf_hold)
 + i(vref_a) i(vrefs_a) i(vgf_a) i(vref_b) i(vrefs_b) i(vgf_b)
 .control
 set num_threads=1
 set wr_singlescale
+set csa_node = xa.csa
 
 * one sink of 0.5 uA per channel on the shared vgf
 alter igf dc = 1u
 tran 1n 12u 0 1n
+.include $ROOT/benches/start_check.ctl
 
 * DC current each channel returns into each shared pin, before the charge
 meas tran i_vref_a avg i(vref_a) from=0.2u to=0.5u
@@ -50,6 +52,7 @@ print vref_ua_a vrefs_ua_a vgf_ua_a vref_ua_b vrefs_ua_b vgf_ua_b
 wrdata xtalk_sig.txt v(out) v(out_b) v(qamp)*v(qshape) v(vgf) v(vref) v(vrefs) v(xa.xloops.vgf_hold) v(xb.xloops.vgf_hold)
 alter vqamp dc = 0
 tran 1n 12u 0 1n
+.include $ROOT/benches/start_check.ctl
 wrdata xtalk_ref.txt v(out) v(out_b) v(vgf) v(vref) v(vrefs) v(xa.xloops.vgf_hold) v(xb.xloops.vgf_hold)
 .endc
 .end

@@ -8,6 +8,7 @@ C {devices/iopin.sym} -400 -200 0 0 {name=p1 lab=ibias}
 C {devices/ipin.sym} -400 -170 0 0 {name=p2 lab=vref}
 C {devices/iopin.sym} -400 -140 0 0 {name=p3 lab=vgf}
 C {devices/iopin.sym} -400 190 0 0 {name=p14 lab=vgf_hold}
+C {devices/iopin.sym} -400 220 0 0 {name=p15 lab=ibn_ref}
 C {devices/iopin.sym} -400 -110 0 0 {name=p4 lab=itail}
 C {devices/iopin.sym} -400 -80 0 0 {name=p5 lab=isink}
 C {devices/iopin.sym} -400 -50 0 0 {name=p6 lab=icn}
@@ -182,3 +183,12 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 780 0 0 {name=Ch model=cap_mim_m3_1 W=25 
 C {devices/lab_pin.sym} 1260 750 0 0 {name=l76 lab=vgf_hold}
 C {devices/lab_pin.sym} 1260 810 0 0 {name=l77 lab=vssa}
 T {50 pF to vssa, not vref: the gates' 0.35 pC at 400 fC moves the line by 7 mV and stays off the CSA reference} 1330 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1680 780 0 0 {name=Mp7 W=8 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1700 750 0 1 {name=l201 lab=vdda}
+C {devices/lab_pin.sym} 1660 780 0 0 {name=l202 lab=vbpf}
+C {devices/lab_pin.sym} 1700 810 0 1 {name=l203 lab=ibn_ref}
+C {devices/lab_pin.sym} 1700 780 0 1 {name=l204 lab=vdda}
+T {10 uA, shaper reference buffer} 1750 820 0 0 0.2 0.2 {}

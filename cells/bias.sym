@@ -7,8 +7,8 @@ template="name=x1"
 V {}
 S {}
 E {}
-P 4 5 -130 -20 130 -20 130 260 -130 260 -130 -20 {}
-T {@symname} -60 265 0 0 0.3 0.3 {}
+P 4 5 -130 -20 130 -20 130 280 -130 280 -130 -20 {}
+T {@symname} -60 285 0 0 0.3 0.3 {}
 T {@name} 135 -35 0 0 0.2 0.2 {}
 L 7 130 0 150 0 {}
 T {ibias} 125 -4 0 1 0.2 0.2 {}
@@ -52,3 +52,6 @@ B 5 147.5 217.5 152.5 222.5 {name=vssa dir=inout}
 L 7 130 240 150 240 {}
 T {vgf_hold} 125 236 0 1 0.2 0.2 {}
 B 5 147.5 237.5 152.5 242.5 {name=vgf_hold dir=inout}
+L 7 130 260 150 260 {}
+T {ibn_ref} 125 256 0 1 0.2 0.2 {}
+B 5 147.5 257.5 152.5 262.5 {name=ibn_ref dir=inout}

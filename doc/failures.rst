@@ -205,3 +205,53 @@ truncated pulse. The reader now refuses two runs whose outputs differ before the
 on both channels' references, inputs, CSA outputs, outputs and gate lines did not help, and more
 gmin and source steps were stopped after several minutes. One channel alone converges at ff_cold.
 Not fixed yet.
+
+CSA too slow for the 200 ns range
+---------------------------------
+
+At 270 pF the CSA output took 125 ns from 10 % to 90 % of its peak in the 200 ns range (scratch
+rise deck at tt, first channel), so the 200 ns shaper had been cut below the CSA's own rise, the
+gain fell to 0.36 mV/fC and enc_200ns read 7024 e- at ff_hot. The rise is set by the loop at
+270 pF, gm Cf / (Ctot CL), while the phase margin at 0 pF is set by gm Cf / (Cin CL) against the
+folding and mirror poles, so with the first sizes the rise could only be bought with margin:
+fewer pole-zero copies and less Cc alone gave 67 ns at 57.5 degrees. The margin was short because
+of the load mirror. Its 1.6 mm degenerated devices put about 8 pF on o2 behind an effective
+1.25 mS, a mirror pole near 25 MHz. Quartering them (W = 200 um) moved the 0 pF margin from 62 to
+69 degrees at tt for 1.3 % more ENC at 800 ns, since the 730 ohm degeneration still sets their
+noise. That margin paid for Cc 4 pF to 2 pF and Cd 4 Cf to 2 Cf (two copies of Mf): the rise is
+now 79 ns at 200 ns and 68 ns at 800 ns (enc200 and enc800 logs, tt, extracted core), and the
+0 pF margin 60.7 degrees at tt. The 20 ns aim is out of reach with this core: the rise is about
+(Ctot / Cin) (CL at 270 pF / CL at 0 pF) / w0, where Ctot / Cin is about 14 and w0, the 0 pF
+crossover, cannot pass about 50 MHz with 55 degrees against the folding and mirror poles. A
+bigger pair (more Cin) or more current are the levers left.
+
+A first try removed the mirror's degeneration instead (10 times shorter Rp). The margin rose to
+73 degrees, but the mirror's noise went up sevenfold and enc800 rose from 2737 e- to 2946 e-
+at tt, so it was dropped.
+
+Noise after the CSA
+-------------------
+
+With the CR node at the CSA's own gain, the Sallen-Key stages and the buffer carried about a
+third of the output noise power at 200 ns. The CR stage's follower is now a gain-of-2 stage and
+the buffer's gain is 2 instead of 4, so the overall gain stays 0.70 mV/fC and the later stages
+count half. The share of noise power after the CSA is now 25 % at 200 ns and 24 % at 800 ns
+(enc200, enc800 at tt, extracted core), and enc200 at tt fell from 5715 e- to 5186 e- (schematic,
+before the shaper resistors were retuned).
+
+Sallen-Key margin: third attempt
+--------------------------------
+
+A range-switched nulling resistor met sk_pm. RZ is 4.9 kohm for the 200 ns range, and a pfet
+switch on sel800_b puts a second 4.9 kohm in parallel at 800 ns (2.6 kohm with the switch), where
+the lighter load needs a lower zero. The worst margin is now 58.9 degrees (ss_cold, 200 ns,
+code 7) over the five corners (sign-off run on the schematic).
+
+Trim span at the fast corners
+-----------------------------
+
+Once the 200 ns range ran at its proper time constants, ff at code 7 peaked at 190 ns at 27 C
+and ss at code 0 at 200 ns, and the range drifts by -5 % to +8 % from 27 C to -20 C and 70 C
+(trim bench). The range banks were centred between those two ends, so tpeak_200ns reads
+180.9 ns at ff_cold and 217.2 ns at ss_hot (schematic): met, with under 1 % of margin at ff_cold.
+A wider trim law is the lever if the drawn core moves it.
