@@ -10,7 +10,7 @@ PYTHON ?= python3
 
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all netlist subckt layout layout-picture gate-resistance sim test signoff check demo powerup-mismatch crossings clean
+.PHONY: all netlist subckt layout extracted layout-picture gate-resistance sim test signoff check demo powerup-mismatch crossings clean
 
 all: netlist
 
@@ -39,6 +39,14 @@ build/layout/csa_core.mag: layout/csa_core.tcl
 	cd build/layout && rm -f *.mag csa_core.gds && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/csa_core.tcl > magic.log 2>&1
 	@test -s $@ || { echo "no layout from layout/csa_core.tcl, see build/layout/magic.log"; exit 1; }
 
+# Magic's extraction of the drawn core with each device's parallel fingers merged, which the
+# channel's benches simulate (about nine times faster than finger by finger)
+extracted: build/extracted/csa_core.merged.spice
+
+build/extracted/csa_core.merged.spice: build/layout/csa_core.mag build/cells/csa_core.spice
+	signoff extract signoff/csa_core.toml csa_core
+	$(PYTHON) -m meas.fingers build/extracted/csa_core.spice $@
+
 layout-picture: layout
 	$(PYTHON_EXE) layout/picture.py build/layout/csa_core.gds doc/csa_core_layout.png
 
@@ -47,27 +55,27 @@ gate-resistance: layout netlist
 	signoff extract signoff/csa_core.toml csa_core
 	$(PYTHON) -m meas.gate_resistance --cell build/layout/$$(cat build/layout/pair_cell).mag
 
-sim: netlist layout
+sim: netlist layout extracted
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist subckt layout
+signoff: netlist subckt layout extracted
 	signoff run $(CONFIG)
 
 # what CI runs: tests, the whole sign-off of each configuration, then the open items
-check: netlist subckt layout test
+check: netlist subckt layout extracted test
 	signoff run $(CONFIG)
 	signoff run signoff/csa_core.toml
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-demo: netlist layout
+demo: netlist layout extracted
 	$(PYTHON) -m benches.demo
 
 # power-up at ten mismatch samples, both ranges; too long for CI, recorded in doc/powerup.rst
-powerup-mismatch: netlist layout
+powerup-mismatch: netlist layout extracted
 	signoff sim -j 2 benches/powerup_mismatch.toml powerup --corner tt --samples 10
 
 clean:
@@ -77,7 +85,7 @@ clean:
 CROSSINGS := x_ff_3v0_hot x_ss_cold_rc_low x_ff_cold_rc_high
 CROSSING_BENCHES := csa_loop sk_loop buf_loop pulse powerup
 
-crossings: netlist subckt layout
+crossings: netlist subckt layout extracted
 	@mkdir -p build/crossings
 	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 	    echo "== $$bench at $$corner"; \

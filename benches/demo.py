@@ -27,7 +27,7 @@ for range_, label in ((0, "200 ns range"), (1, "800 ns range")):
 
 axes.set_xlabel("time after the charge (us)")
 axes.set_ylabel("output above idle (mV)")
-axes.set_title("100 fC at 270 pF, tt, 3.3 V, 27 C, trim code 3 (schematic)")
+axes.set_title("100 fC at 270 pF, tt, 3.3 V, 27 C, code 3 (extracted CSA core)")
 axes.set_xlim(-0.2, 4)
 axes.grid(True, alpha=0.3)
 axes.legend()

@@ -2,7 +2,8 @@ Design review
 =============
 
 The channel plan was reviewed before any circuit existed, by reviewers who worked concrete cases
-through it with hand calculations. A second review of the plan added two cases (rows 10 and 11).
+through it with hand calculations. A second review of the plan added two cases (rows 10 and 11),
+and the review of the first channel's measurements added rows 12 to 19.
 This table keeps each case, how much it matters, what was done about it, and the bench or run that
 now covers it. A case whose covering run is not built yet says so, and stands in the pending list.
 
@@ -84,9 +85,13 @@ now covers it. A case whose covering run is not built yet says so, and stands in
        channel makes a false pulse in its neighbours. The same return closes a positive DC loop
        through the reference DAC's 1 kohm (found in csa_loop, see the failure notes).
      - Blocks a multichannel chip
-     - Not fixed yet. The fix needs a second reference pin (the CSA reference apart from the
-       shaper returns), which changes the channel's ports, and a two-channel cross-talk bench.
-     - Not built: listed in the pending list
+     - The shaper's returns (Rd and the dividers of the gain-of-2 stage and the buffer) go to a
+       pin of their own, vrefs, through a per-channel follower (ref_buf), so that neither vref
+       nor the shared vrefs pin carries signal current. Mf and its copies sit on a gate line
+       held on chip (800 kohm and 50 pF from the vgf pin). The first channel read 0.28 % on the
+       two-channel bench at tt, the held gate line 0.146 %, and the follower 0.004 %
+       (schematic, signoff sim of xtalk).
+     - xtalk at every corner (crosstalk row, at most 0.1 %); csa_loop; ref_loop
    * - 11
      - The residual and model-error figures have only an upper limit, so a negative (undershoot
        or low) error would pass.
@@ -94,3 +99,71 @@ now covers it. A case whose covering run is not built yet says so, and stands in
      - Both figures are magnitudes, taken before any worst case is picked, and their tests use a
        known positive and a known negative error.
      - tests/test_residual.py; the model bench is not built yet
+   * - 12
+     - The 200 ns range loses half its gain and its noise is the shaper's. At 270 pF the CSA's
+       rise (about 60 ns) is longer than the 200 ns shaper's time constants, so the CR node keeps
+       47 mV of a 257 mV step at 400 fC, the gain is 0.36 mV/fC and enc_200ns reads 7024 e- at
+       ff_hot.
+     - Misses enc_200ns
+     - A lighter load mirror bought phase margin at 0 pF, which paid for Cc 2 pF and two
+       pole-zero copies (Cd = 2 Cf); the CR stage's follower has a gain of 2 and the buffer's
+       gain is 2. The 20 ns aim is not reached: the rise is 79 ns (10 % to 90 %) at 200 ns, and
+       25 % of the noise power comes after the CSA (see the failure notes).
+     - enc200 and enc800 at every corner, whose logs print csa_rise_ns and post_csa_share_pct
+   * - 13
+     - sk_pm reads 43.6 degrees at ff_hot, 200 ns, code 0, where the first Sallen-Key stage
+       drives the second's 1.65 kohm input.
+     - Misses sk_pm
+     - A range-switched nulling resistor: 4.9 kohm at 200 ns, 2.6 kohm at 800 ns (third
+       recorded attempt).
+     - sk_loop at every corner, both ranges, codes 0 and 7
+   * - 14
+     - The residual reads 1.14 % at ss_hot: the copies of Mf see the CR node's swing on their
+       drains while Mf's drain sits at vref.
+     - Misses residual
+     - Met after the front-end changes of row 12 (0.43 % worst on the schematic). The cause is
+       smaller but not removed: the copies' drains still swing with the CR node. At ss_hot and
+       400 fC Mf's drain-source voltage peaks at 358 mV and the copies' at 212 mV, and both stay
+       above 110 mV, in weak-inversion saturation, where the drain sets the current only through
+       the (1 - exp(-Vds/UT)) term, about 1 % here (a one-off deck at ss_hot on the schematic,
+       not kept). A drain node held at vref was not built, because every current conveyor
+       worked through on paper adds the noise of its own bias currents at the CR node.
+     - residual at every corner; residual_mismatch, 10 samples
+   * - 15
+     - The DC point needs true gmin stepping at tt and fails every method in some mismatch
+       samples, and ngspice's transient fallback then starts the run in a false state, which a
+       plain deck does not refuse.
+     - Hides misses
+     - Nodesets in the bench fixture; every deck checks its start state and quits with status 1
+       outside its windows; the command benches refuse a log with failed stepping or the
+       fallback. The 200 ns range's DC point under mismatch stays open (pending list).
+     - every bench; tests/test_spice.py on stored logs
+   * - 16
+     - A power-up row timed against the run's own final value passes a channel that powers up
+       into a false state, and a baseline still drifting at the end counts as settled.
+     - Hides misses
+     - The power-up bench solves the DC point in the same run, prints the settled baseline's
+       distance from it and the time to come within 1 mV of it, and fails on a drift over 0.2 mV
+       in the last tenth of the record.
+     - powerup at every corner, both ranges (powerup_dist and powerup_settle rows);
+       make powerup-mismatch
+   * - 17
+     - Devices copied with m share one mismatch draw in ngspice, so the output buffer's m = 19
+       and m = 20 devices hid their own spread.
+     - Hides misses
+     - Split into separate instances.
+     - baseline_sigma (30 samples); residual_mismatch (10 samples)
+   * - 18
+     - The kit's MOS models have no gate resistance and the core is extracted with capacitance
+       only, so the input pair's poly fingers add noise that no netlist shows.
+     - Hides noise
+     - Each side's gate resistance is computed from the drawn fingers (0.48 ohm, every finger
+       contacted at both ends) and put in series with that side's gates in the ENC benches on
+       the extracted core.
+     - enc800 and enc200 (rg_in_ohm and rg_vref_ohm in their logs); tests/test_gate_resistance.py
+   * - 19
+     - The channel must work at the crossings that the specification's ranges allow, not only at
+       the five sign-off corners.
+     - Hides misses
+     - Each block's shortest bench runs at three crossings outside CI.
+     - make crossings, recorded in doc/crossings.rst

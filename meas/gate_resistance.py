@@ -143,7 +143,8 @@ def side_ohm(kit: Kit, device: list, devices: int) -> float:
 
 
 def devices_by_gate(netlist: str, width: float, length: float, nf: int) -> Counter:
-    """Generated devices on each gate net, from the fingers of an extracted netlist."""
+    """Generated devices on each gate net, from the fingers of an extracted netlist (merged
+    fingers count m times)."""
     counted = Counter()
     for line in netlist.splitlines():
         fields = line.split()
@@ -152,7 +153,7 @@ def devices_by_gate(netlist: str, width: float, length: float, nf: int) -> Count
         size = dict(field.split("=", 1) for field in fields if "=" in field)
         try:
             if abs(float(size["w"]) - width) < 1e-6 and abs(float(size["l"]) - length) < 1e-6:
-                counted[fields[2]] += 1
+                counted[fields[2]] += int(size.get("m", 1))
         except (KeyError, ValueError):
             raise MeasurementError(f"extracted device without w or l: {line.strip()!r}") from None
     return Counter({net: count / nf for net, count in counted.items()})

@@ -117,3 +117,10 @@ def test_gate_resistors_need_the_cell_and_its_pair():
         rg.insert_gate_resistors(NETLIST, "csa_core", {"in": 0.5}, 10, 1)
     with pytest.raises(MeasurementError):
         rg.insert_gate_resistors(NETLIST.replace("w=20 l=1\nX2", "l=1\nX2"), "csa_core", {"in": 0.5}, 20, 1)
+
+
+def test_merged_fingers_count_m_times(cases):
+    netlist = (cases / "pair_fingers.spice").read_text()
+    found = rg.devices_by_gate(netlist, 20, 1, 2)
+    merged = "X9 tail in f1 tail sky130_fd_pr__pfet_g5v0d10v5 ad=2.9 pd=20.29 as=2.9 ps=20.29 w=20 l=1 m=%d\n" % (2 * found["in"])
+    assert rg.devices_by_gate(merged, 20, 1, 2)["in"] == found["in"]
