@@ -14,7 +14,7 @@ C {devices/ipin.sym} -400 -20 0 0 {name=p7 lab=sel800_b}
 C {devices/iopin.sym} -400 10 0 0 {name=p8 lab=ibn}
 C {devices/iopin.sym} -400 40 0 0 {name=p9 lab=vdda}
 C {devices/iopin.sym} -400 70 0 0 {name=p10 lab=vssa}
-T {CR differentiator with pole-zero cancellation and a gain-of-2 stage} 0 -440 0 0 0.35 0.35 {}
+T {CR differentiator with pole-zero cancellation and a gain-of-2.5 stage} 0 -440 0 0 0.35 0.35 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=Cd1 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 lab=vd}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l2 lab=in}
@@ -159,13 +159,13 @@ C {devices/capa.sym} 0 1040 0 0 {name=Cw_out value=40f m=1}
 C {devices/lab_pin.sym} 0 1010 0 0 {name=l80 lab=out}
 C {devices/lab_pin.sym} 0 1070 0 0 {name=l81 lab=vssa}
 T {to the first Sallen-Key, 200 um met2} 70 1080 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 420 1040 0 0 {name=Ra W=2 L=18 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 420 1040 0 0 {name=Ra W=2 L=21.6 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 420 1010 0 0 {name=l82 lab=inm}
 C {devices/lab_pin.sym} 420 1070 0 0 {name=l83 lab=fb}
 C {devices/lab_pin.sym} 400 1040 0 0 {name=l84 lab=vssa}
-T {gain of 2 after the CR node, so the shaper and buffer noise counts half} 490 1080 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 840 1040 0 0 {name=Rb W=2 L=18 model=res_high_po spiceprefix=X mult=1}
+T {gain of 2.5 after the CR node, so the shaper and buffer noise counts 0.4} 490 1080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 840 1040 0 0 {name=Rb W=2 L=14.4 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 840 1010 0 0 {name=l85 lab=vref}
 C {devices/lab_pin.sym} 840 1070 0 0 {name=l86 lab=inm}
 C {devices/lab_pin.sym} 820 1040 0 0 {name=l87 lab=vssa}
-T {3 kohm each: 5 nV/rtHz, under the amplifier's own} 910 1080 0 0 0.2 0.2 {}
+T {3.6 k and 2.4 k: 1.4 k parallel, 4.9 nV/rtHz, under the amplifier's own} 910 1080 0 0 0.2 0.2 {}

@@ -8,24 +8,36 @@ SKY130 g5v0d10v5 devices, res_high_po and cap_mim_m3_1 at 3.3 V, and is meant as
 multichannel chip. Its main figure is the equivalent noise charge (ENC) with a 270 pF detector.
 
 ```
-            Cf 1 pF                                   range, trim[2:0]
-          +--||--+                                          |
-          +-[Mf]-+ vgf                                      v
- in ------| CSA  |-- vcsa --[ Cd, 4 Mf copies, Rd ]--vd--[x1]--[ SK1 ]--[ SK2 ]--[ R5 C5 ]--[ x4 ]-- out
- APD      |      |                                                                                 5 pF +
- 270 pF   +------+                                                                               sampling switch
+            Cf 1 pF                                             range, trim[2:0]
+          +--||--+                                                   |
+          +-[Mf]-+ vgf_hold                                          v
+ in ------| CSA  |-- vcsa --[ Cd, 2 Mf copies, Rd ]--vd--[x2.5]-[ SK1 ]--[ SK2 ]--[ R5 C5 ]--[ x2 ]-- out
+ APD      |      |                          |                  |                        |        5 pF +
+ 270 pF   +------+                          +------ vrefs_int -+------------------------+  sampling switch
+                                                        ^
+                                              vrefs --[x1] reference follower
 ```
 
 The detector's electrons are integrated on a 1 pF MIM capacitor. A PMOS MOS resistor (Mf) in its
-own n-well on the CSA output discharges it with a time constant of 0.5 us to 1 us, and four identical
-copies of Mf across Cd = 4 pF in the CR stage cancel that pole, all on one gate voltage (vgf) set
-by an on-chip replica. The five gates sit on a line of their own in each channel, fed from the vgf
-pin through 800 kohm and held by 50 pF, so that the charge a hit puts on them stays off the pin
-that a chip shares between its channels. The CSA is a folded cascode with a PMOS input pair of 8 mm a side at
-1.8 mA each. Degenerated bleeding sinks of 2.35 mA take the pair's current at the folding nodes,
-so the folded branches run at only 0.55 mA, and the output resistance and with it the open-loop
-gain stay high. Range (200 ns or 800 ns) switches the
-resistor banks, and a 3-bit trim code scales every integrator capacitor by 0.77 + 0.083 code.
+own n-well on the CSA output discharges it with a time constant of 0.5 us to 1 us, and two
+identical copies of Mf across Cd = 2 pF in the CR stage cancel that pole, all on one gate voltage
+set by an on-chip replica from the vgf pin. The three gates sit on a line of their own in each
+channel, fed from the vgf pin through 800 kohm and held by 50 pF, so that the charge a hit puts on
+them stays off the pin that a chip shares between its channels.
+
+The CSA is a folded cascode with a PMOS input pair of 8 mm a side at 1.8 mA each. Degenerated
+bleeding sinks of 2.35 mA take the pair's current at the folding nodes, so the folded branches run
+at only 0.55 mA, and the output resistance and with it the open-loop gain stay high. Its load
+mirror is kept small (200 um a side behind 730 ohm of degeneration) so that the mirror pole stays
+well above the 0 pF crossover, which lets a 2 pF compensation capacitor hold the phase margin and
+keeps the CSA's rise at 270 pF to about 80 ns.
+
+After the CR node a gain-of-2.5 stage drives the two Sallen-Key stages, and the output buffer has a
+gain of 2, so the noise of the later stages counts 0.4 of what it did at the CSA's own gain. Rd and the dividers of both gain stages
+return their current to vrefs_int, the output of a per-channel follower of the vrefs pin, so that
+neither the CSA's reference vref nor the shared vrefs pin carries signal current. Range (200 ns or
+800 ns) switches the resistor banks, and a 3-bit trim code scales every integrator capacitor by
+0.77 + 0.083 code.
 
 ## Results
 
@@ -101,8 +113,8 @@ strapped to in) is caught by LVS.
 | out | vref + idle + up to 0.45 V | shaped pulse, drives 5 pF and a sampling switch |
 | range | 0 or vdda | 0 selects 200 ns, 1 selects 800 ns |
 | trim2, trim1, trim0 | 0 or vdda | capacitor trim code, 3 nominal |
-| vref | 1.3 V | CSA reference and shaper baseline, from the chip's reference DAC (bypass 100 nF) |
-| vrefs | 1.3 V | shaper reference for Rd and the buffer's divider, from the reference DAC (bypass 100 nF); each channel returns about 6 uA into it |
+| vref | 1.3 V | CSA reference and the vgf replica's source, from the chip's reference DAC (bypass 100 nF); each channel draws the replica's 0.5 uA from it |
+| vrefs | 1.3 V | shaper reference, from the reference DAC (bypass 100 nF); it drives only the input gate of each channel's reference follower, which takes the shaper's return currents (about 11 uA of DC at 800 ns with 100 nA of leakage) from the supply |
 | vgf | 0.17 V to 0.41 V | Mf gate bias; sink 0.5 uA per channel from the pin, the on-chip replica sets the voltage; the gates settle to it with a 40 us time constant |
 | ibias | about 1 V | master bias, source 10 uA into the pin |
 | vdda, vssa | 3.0 V to 3.6 V | supply |
@@ -114,21 +126,22 @@ A fresh machine of this kind needs two commands, from the repository root:
 | Command | What it does |
 |---|---|
 | `make demo` | netlists the cells and shoots 100 fC through the channel in both ranges at tt, printing the peak and peaking time and writing doc/pulse.png |
-| `bash .ci/run` | installs scipy, matplotlib and pytest, then runs `make check`: netlists, the measurement tests, the whole `signoff run signoff/ledrion.toml` and the pending list |
+| `bash .ci/run` | installs scipy, matplotlib and pytest, then runs `make check`: netlists, the drawn core and its extraction, the measurement tests, the whole `signoff run` of signoff/ledrion.toml and of signoff/csa_core.toml, and the pending list |
 
 The project needs ngspice, xschem, the SKY130 kit under `$PDK_ROOT` and `signoff`, the sign-off
 command of this machine. signoff runs every bench at the five corners of the specification and
 judges each figure against the locked limits; its last line is the verdict, and only
 `SIGNOFF PASS` is signed off. Anything not met yet stands in `signoff/pending`, which CI prints.
 While designing, `make sim BENCH=pulse CORNER=tt` runs one bench at one corner, and
-`make powerup-mismatch` runs the power-up bench at ten mismatch samples, outside CI
-(doc/powerup.rst).
+`make powerup-mismatch` runs the power-up bench at ten mismatch samples and `make crossings`
+runs each block's shortest bench at three corner crossings, both outside CI (doc/powerup.rst,
+doc/crossings.rst).
 
 ## Layout of the repository
 
 | Folder | Holds |
 |---|---|
-| cells/ | the xschem leaf cells and their symbols: bias, csa_core, csa_load, cr_pz, sallen_key, out_buf, ctl |
+| cells/ | the xschem leaf cells and their symbols: bias, csa_core, csa_load, cr_pz, sallen_key, out_buf, ctl, ref_buf |
 | spice/ | ledrion.spice, the channel above the leaves, with every loop also brought out |
 | benches/ | ngspice decks, the fixture they share (detector, references, output load), the command benches and their readers |
 | layout/ | csa_core.tcl, the CSA core drawn in Magic with the kit's device generators, and the script for its picture |
@@ -151,10 +164,10 @@ windows before any charge and quits with an error on a false state (doc/powerup.
 |---|---|
 | pulse | gain and peaking time at 100 fC, 800 ns, code 3; idle level; vgf and Mf's drain-source voltage |
 | trim | finds the code for each range at 27 C for the corner's process, then the peaking time at the corner |
-| enc800, enc200 | find their own code the same way, then ENC: the .noise output from 1 kHz to 1 GHz over the peak per electron of a 10 fC pulse; the log lists the largest contributors |
+| enc800, enc200 | find their own code the same way, then ENC: the .noise output from 1 kHz to 1 GHz over the peak per electron of a 10 fC pulse, with the drawn pair's gate resistance in series with its gates; the log lists the largest contributors, the CSA's rise at 270 pF and the share of noise power after the CSA |
 | inl800, inl200 | best-line nonlinearity of the peaks from 4 fC to 400 fC, of full scale |
 | residual | finds its code, then the output 3 us after the peak of 400 fC, as a magnitude of the peak |
-| csa_loop, sk_loop, buf_loop | loop gain by double injection at each amplifier's out/fb break, phase margin |
+| csa_loop, sk_loop, buf_loop, ref_loop | loop gain by double injection at each amplifier's out/fb break, phase margin |
 | power | supply power from a transient of the idle channel, bench bias currents included |
 | baseline | idle output above vref, for the mismatch row |
 | powerup | supply, references and bias currents ramped from zero in 10 us; the baseline's distance from the DC point after 1.5 ms and its settling time, in both ranges |
