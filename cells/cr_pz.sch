@@ -44,11 +44,11 @@ C {devices/lab_pin.sym} 840 230 0 0 {name=l25 lab=vd}
 C {devices/lab_pin.sym} 840 290 0 0 {name=l26 lab=vref}
 C {devices/lab_pin.sym} 820 260 0 0 {name=l27 lab=vssa}
 T {Rd 81 kohm: the chain peaks at 800 ns at code 3} 910 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1260 260 0 0 {name=Rdx W=1 L=35.99 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1260 260 0 0 {name=Rdx W=1 L=34.84 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1260 230 0 0 {name=l28 lab=vd}
 C {devices/lab_pin.sym} 1260 290 0 0 {name=l29 lab=rdx}
 C {devices/lab_pin.sym} 1240 260 0 0 {name=l30 lab=vssa}
-T {200 ns range: 10.4 kohm with Rd} 1330 300 0 0 0.2 0.2 {}
+T {200 ns range: 10.1 kohm with Rd} 1330 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1680 260 0 0 {name=Msn W=20 L=0.5 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=R5b W=1 L=72.46 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=R5b W=1 L=72.85 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 lab=in}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l2 lab=r5m}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l3 lab=vssa}
@@ -22,7 +22,7 @@ C {devices/lab_pin.sym} 420 0 0 1 {name=l7 lab=vssa}
 T {range switch, 0.13 to 0.2 k at ss
 -20 C with the node at 1.3 to 1.45
 V, so it sits inside R5a} 340 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 800 0 0 0 {name=R5a W=1 L=13.98 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 800 0 0 0 {name=R5a W=1 L=13.59 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 800 -30 0 0 {name=l8 lab=r5m}
 C {devices/lab_pin.sym} 800 30 0 0 {name=l9 lab=n5}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l10 lab=vssa}
@@ -33,24 +33,24 @@ C {devices/lab_pin.sym} 1200 -30 0 0 {name=l11 lab=n5}
 C {devices/lab_pin.sym} 1200 30 0 0 {name=l12 lab=vssa}
 T {about 170 um of met2 at 0.12 fF/um,
 R5 and C5 bank to the pair gates} 1140 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 400 0 0 {name=C5f model=cap_mim_m3_1 W=37.33 L=37.33 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 400 0 0 {name=C5f model=cap_mim_m3_1 W=36.02 L=36.02 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 370 0 0 {name=l13 lab=n5}
 C {devices/lab_pin.sym} 0 430 0 0 {name=l14 lab=vssa}
-T {0.77 Cu less the 0.27 pF already on
+T {0.72 Cu less the 0.27 pF already on
 n5 (pair gates, wires, resistor), Cu
 = 4 pF} -60 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 400 0 0 {name=C5t0 model=cap_mim_m3_1 W=12.73 L=12.73 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 400 0 0 {name=C5t0 model=cap_mim_m3_1 W=14.00 L=14.00 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 370 0 0 {name=l15 lab=n5}
 C {devices/lab_pin.sym} 400 430 0 0 {name=l16 lab=p0}
-T {0.083 Cu} 340 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 400 0 0 {name=C5t1 model=cap_mim_m3_1 W=18.07 L=18.07 MF=1 spiceprefix=X}
+T {0.1 Cu} 340 450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 400 0 0 {name=C5t1 model=cap_mim_m3_1 W=19.88 L=19.88 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 370 0 0 {name=l17 lab=n5}
 C {devices/lab_pin.sym} 800 430 0 0 {name=l18 lab=p1}
-T {0.166 Cu} 740 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 400 0 0 {name=C5t2 model=cap_mim_m3_1 W=25.62 L=25.62 MF=1 spiceprefix=X}
+T {0.2 Cu} 740 450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 400 0 0 {name=C5t2 model=cap_mim_m3_1 W=28.18 L=28.18 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 370 0 0 {name=l19 lab=n5}
 C {devices/lab_pin.sym} 1200 430 0 0 {name=l20 lab=p2}
-T {0.332 Cu} 1140 450 0 0 0.2 0.2 {}
+T {0.4 Cu} 1140 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 800 0 0 {name=M10 W=4 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

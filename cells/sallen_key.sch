@@ -21,7 +21,7 @@ C {devices/iopin.sym} -400 -80 0 0 {name=p14 lab=vssa}
 T {range bank} -60 -520 0 0 0.4 0.4 {}
 T {trim bank} -60 -170 0 0 0.4 0.4 {}
 T {shaper amplifier} 4140 -520 0 0 0.4 0.4 {}
-C {sky130_fd_pr/res_high_po.sym} 0 -400 0 0 {name=R1B W=2 L=57.23 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 -400 0 0 {name=R1B W=2 L=57.54 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 -430 0 1 {name=l1 lab=in}
 C {devices/lab_pin.sym} 0 -370 0 1 {name=l2 lab=r1tap}
 C {devices/lab_pin.sym} -20 -400 0 0 {name=l3 lab=vssa}
@@ -49,14 +49,14 @@ C {devices/lab_pin.sym} 620 -400 0 1 {name=l11 lab=vdda}
 T {wide: conducts 1.5 to 2.0 V} 540 -350 0 0 0.2 0.2 {}
 T {at ss 3.0 V -20 C} 540 -330 0 0 0.2 0.2 {}
 T {TG 42 ohm tt, 80 max} 540 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 900 -400 0 0 {name=R1A W=2 L=11.05 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 900 -400 0 0 {name=R1A W=2 L=10.74 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 900 -430 0 1 {name=l12 lab=r1tap}
 C {devices/lab_pin.sym} 900 -370 0 1 {name=l13 lab=mid}
 C {devices/lab_pin.sym} 880 -400 0 0 {name=l14 lab=vssa}
 T {200 ns part, 1.65 kohm} 840 -350 0 0 0.2 0.2 {}
 T {plus 42 ohm switch:} 840 -330 0 0 0.2 0.2 {}
 T {chain peaks at 200 ns, code 3} 840 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 -400 0 0 {name=R2B W=2 L=57.23 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1200 -400 0 0 {name=R2B W=2 L=57.54 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 -430 0 1 {name=l15 lab=mid}
 C {devices/lab_pin.sym} 1200 -370 0 1 {name=l16 lab=r2tap}
 C {devices/lab_pin.sym} 1180 -400 0 0 {name=l17 lab=vssa}
@@ -81,45 +81,45 @@ C {devices/lab_pin.sym} 1780 -400 0 0 {name=l23 lab=sel800}
 C {devices/lab_pin.sym} 1820 -370 0 1 {name=l24 lab=r2tap}
 C {devices/lab_pin.sym} 1820 -400 0 1 {name=l25 lab=vdda}
 T {same as MR1P} 1740 -350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2100 -400 0 0 {name=R2A W=2 L=11.05 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2100 -400 0 0 {name=R2A W=2 L=10.74 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2100 -430 0 1 {name=l26 lab=r2tap}
 C {devices/lab_pin.sym} 2100 -370 0 1 {name=l27 lab=plus}
 C {devices/lab_pin.sym} 2080 -400 0 0 {name=l28 lab=vssa}
 T {200 ns part, 1.65 kohm} 2040 -350 0 0 0.2 0.2 {}
 T {plus 42 ohm switch} 2040 -330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -50 0 0 {name=C1F1 model=cap_mim_m3_1 W=29.58 L=29.58 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -50 0 0 {name=C1F1 model=cap_mim_m3_1 W=28.54 L=28.54 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -80 0 1 {name=l29 lab=mid}
 C {devices/lab_pin.sym} 0 -20 0 1 {name=l30 lab=out}
-T {0.77 Cu = 7.55 pF in four} -60 0 0 0 0.2 0.2 {}
+T {0.72 Cu = 7.06 pF in four} -60 0 0 0 0.2 0.2 {}
 T {less 0.48 pF of switch} -60 20 0 0 0.2 0.2 {}
 T {and wire load on mid} -60 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -50 0 0 {name=C1F2 model=cap_mim_m3_1 W=29.58 L=29.58 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -50 0 0 {name=C1F2 model=cap_mim_m3_1 W=28.54 L=28.54 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 -80 0 1 {name=l31 lab=mid}
 C {devices/lab_pin.sym} 300 -20 0 1 {name=l32 lab=out}
 T {same as C1F1} 240 0 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -50 0 0 {name=C1F3 model=cap_mim_m3_1 W=29.58 L=29.58 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -50 0 0 {name=C1F3 model=cap_mim_m3_1 W=28.54 L=28.54 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 -80 0 1 {name=l33 lab=mid}
 C {devices/lab_pin.sym} 600 -20 0 1 {name=l34 lab=out}
 T {same as C1F1} 540 0 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -50 0 0 {name=C1F4 model=cap_mim_m3_1 W=29.58 L=29.58 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -50 0 0 {name=C1F4 model=cap_mim_m3_1 W=28.54 L=28.54 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 -80 0 1 {name=l35 lab=mid}
 C {devices/lab_pin.sym} 900 -20 0 1 {name=l36 lab=out}
 T {same as C1F1} 840 0 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -50 0 0 {name=C2F1 model=cap_mim_m3_1 W=27.93 L=27.93 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -50 0 0 {name=C2F1 model=cap_mim_m3_1 W=26.81 L=26.81 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 -80 0 1 {name=l37 lab=plus}
 C {devices/lab_pin.sym} 1200 -20 0 1 {name=l38 lab=vssa}
-T {0.77 Cu = 7.55 pF in four} 1140 0 0 0 0.2 0.2 {}
+T {0.72 Cu = 7.06 pF in four} 1140 0 0 0 0.2 0.2 {}
 T {less 1.24 pF on plus,} 1140 20 0 0 0.2 0.2 {}
 T {mostly the M1 gate} 1140 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -50 0 0 {name=C2F2 model=cap_mim_m3_1 W=27.93 L=27.93 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -50 0 0 {name=C2F2 model=cap_mim_m3_1 W=26.81 L=26.81 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 -80 0 1 {name=l39 lab=plus}
 C {devices/lab_pin.sym} 1500 -20 0 1 {name=l40 lab=vssa}
 T {same as C2F1} 1440 0 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 -50 0 0 {name=C2F3 model=cap_mim_m3_1 W=27.93 L=27.93 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 -50 0 0 {name=C2F3 model=cap_mim_m3_1 W=26.81 L=26.81 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1800 -80 0 1 {name=l41 lab=plus}
 C {devices/lab_pin.sym} 1800 -20 0 1 {name=l42 lab=vssa}
 T {same as C2F1} 1740 0 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 -50 0 0 {name=C2F4 model=cap_mim_m3_1 W=27.93 L=27.93 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 -50 0 0 {name=C2F4 model=cap_mim_m3_1 W=26.81 L=26.81 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2100 -80 0 1 {name=l43 lab=plus}
 C {devices/lab_pin.sym} 2100 -20 0 1 {name=l44 lab=vssa}
 T {same as C2F1} 2040 0 0 0 0.2 0.2 {}
@@ -138,10 +138,10 @@ C {devices/lab_pin.sym} 3000 -80 0 1 {name=l49 lab=plus}
 C {devices/lab_pin.sym} 3000 -20 0 1 {name=l50 lab=vssa}
 T {300 um met2} 2940 0 0 0 0.2 0.2 {}
 T {at 0.1 fF/um} 2940 20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 250 0 0 {name=C1B0 model=cap_mim_m3_1 W=20.02 L=20.02 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 250 0 0 {name=C1B0 model=cap_mim_m3_1 W=22.02 L=22.02 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 220 0 1 {name=l51 lab=mid}
 C {devices/lab_pin.sym} 0 280 0 1 {name=l52 lab=c1_0}
-T {0.083 Cu = 0.81 pF} -60 300 0 0 0.2 0.2 {}
+T {0.1 Cu = 0.98 pF} -60 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 250 0 0 {name=MC1N0 W=30 L=0.5 nf=5 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -161,10 +161,10 @@ C {devices/lab_pin.sym} 620 280 0 1 {name=l59 lab=out}
 C {devices/lab_pin.sym} 620 250 0 1 {name=l60 lab=vdda}
 T {Ron C under 0.35 ns} 540 300 0 0 0.2 0.2 {}
 T {at ss 3.0 V -20 C} 540 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 250 0 0 {name=C2B0 model=cap_mim_m3_1 W=20.02 L=20.02 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 250 0 0 {name=C2B0 model=cap_mim_m3_1 W=22.02 L=22.02 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 220 0 1 {name=l61 lab=plus}
 C {devices/lab_pin.sym} 900 280 0 1 {name=l62 lab=c2_0}
-T {0.083 Cu = 0.81 pF} 840 300 0 0 0.2 0.2 {}
+T {0.1 Cu = 0.98 pF} 840 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 250 0 0 {name=MC2N0 W=8 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -175,10 +175,10 @@ C {devices/lab_pin.sym} 1220 280 0 1 {name=l65 lab=vssa}
 C {devices/lab_pin.sym} 1220 250 0 1 {name=l66 lab=vssa}
 T {Vgs = vdda:} 1140 300 0 0 0.2 0.2 {}
 T {Ron C about 0.2 ns} 1140 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 550 0 0 {name=C1B1 model=cap_mim_m3_1 W=28.37 L=28.37 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 550 0 0 {name=C1B1 model=cap_mim_m3_1 W=31.21 L=31.21 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 520 0 1 {name=l67 lab=mid}
 C {devices/lab_pin.sym} 0 580 0 1 {name=l68 lab=c1_1}
-T {0.166 Cu = 1.63 pF} -60 600 0 0 0.2 0.2 {}
+T {0.2 Cu = 1.96 pF} -60 600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 550 0 0 {name=MC1N1 W=60 L=0.5 nf=10 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -198,10 +198,10 @@ C {devices/lab_pin.sym} 620 580 0 1 {name=l75 lab=out}
 C {devices/lab_pin.sym} 620 550 0 1 {name=l76 lab=vdda}
 T {Ron C under 0.35 ns} 540 600 0 0 0.2 0.2 {}
 T {at ss 3.0 V -20 C} 540 620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 550 0 0 {name=C2B1 model=cap_mim_m3_1 W=28.37 L=28.37 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 550 0 0 {name=C2B1 model=cap_mim_m3_1 W=31.21 L=31.21 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 520 0 1 {name=l77 lab=plus}
 C {devices/lab_pin.sym} 900 580 0 1 {name=l78 lab=c2_1}
-T {0.166 Cu = 1.63 pF} 840 600 0 0 0.2 0.2 {}
+T {0.2 Cu = 1.96 pF} 840 600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 550 0 0 {name=MC2N1 W=16 L=0.5 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -212,12 +212,12 @@ C {devices/lab_pin.sym} 1220 580 0 1 {name=l81 lab=vssa}
 C {devices/lab_pin.sym} 1220 550 0 1 {name=l82 lab=vssa}
 T {Vgs = vdda:} 1140 600 0 0 0.2 0.2 {}
 T {Ron C about 0.2 ns} 1140 620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 850 0 0 {name=C1B2a model=cap_mim_m3_1 W=28.37 L=28.37 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 850 0 0 {name=C1B2a model=cap_mim_m3_1 W=31.21 L=31.21 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 820 0 1 {name=l83 lab=mid}
 C {devices/lab_pin.sym} 0 880 0 1 {name=l84 lab=c1_2}
-T {0.332 Cu = 3.25 pF} -60 900 0 0 0.2 0.2 {}
+T {0.4 Cu = 3.92 pF} -60 900 0 0 0.2 0.2 {}
 T {as two C1B1 units} -60 920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 850 0 0 {name=C1B2b model=cap_mim_m3_1 W=28.37 L=28.37 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 850 0 0 {name=C1B2b model=cap_mim_m3_1 W=31.21 L=31.21 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 820 0 1 {name=l85 lab=mid}
 C {devices/lab_pin.sym} 300 880 0 1 {name=l86 lab=c1_2}
 T {same as C1B2a} 240 900 0 0 0.2 0.2 {}
@@ -240,12 +240,12 @@ C {devices/lab_pin.sym} 920 880 0 1 {name=l93 lab=out}
 C {devices/lab_pin.sym} 920 850 0 1 {name=l94 lab=vdda}
 T {Ron C under 0.35 ns} 840 900 0 0 0.2 0.2 {}
 T {at ss 3.0 V -20 C} 840 920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 850 0 0 {name=C2B2a model=cap_mim_m3_1 W=28.37 L=28.37 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 850 0 0 {name=C2B2a model=cap_mim_m3_1 W=31.21 L=31.21 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 820 0 1 {name=l95 lab=plus}
 C {devices/lab_pin.sym} 1200 880 0 1 {name=l96 lab=c2_2}
-T {0.332 Cu = 3.25 pF} 1140 900 0 0 0.2 0.2 {}
+T {0.4 Cu = 3.92 pF} 1140 900 0 0 0.2 0.2 {}
 T {as two C2B1 units} 1140 920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 850 0 0 {name=C2B2b model=cap_mim_m3_1 W=28.37 L=28.37 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 850 0 0 {name=C2B2b model=cap_mim_m3_1 W=31.21 L=31.21 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 820 0 1 {name=l97 lab=plus}
 C {devices/lab_pin.sym} 1500 880 0 1 {name=l98 lab=c2_2}
 T {same as C2B2a} 1440 900 0 0 0.2 0.2 {}

@@ -85,7 +85,7 @@ now covers it. A case whose covering run is not built yet says so, and stands in
        channel makes a false pulse in its neighbours. The same return closes a positive DC loop
        through the reference DAC's 1 kohm (found in csa_loop, see the failure notes).
      - Blocks a multichannel chip
-     - The shaper's returns (Rd and the dividers of the gain-of-2 stage and the buffer) go to a
+     - The shaper's returns (Rd and the dividers of the gain-of-2.5 stage and the buffer) go to a
        pin of their own, vrefs, through a per-channel follower (ref_buf), so that neither vref
        nor the shared vrefs pin carries signal current. Mf and its copies sit on a gate line
        held on chip (800 kohm and 50 pF from the vgf pin). The first channel read 0.28 % on the
@@ -106,9 +106,9 @@ now covers it. A case whose covering run is not built yet says so, and stands in
        ff_hot.
      - Misses enc_200ns
      - A lighter load mirror bought phase margin at 0 pF, which paid for Cc 2 pF and two
-       pole-zero copies (Cd = 2 Cf); the CR stage's follower has a gain of 2 and the buffer's
-       gain is 2. The 20 ns aim is not reached: the rise is 79 ns (10 % to 90 %) at 200 ns, and
-       25 % of the noise power comes after the CSA (see the failure notes).
+       pole-zero copies (Cd = 2 Cf); the CR stage's follower has a gain of 2.5 and the buffer's
+       gain is 2. The 20 ns aim is not reached: the rise is about 80 ns (10 % to 90 %) at 200 ns
+       (see the failure notes).
      - enc200 and enc800 at every corner, whose logs print csa_rise_ns and post_csa_share_pct
    * - 13
      - sk_pm reads 43.6 degrees at ff_hot, 200 ns, code 0, where the first Sallen-Key stage

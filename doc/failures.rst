@@ -233,11 +233,18 @@ Noise after the CSA
 -------------------
 
 With the CR node at the CSA's own gain, the Sallen-Key stages and the buffer carried about a
-third of the output noise power at 200 ns. The CR stage's follower is now a gain-of-2 stage and
-the buffer's gain is 2 instead of 4, so the overall gain stays 0.70 mV/fC and the later stages
-count half. The share of noise power after the CSA is now 25 % at 200 ns and 24 % at 800 ns
-(enc200, enc800 at tt, extracted core), and enc200 at tt fell from 5715 e- to 5186 e- (schematic,
-before the shaper resistors were retuned).
+third of the output noise power at 200 ns. The CR stage's follower became a gain-of-2 stage and
+the buffer's gain 2 instead of 4, so the overall gain stayed 0.70 mV/fC and the later stages
+counted half; enc200 at tt fell from 5715 e- to 5186 e- (schematic, before the shaper resistors
+were retuned).
+
+On the extracted core that was not enough: enc_200ns read 6103 e- at ff_hot (sign-off run with
+the drawn core). The extraction puts 49 fF between in and fb, which lowers the gain by 5 %, and
+1.6 pF more on in, and the reference follower adds its own noise; ff at code 7 also peaks at
+193 ns only, so the range runs a little fast there. The gain stage now has a gain of 2.5 (3.6 k
+over 2.4 k), with the buffer left at 2, so the conversion gain rose to 0.86 mV/fC at tt and the
+later stages count 0.4. The 400 fC pulse still ends below vref + 0.45 V, and enc200 at ff_hot
+read 5883 e- in a single run of the bench (extracted core).
 
 Sallen-Key margin: third attempt
 --------------------------------
@@ -252,6 +259,12 @@ Trim span at the fast corners
 
 Once the 200 ns range ran at its proper time constants, ff at code 7 peaked at 190 ns at 27 C
 and ss at code 0 at 200 ns, and the range drifts by -5 % to +8 % from 27 C to -20 C and 70 C
-(trim bench). The range banks were centred between those two ends, so tpeak_200ns reads
-180.9 ns at ff_cold and 217.2 ns at ss_hot (schematic): met, with under 1 % of margin at ff_cold.
-A wider trim law is the lever if the drawn core moves it.
+(trim bench). The range banks were centred between those two ends, so tpeak_200ns read
+180.9 ns at ff_cold and 217.2 ns at ss_hot (schematic), under 1 % of margin. With the drawn core
+and the gain of 2.5 the 200 ns range slowed, ss_hot read 221.7 ns, and recentring left 0.4 % at
+ss_hot and 1 % at ff_cold. The trim reaches less than the process spread at 200 ns because it
+scales only the integrator capacitors, not the CR stage, the CSA's rise or the amplifiers'
+bandwidths: at code 3, ff peaks at 170 ns and ss at 242 ns (27 C), a ratio of 1.42, while code 7
+over code 0 gave about 1.3. The law is now 0.72 + 0.1 code (was 0.77 + 0.083 code), which keeps
+code 3 where it was: ff_cold reads 187.1 ns and ss_hot 214.0 ns (single trim runs, extracted
+core).

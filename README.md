@@ -37,7 +37,7 @@ gain of 2, so the noise of the later stages counts 0.4 of what it did at the CSA
 return their current to vrefs_int, the output of a per-channel follower of the vrefs pin, so that
 neither the CSA's reference vref nor the shared vrefs pin carries signal current. Range (200 ns or
 800 ns) switches the resistor banks, and a 3-bit trim code scales every integrator capacitor by
-0.77 + 0.083 code.
+0.72 + 0.1 code.
 
 ## Results
 
