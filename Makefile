@@ -83,7 +83,7 @@ clean:
 
 # each block's shortest bench at the three corner crossings; too long for CI, recorded in doc/crossings.rst
 CROSSINGS := x_ff_3v0_hot x_ss_cold_rc_low x_ff_cold_rc_high
-CROSSING_BENCHES := csa_loop sk_loop buf_loop pulse powerup
+CROSSING_BENCHES := csa_loop sk_loop buf_loop ref_loop pulse powerup
 
 crossings: netlist subckt layout extracted
 	@mkdir -p build/crossings

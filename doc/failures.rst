@@ -108,13 +108,14 @@ In mismatch sample 2 of the channel before vrefs existed (tt, 800 ns range), dyn
 gmin stepping and source stepping all failed, and ngspice took the end of a transient as the
 operating point: vref at 0.77 V and out 278 mV below it, with exit status 0. A full set of
 nodesets (vref, in, the CSA output, out and vgf) did not rescue that sample, while smaller sets
-did, so nodesets only bias the solver. In the present channel all 30 samples converge in the
-800 ns range, but in the 200 ns range samples 2 and 10 (sample 2 alone without nodesets) fall
-back to vref near 0.85 V, vgf at -0.17 V and out 440 mV to 480 mV below vref. Powered up from
-zero, sample 2 settles to a normal 6.1 mV, so the state belongs to the solver. Every deck now
+did, so nodesets only bias the solver. In the channel with vrefs but before the reference
+follower, all 30 samples converged in the 800 ns range, but in the 200 ns range samples 2 and 10
+(sample 2 alone without nodesets) fell back to vref near 0.85 V, vgf at -0.17 V and out 440 mV
+to 480 mV below vref. Powered up from
+zero, sample 2 settled to a normal 6.1 mV, so the state belonged to the solver. Every deck now
 checks its start state and quits with status 1 outside the windows, and the command benches
-refuse a log that shows failed source stepping or the transient fallback. The 200 ns range's
-DC point under mismatch stays open.
+refuse a log that shows failed source stepping or the transient fallback. In the present channel
+(reference follower, two pole-zero copies, drawn core) every sample converges in both ranges.
 
 Start-state check that passed on an error
 -----------------------------------------

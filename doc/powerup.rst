@@ -19,13 +19,14 @@ every run:
 Operating point under mismatch
 ------------------------------
 
-With the nodesets and the check in place, ``signoff sim signoff/ledrion.toml baseline --corner tt
---samples 30`` converges in every sample of the 800 ns range (29 after true gmin stepping, one
-after dynamic gmin stepping), with a baseline of 60.71 mV mean and 6.64 mV sigma (48.4 mV to
-74.7 mV, schematic). The same run in the 200 ns range (``--at range=0``) converges in 28 samples
-and voids samples 2 and 10, whose DC point falls back to a false state (see the failure notes).
-``signoff sim signoff/ledrion.toml residual --corner tt --samples 10`` converges in every sample
-and reads 0.0067 % to 0.060 % (schematic).
+With the nodesets and the check in place, every mismatch sample of the present channel converges
+without the transient fallback in both ranges: the sign-off run's 30 baseline samples in the
+800 ns range (77.1 mV mean, 3.87 mV sigma above vref) and its 10 residual samples, and
+``signoff sim signoff/ledrion.toml baseline --corner tt --samples 30 --at range=0`` in the
+200 ns range (2.6 mV to 17.1 mV, 3.86 mV sigma), with the CSA core from its extracted layout
+and the other leaves schematic. No log of those runs shows failed source stepping or the
+fallback. In the first channel, samples 2 and 10 of the 200 ns range fell back to a false state
+(see the failure notes).
 
 Start-state windows
 -------------------
@@ -63,22 +64,22 @@ baseline to come within 1 mV of it for good (``settle_us``, at most 1000 us), an
 the last tenth (``drift_mv``). It fails when that drift exceeds 0.2 mV. A run takes about 6 s of
 CPU.
 
-Results at the corners, on the schematic, from
-``signoff sim signoff/ledrion.toml powerup --corner tt,ss_cold,ss_hot,ff_cold,ff_hot``:
+Results at the corners, from the sign-off run (``signoff run signoff/ledrion.toml``; the CSA
+core from its extracted layout, the other leaves schematic):
 
 =======  ======  =============  =======  =========
 Corner   Range   DC point (mV)  dist_mv  settle_us
 =======  ======  =============  =======  =========
-tt       800 ns  60.07          0.0003   812
-tt       200 ns  8.03           0.0097   629
-ss_cold  800 ns  63.68          0.0026   813
-ss_cold  200 ns  8.26           0.0006   635
-ss_hot   800 ns  68.68          0.0190   820
-ss_hot   200 ns  9.29           0.0031   644
-ff_cold  800 ns  51.48          0.0024   802
-ff_cold  200 ns  7.05           0.0005   598
-ff_hot   800 ns  55.96          0.0761   801
-ff_hot   200 ns  8.55           0.0076   620
+tt       800 ns  76.95          0.0002   793
+tt       200 ns  10.64          0.0000   594
+ss_cold  800 ns  82.51          0.0019   798
+ss_cold  200 ns  11.01          0.0003   603
+ss_hot   800 ns  89.07          0.0097   804
+ss_hot   200 ns  12.47          0.0017   608
+ff_cold  800 ns  64.73          0.0015   777
+ff_cold  200 ns  9.03           0.0002   576
+ff_hot   800 ns  70.21          0.0398   779
+ff_hot   200 ns  10.74          0.0068   581
 =======  ======  =============  =======  =========
 
 Under mismatch
@@ -86,26 +87,26 @@ Under mismatch
 
 ``make powerup-mismatch`` runs the bench at tt for ten mismatch samples in both ranges
 (``signoff sim -j 2 benches/powerup_mismatch.toml powerup --corner tt --samples 10``), outside CI.
-One run, on the schematic:
+One run, with the CSA core from its extracted layout and the other leaves schematic:
 
 ======  =====================  =======  =========  =====================  =======  =========
 Sample  DC point, 800 ns (mV)  dist_mv  settle_us  DC point, 200 ns (mV)  dist_mv  settle_us
 ======  =====================  =======  =========  =====================  =======  =========
-1       57.84                  0.0003   812        5.68                   0.0009   627
-2       57.83                  0.0003   812        failed
-3       48.44                  0.0004   813        -4.09                  0.0004   627
-4       74.68                  0.0003   813        22.07                  0.0006   628
-5       55.57                  0.0003   810        4.90                   0.0022   625
-6       51.74                  0.0004   810        1.27                   0.0010   625
-7       57.75                  0.0004   811        6.33                   0.0005   625
-8       60.69                  0.0003   810        10.00                  0.0020   625
-9       65.93                  0.0004   812        13.87                  0.0005   627
-10      56.91                  0.0003   813        4.02                   0.0018   627
+1       83.40                  0.0002   793        17.01                  0.0000   593
+2       82.13                  0.0002   793        15.49                  0.0000   594
+3       75.50                  0.0001   793        9.67                   0.0000   593
+4       71.21                  0.0001   792        6.35                   0.0000   591
+5       69.80                  0.0002   794        2.65                   0.0000   595
+6       81.32                  0.0001   793        14.89                  0.0000   594
+7       76.46                  0.0002   793        10.19                  0.0000   594
+8       74.46                  0.0002   794        6.90                   0.0000   595
+9       73.62                  0.0002   791        9.19                   0.0000   591
+10      70.34                  0.0002   792        5.09                   0.0000   592
 ======  =====================  =======  =========  =====================  =======  =========
 
-Sample 2 failed in the 200 ns range: its DC point does not converge (every stepping method fails)
-and the transient fallback leaves vref at 0.88 V and out 297 mV below it, so the start-state check
-voids the run before the ramp. The same sample, powered up from zero with the check taken out
-(a trial run, not a bench), settles to 6.1 mV above vref with 0.0008 mV of drift, a normal state.
-The false state is the simulator's, not one that the channel reaches at power-up, but the row
-stays unmeasured until the DC point of that sample converges.
+Every sample converged in both ranges. In the first channel, before the reference follower and
+the other changes of the present one, sample 2 failed in the 200 ns range: its DC point did not
+converge (every stepping method failed) and the transient fallback left vref at 0.88 V and out
+297 mV below it, so the start-state check voided the run before the ramp. Powered up from zero
+with the check taken out (a trial run, not a bench), that sample settled to 6.1 mV above vref, a
+normal state: the false state was the simulator's.

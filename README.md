@@ -41,36 +41,48 @@ neither the CSA's reference vref nor the shared vrefs pin carries signal current
 
 ## Results
 
-All figures below come from one run of `signoff run signoff/ledrion.toml` on the schematic
-netlists (xschem leaves with estimated wire loads; no layout is extracted yet), at the five
-corners of the specification: tt (3.3 V, 27 C), ss_cold and ss_hot (ss, 3.0 V, -20 C and 70 C,
-resistors and capacitors high) and ff_cold and ff_hot (ff, 3.6 V, -20 C and 70 C, low). With
-the pending list in place the run ends in SIGNOFF OPEN, which is not a sign-off: the rows marked
-missed below, the model row and the parts not built yet stand in `signoff/pending`.
+All figures below come from one run of `signoff run signoff/ledrion.toml` at the five corners of
+the specification: tt (3.3 V, 27 C), ss_cold and ss_hot (ss, 3.0 V, -20 C and 70 C, resistors
+and capacitors high) and ff_cold and ff_hot (ff, 3.6 V, -20 C and 70 C, low). The CSA core is
+simulated from its drawn layout (Magic's extraction, capacitance only, with each device's parallel
+fingers merged and the drawn pair's gate resistance in the ENC benches); the other leaves are
+schematics with estimated wire loads. signoff labels every row "on the schematic" because of
+those leaves. The run ends in SIGNOFF OPEN, which is not a sign-off: the model row and the parts
+not built yet (the Verilog-A model, the circuit faults, the datasheet) stand in
+`signoff/pending`.
 
 | Row | Limit | tt | Worst | Status |
 |---|---|---|---|---|
-| Conversion gain, 100 fC, 800 ns | 0.3 to 1.2 mV/fC | 0.717 | 0.642 (ss_hot) | met |
-| ENC at 270 pF, 800 ns | at most 3500 e- | 2737 | 3112 (ff_hot) | met |
-| ENC at 270 pF, 200 ns | at most 6000 e- | 5803 | 7024 (ff_hot) | missed at ss_hot and ff_hot |
-| Peaking time, 800 ns, trimmed at 27 C | 720 to 880 ns | 802 | 730 (ff_cold), 852 (ss_hot) | met |
-| Peaking time, 200 ns, trimmed at 27 C | 180 to 220 ns | 200 | 181 (ff_cold), 220 (ss_hot) | met |
-| Peak nonlinearity, 4 fC to 400 fC, 800 ns | at most 2 % | 0.47 | 0.78 (ff_hot) | met |
-| Peak nonlinearity, 4 fC to 400 fC, 200 ns | at most 2 % | 0.24 | 0.31 (ss_cold) | met |
-| Residual 3 us after a 400 fC peak | at most 1 % | 0.57 | 1.14 (ss_hot) | missed at ss_hot |
-| Residual under mismatch, 10 samples | at most 1 % | | | not measured: one sample fails its operating point |
-| CSA phase margin, 0 and 270 pF, both ranges | at least 55 deg | 62.1 | 60.9 (ss_cold, 0 pF) | met |
-| Follower and Sallen-Key phase margin | at least 55 deg | 58.0 | 43.6 (ff_hot, 200 ns, code 0) | missed |
-| Output buffer phase margin | at least 55 deg | 74.0 | 72.7 (ff_hot) | met |
-| Supply power, tt | at most 20 mW | 18.8 | | met |
-| ENC at 800 ns, stretch | at most 2500 e- | 2737 | 3112 (ff_hot) | missed (stretch) |
-| Baseline sigma under mismatch, stretch | at most 10 mV | | 69.9 | missed (stretch) |
+| Conversion gain, 100 fC, 800 ns | 0.3 to 1.2 mV/fC | 0.848 | 0.756 (ss_hot), 0.939 (ff_cold) | met |
+| ENC at 270 pF, 800 ns | at most 3500 e- | 2577 | 2903 (ff_hot) | met |
+| ENC at 270 pF, 200 ns | at most 6000 e- | 5101 | 5878 (ff_hot) | met |
+| Peaking time, 800 ns, trimmed at 27 C | 720 to 880 ns | 815 | 756 (ss_cold), 843 (ss_hot) | met |
+| Peaking time, 200 ns, trimmed at 27 C | 180 to 220 ns | 200 | 187 (ff_cold), 214 (ss_hot) | met |
+| Peak nonlinearity, 4 fC to 400 fC, 800 ns | at most 2 % | | 0.60 (ff_hot) | met |
+| Peak nonlinearity, 4 fC to 400 fC, 200 ns | at most 2 % | | 0.43 (ss_hot) | met |
+| Residual 3 us after a 400 fC peak | at most 1 % | | 0.66 (ss_hot) | met |
+| Residual under mismatch, 10 samples | at most 1 % | | 0.42 (sample 4) | met |
+| CSA phase margin, 0 and 270 pF, both ranges | at least 55 deg | | 61.5 (ss_cold, 0 pF, 800 ns) | met |
+| Follower and Sallen-Key phase margin | at least 55 deg | | 59.6 (ss_cold, 200 ns, code 7) | met |
+| Output buffer phase margin | at least 55 deg | | 62.8 (ff_hot) | met |
+| Supply power, tt | at most 20 mW | 19.44 | | met |
+| Model peak against the transistors | at most 3 % | | | not built |
+| ENC at 800 ns, stretch | at most 2500 e- | 2577 | 2903 (ff_hot) | missed at three corners (stretch) |
+| Baseline sigma under mismatch, stretch | at most 10 mV | | 3.87 (30 samples) | met (stretch) |
+| Power-up: settled baseline against the DC point | at most 1 mV (own row) | | 0.040 (ff_hot, 800 ns) | met |
+| Power-up: time to within 1 mV | at most 1000 us (own row) | | 804 (ss_hot, 800 ns) | met |
+| Cross-talk into a neighbour on shared references | at most 0.1 % (own row) | 0.0037 | 0.0075 (ff_hot) | met |
+| Reference follower phase margin | at least 55 deg (own row) | | 78.6 (ff_hot) | met |
 
-At 100 fC and tt the output peaks 71.7 mV above its idle level (vref + 54.5 mV) after 800 ns,
-and 35.4 mV after 200 ns in the fast range, where the CSA's own pole (about 60 ns at 270 pF) and
-the output buffer's bandwidth (8 MHz) cost half of the gain (doc/pulse.png, from `make demo`).
-The Mf gate pin idles between 0.17 V (ss_cold) and 0.41 V (ff_hot), and Mf carries the 100 nA
-of leakage with 107 mV to 132 mV across it (pulse bench of the same run).
+The output baseline over the 30 mismatch samples at tt (800 ns range, code 3) has a mean of
+77.1 mV above vref and a sigma of 3.87 mV. At 100 fC and tt the output peaks 84.8 mV above its
+idle level after 815 ns, and 54 mV after 200 ns in the fast range. At 270 pF the CSA's output
+rises from 10 % to 90 % of its peak in 79 ns at 200 ns (69 ns at ff_cold to 89 ns at ss_hot),
+and about a quarter of the output noise power comes from the stages after the CSA (enc200 and
+enc800 logs). The Mf gate pin idles between 0.16 V (ss_cold) and 0.41 V (ff_hot), and Mf carries
+the 100 nA of leakage with 107 mV to 133 mV across it (pulse bench). Each channel draws the vgf
+replica's 0.5 uA from vref, returns 0.5 uA into the vgf sink and draws no measurable current
+from vrefs (xtalk bench). doc/pulse.png (from `make demo`) shows both ranges at tt.
 
 ## Drawn core
 
@@ -82,8 +94,11 @@ each end of every row. Every gate finger is contacted at both ends. The pair's n
 tail by a tap ring and by a tap strip between rows, which keeps every finger within the 15 um
 latch-up reach of a tap. The cascodes sit to the right (M3 and M4 in a substrate ring, M5 and
 M6 in an n-well on vdda), Cf and Mf (in its own n-well on fb) above the pair's input bus, and the
-Cc units beside them, joined to out through metal4. The numbers of Cc and Cf units are variables
-at the top of the script.
+two Cc units beside them, joined to out through metal4. The numbers of Cc and Cf units are
+variables at the top of the script. The channel's benches simulate Magic's extraction of this
+layout with each device's parallel fingers merged into one instance (`make extracted`), which is
+about nine times faster than the 840 separate fingers and leaves every wiring capacitance as it
+is.
 
 The core has its own configuration, signoff/csa_core.toml, whose one row is the CSA's phase
 margin on the extracted core with the other leaves as schematics (benches/core_loop.sp). From
@@ -94,7 +109,7 @@ one `signoff run signoff/csa_core.toml`, which ends in SIGNOFF PASS:
 | DRC, KLayout deck and Magic's full rules | no error | drawn layout |
 | LVS against the schematic | match | extracted layout |
 | Area | 72749 um2 | drawn layout |
-| CSA phase margin, 0 pF and 270 pF, both ranges | 63.4 deg at tt, 61.5 deg worst (ss_cold, 0 pF, 800 ns) | extracted core |
+| CSA phase margin, 0 pF and 270 pF, both ranges | 62.0 deg at tt, 61.5 deg worst (ss_cold, 0 pF, 800 ns) | extracted core |
 | Gate resistance of each side of the pair | 0.48 ohm | drawn fingers (`make gate-resistance`) |
 
 The kit's MOS models carry no gate resistance and the extraction is capacitance only, so the
@@ -115,7 +130,7 @@ strapped to in) is caught by LVS.
 | trim2, trim1, trim0 | 0 or vdda | capacitor trim code, 3 nominal |
 | vref | 1.3 V | CSA reference and the vgf replica's source, from the chip's reference DAC (bypass 100 nF); each channel draws the replica's 0.5 uA from it |
 | vrefs | 1.3 V | shaper reference, from the reference DAC (bypass 100 nF); it drives only the input gate of each channel's reference follower, which takes the shaper's return currents (about 11 uA of DC at 800 ns with 100 nA of leakage) from the supply |
-| vgf | 0.17 V to 0.41 V | Mf gate bias; sink 0.5 uA per channel from the pin, the on-chip replica sets the voltage; the gates settle to it with a 40 us time constant |
+| vgf | 0.16 V to 0.41 V | Mf gate bias; sink 0.5 uA per channel from the pin, the on-chip replica sets the voltage; the gates settle to it with a 40 us time constant |
 | ibias | about 1 V | master bias, source 10 uA into the pin |
 | vdda, vssa | 3.0 V to 3.6 V | supply |
 
