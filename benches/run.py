@@ -112,8 +112,9 @@ def with_gate_resistance(where: Corner) -> tuple[Corner, dict]:
         netlist = where.netlist.read_text()
     except OSError as error:
         raise SimulationError(f"gate resistance: {error}") from None
-    core = netlist[netlist.find(".subckt csa_core "):]
-    ohms = gate_resistance.pair_ohms(tech, cell, core[:core.find(".ends")])
+    lines = netlist.splitlines()
+    start, end = spice.subckt_span(lines, "csa_core")
+    ohms = gate_resistance.pair_ohms(tech, cell, "\n".join(lines[start:end]))
     device = gate_resistance.fingers(gate_resistance.read_mag(cell))[0]
     changed = where.folder / "cells_gate_resistance.spice"
     changed.write_text(gate_resistance.insert_gate_resistors(netlist, "csa_core", ohms, device.width, device.length))

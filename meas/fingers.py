@@ -15,6 +15,7 @@ from collections import OrderedDict
 from pathlib import Path
 
 from .errors import MeasurementError
+from .spice import subckt_span
 
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 VALUE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?$", re.IGNORECASE)
@@ -32,12 +33,7 @@ def number(token: str) -> float:
 def merge(netlist: str, cell: str) -> str:
     """The netlist with the parallel MOS fingers of subcircuit CELL merged."""
     lines = netlist.splitlines()
-    start = next((index for index, line in enumerate(lines) if line.split()[:2] == [".subckt", cell]), None)
-    if start is None:
-        raise MeasurementError(f"no subcircuit {cell} in the netlist")
-    end = next((index for index in range(start + 1, len(lines)) if lines[index].split()[:1] == [".ends"]), None)
-    if end is None:
-        raise MeasurementError(f"subcircuit {cell} has no .ends")
+    start, end = subckt_span(lines, cell)
 
     groups, kept = OrderedDict(), []
     for line in lines[start + 1:end]:

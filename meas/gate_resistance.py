@@ -21,6 +21,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .errors import MeasurementError
+from .spice import subckt_span
 
 UNIT = 0.005  # um per internal unit of a magscale 1 2 .mag
 
@@ -180,13 +181,7 @@ def insert_gate_resistors(netlist: str, cell: str, ohms: dict, width: float, len
     the nets of ohms gets its gate on NET_g instead, and a resistor joins NET to NET_g.
     """
     lines = netlist.splitlines()
-    start = next((index for index, line in enumerate(lines)
-                  if line.split()[:2] == [".subckt", cell]), None)
-    if start is None:
-        raise MeasurementError(f"no subcircuit {cell} in the netlist")
-    end = next((index for index in range(start + 1, len(lines)) if lines[index].split()[:1] == [".ends"]), None)
-    if end is None:
-        raise MeasurementError(f"subcircuit {cell} has no .ends")
+    start, end = subckt_span(lines, cell)
     moved = {net: 0 for net in ohms}
     for index in range(start + 1, end):
         fields = lines[index].split()

@@ -175,3 +175,14 @@ def read_raw_ascii(path) -> dict:
     except (StopIteration, ValueError, IndexError) as error:
         raise MeasurementError(f"{path}: not an ASCII raw file of real vectors ({error})") from None
     return {name: table[:, index] for index, name in enumerate(names)}
+
+
+def subckt_span(lines: list[str], cell: str) -> tuple[int, int]:
+    """Indices of the .subckt line of CELL and of its .ends line."""
+    start = next((index for index, line in enumerate(lines) if line.split()[:2] == [".subckt", cell]), None)
+    if start is None:
+        raise MeasurementError(f"no subcircuit {cell} in the netlist")
+    end = next((index for index in range(start + 1, len(lines)) if lines[index].split()[:1] == [".ends"]), None)
+    if end is None:
+        raise MeasurementError(f"subcircuit {cell} has no .ends")
+    return start, end
