@@ -28,13 +28,13 @@ them stays off the pin that a chip shares between its channels.
 The CSA is a folded cascode with a PMOS input pair of 8 mm a side at 1.8 mA each. Degenerated
 bleeding sinks of 2.35 mA take the pair's current at the folding nodes, so the folded branches run
 at only 0.55 mA, and the output resistance and with it the open-loop gain stay high. Its load
-mirror is kept small (200 um a side behind 730 ohm of degeneration) so that the mirror pole stays
+mirror is kept small (two 200 um devices a side behind 730 ohm of degeneration) so that the mirror pole stays
 well above the 0 pF crossover, which lets a 2 pF compensation capacitor hold the phase margin and
 keeps the CSA's rise at 270 pF to about 80 ns.
 
-After the CR node a gain-of-2.5 stage drives the two Sallen-Key stages, and the output buffer has a
-gain of 2, so the noise of the later stages counts 0.4 of what it did at the CSA's own gain. Rd and the dividers of both gain stages
-return their current to vrefs_int, the output of a per-channel follower of the vrefs pin, so that
+After the CR node a gain-of-2.5 stage drives the two Sallen-Key stages, and the output buffer has
+a gain of 2, so the noise of the later stages counts 0.4 of what it would at the CSA's own gain.
+Rd and the dividers of both gain stages return their current to vrefs_int, the output of a per-channel follower of the vrefs pin, so that
 neither the CSA's reference vref nor the shared vrefs pin carries signal current. Range (200 ns or
 800 ns) switches the resistor banks, and a 3-bit trim code scales every integrator capacitor by
 0.72 + 0.1 code.
@@ -168,8 +168,8 @@ doc/crossings.rst).
 
 Every bench feeds the channel from the same fixture: an APD of 270 pF with 100 nA of leakage (a
 reverse-biased diode, so its shot noise appears in .noise), 2 ohm and 5 nH in series, charge as a
-trapezoid current with 2 ns edges, vref through 1 kohm with 100 nF, 10 uA into ibias, 0.5 uA
-sunk from vgf, the control pins through 1 kohm, and at the output 5 pF plus a g5v0d10v5
+trapezoid current with 2 ns edges, vref and vrefs each through 1 kohm with 100 nF, 10 uA into
+ibias, 0.5 uA sunk from vgf, the control pins through 1 kohm, and at the output 5 pF plus a g5v0d10v5
 transmission gate into 1 pF clocked at 10 MHz with 2 ns edges. Pulse figures subtract a run
 without charge, which removes the idle level and the switch's kick-back. The fixture also sets
 nodesets at the tt idle levels, and every deck checks vref, the CSA output and out against
