@@ -88,9 +88,10 @@ now covers it. A case whose covering run is not built yet says so, and stands in
      - The shaper's returns (Rd and the dividers of the gain-of-2.5 stage and the buffer) go to a
        pin of their own, vrefs, through a per-channel follower (ref_buf), so that neither vref
        nor the shared vrefs pin carries signal current. Mf and its copies sit on a gate line
-       held on chip (800 kohm and 50 pF from the vgf pin). The first channel read 0.28 % on the
-       two-channel bench at tt, the held gate line 0.146 %, and the follower 0.004 %
-       (schematic, signoff sim of xtalk).
+       held on chip (800 kohm and 50 pF from the vgf pin). On the two-channel bench at tt the
+       first channel read 0.28 % and the held gate line 0.146 % (schematic, signoff sim of
+       xtalk); with the follower the sign-off run reads 0.0037 % at tt and 0.0075 % at ff_hot
+       (drawn core).
      - xtalk at every corner (crosstalk row, at most 0.1 %); csa_loop; ref_loop
    * - 11
      - The residual and model-error figures have only an upper limit, so a negative (undershoot
@@ -121,7 +122,8 @@ now covers it. A case whose covering run is not built yet says so, and stands in
      - The residual reads 1.14 % at ss_hot: the copies of Mf see the CR node's swing on their
        drains while Mf's drain sits at vref.
      - Misses residual
-     - Met after the front-end changes of row 12 (0.43 % worst on the schematic). The cause is
+     - Met after the front-end changes of row 12 (0.66 % at ss_hot in the sign-off run on the
+       drawn core). The cause is
        smaller but not removed: the copies' drains still swing with the CR node. At ss_hot and
        400 fC Mf's drain-source voltage peaks at 358 mV and the copies' at 212 mV, and both stay
        above 110 mV, in weak-inversion saturation, where the drain sets the current only through
