@@ -43,7 +43,7 @@ build/layout/csa_core.mag: layout/csa_core.tcl
 # channel's benches simulate (about nine times faster than finger by finger)
 extracted: build/extracted/csa_core.merged.spice
 
-build/extracted/csa_core.merged.spice: build/layout/csa_core.mag build/cells/csa_core.spice
+build/extracted/csa_core.merged.spice: build/layout/csa_core.mag build/cells/csa_core.spice meas/fingers.py
 	signoff extract signoff/csa_core.toml csa_core
 	$(PYTHON) -m meas.fingers build/extracted/csa_core.spice $@
 
@@ -51,8 +51,7 @@ layout-picture: layout
 	$(PYTHON_EXE) layout/picture.py build/layout/csa_core.gds doc/csa_core_layout.png
 
 # the input pair's poly gate resistance, which no extracted netlist carries
-gate-resistance: layout netlist
-	signoff extract signoff/csa_core.toml csa_core
+gate-resistance: extracted
 	$(PYTHON) -m meas.gate_resistance --cell build/layout/$$(cat build/layout/pair_cell).mag
 
 sim: netlist layout extracted
@@ -85,9 +84,12 @@ clean:
 CROSSINGS := x_ff_3v0_hot x_ss_cold_rc_low x_ff_cold_rc_high
 CROSSING_BENCHES := csa_loop sk_loop buf_loop ref_loop pulse powerup
 
+# a run that fails is shown and makes the target fail at the end, after every other run
 crossings: netlist subckt layout extracted
 	@mkdir -p build/crossings
-	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	@status=0; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 	    echo "== $$bench at $$corner"; \
-	    signoff sim benches/crossings.toml $$bench --corner $$corner 2>&1 | tee build/crossings/$$bench.$$corner.log | grep -E "^$$bench |^row " ; \
-	done; done
+	    log=build/crossings/$$bench.$$corner.log; \
+	    signoff sim benches/crossings.toml $$bench --corner $$corner > $$log 2>&1 || { status=1; echo "failed, see $$log"; }; \
+	    grep -E "^$$bench |^row " $$log; \
+	done; done; exit $$status
