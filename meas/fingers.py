@@ -10,11 +10,10 @@ them) is kept as it is.
 
 import argparse
 import re
-import sys
 from collections import OrderedDict
 from pathlib import Path
 
-from .errors import MeasurementError
+from .errors import MeasurementError, command
 from .spice import subckt_span
 
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
@@ -73,8 +72,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except MeasurementError as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(2)
+    command(main)

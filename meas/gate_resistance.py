@@ -15,12 +15,11 @@ import argparse
 import math
 import os
 import re
-import sys
 from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
 
-from .errors import MeasurementError
+from .errors import MeasurementError, command
 from .spice import subckt_span
 
 UNIT = 0.005  # um per internal unit of a magscale 1 2 .mag
@@ -230,8 +229,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except MeasurementError as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(2)
+    command(main)
