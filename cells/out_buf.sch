@@ -309,7 +309,7 @@ C {devices/lab_pin.sym} 5800 30 0 0 {name=l133 lab=d1}
 C {devices/lab_pin.sym} 5780 0 0 0 {name=l134 lab=vssa}
 T {divider units of 2.3 k, 9.2 k in
 all. Parallel 2.3 k gives 6.2
-nV/rtHz and 49 uA into vrefs at 0.45
+nV/rtHz and 49 uA into the reference follower at 0.45
 V} 5740 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 5800 400 0 0 {name=R2 W=2 L=13 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 5800 370 0 0 {name=l135 lab=d1}

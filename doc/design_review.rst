@@ -33,8 +33,9 @@ now covers it. A case whose covering run is not built yet says so, and stands in
      - A trim span equal to the kit's RC spread leaves nothing for the CSA pole's spread or for
        the drift of res_high_po over temperature.
      - Misses the tpeak rows
-     - Every integrator capacitor is 0.77 + 0.083 code of nominal, so half a step plus drift stays
-       under 8 %.
+     - Every integrator capacitor is 0.72 + 0.1 code of nominal (0.77 + 0.083 code at first, widened
+       once the process spread at 200 ns was measured). The sign-off run on the drawn core reads
+       187 ns to 214 ns and 756 ns to 843 ns.
      - trim at every corner
    * - 4
      - At 0 pF the CSA loop gain is much larger than at 270 pF and the folding node carries the

@@ -12,7 +12,7 @@ xctl range trim2 trim1 trim0 sel800 sel800_b t2 t2_b t1 t1_b t0 t0_b vdda vssa c
 xcore in vref vgf_hold vbnc vbpc csa_out csa_fb tail f1 f2 o2 p1 p2 vdda vssa csa_core
 xload itail isink icn icp tail f1 f2 o2 p1 p2 vbnc vbpc vdda vssa csa_load
 
-* shaper: its returns (Rd and the dividers of the gain-of-2 stage and the buffer) go to
+* shaper: its returns (Rd and the dividers of the gain-of-2.5 stage and the buffer) go to
 * vrefs_int, a follower of the vrefs pin, so that neither vref, the CSA's reference, nor
 * the shared vrefs pin carries signal current; each stage hangs on the feedback side of
 * the previous loop's break, so that a stability bench opens one loop at a time
