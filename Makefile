@@ -10,7 +10,7 @@ PYTHON ?= python3
 
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all netlist subckt layout extracted layout-picture gate-resistance sim test signoff check demo powerup-mismatch crossings clean
+.PHONY: all netlist subckt model layout extracted layout-picture gate-resistance sim test signoff check demo powerup-mismatch crossings clean
 
 all: netlist
 
@@ -30,6 +30,14 @@ subckt: $(SUBCKTS)
 build/subckt/%.spice: build/cells/%.spice
 	@mkdir -p build/subckt
 	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $< > $@
+
+# the channel model, compiled at build time; signoff's [spice] osdi entry loads it into every run
+model: build/model/ledrion.osdi
+
+build/model/ledrion.osdi: model/ledrion.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+	@test -s $@ || { echo "no compiled model from $<"; exit 1; }
 
 # Magic writes the generated device cells beside the top cell, so it runs in build/layout
 layout: build/layout/csa_core.mag
@@ -54,27 +62,27 @@ layout-picture: layout
 gate-resistance: extracted
 	$(PYTHON) -m meas.gate_resistance --cell build/layout/$$(cat build/layout/pair_cell).mag
 
-sim: netlist layout extracted
+sim: netlist model layout extracted
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist subckt layout extracted
+signoff: netlist subckt model layout extracted
 	signoff run $(CONFIG)
 
 # what CI runs: tests, the whole sign-off of each configuration, then the open items
-check: netlist subckt layout extracted test
+check: netlist subckt model layout extracted test
 	signoff run $(CONFIG)
 	signoff run signoff/csa_core.toml
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-demo: netlist layout extracted
+demo: netlist model layout extracted
 	$(PYTHON) -m benches.demo
 
 # power-up at ten mismatch samples, both ranges; too long for CI, recorded in doc/powerup.rst
-powerup-mismatch: netlist layout extracted
+powerup-mismatch: netlist model layout extracted
 	signoff sim -j 2 benches/powerup_mismatch.toml powerup --corner tt --samples 10
 
 clean:
@@ -85,7 +93,7 @@ CROSSINGS := x_ff_3v0_hot x_ss_cold_rc_low x_ff_cold_rc_high
 CROSSING_BENCHES := csa_loop sk_loop buf_loop ref_loop pulse powerup
 
 # a run that fails is shown and makes the target fail at the end, after every other run
-crossings: netlist subckt layout extracted
+crossings: netlist subckt model layout extracted
 	@mkdir -p build/crossings
 	@status=0; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 	    echo "== $$bench at $$corner"; \

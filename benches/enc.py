@@ -2,8 +2,6 @@
 
 import sys
 
-import numpy as np
-
 from benches import run
 from meas import enc, pulse, spice
 from meas.errors import MeasurementError
@@ -21,36 +19,9 @@ test = run.shot(where, f"enc_r{RANGE}", RANGE, code, TEST_CHARGE, run.stop_for(R
 csa = spice.read_wrdata(where.folder / f"enc_r{RANGE}_csa.txt", 2)
 csa_rise = pulse.rise_time(csa[:, 0], csa[:, 1], test.onset)
 
-# .noise at the output with every device's density; vrefdac only names the input
+# .noise at the output, summed over devices
 params = dict(cdet="270p", range=RANGE, code=code, qin=0, tq="0.5u")
-control = f"""
-set filetype=ascii
-op
-{run.START_CHECK}
-alter vrefdac ac = 1
-noise v(out) vrefdac dec 50 1k 1g 1
-setplot noise1
-write noise_r{RANGE}.raw
-setplot noise2
-print all > contributors_r{RANGE}.txt
-"""
-run.simulate(where, f"noise_r{RANGE}", params, control)
-spectra = spice.read_raw_ascii(where.folder / f"noise_r{RANGE}.raw")
-
-# the kit's model gives NaN thermal noise for a fully-on nfet switch: such devices are left out
-# of the sum and named in the log, and the sum is checked against ngspice's total where it exists
-density, left_out = enc.device_spectra_sum(spectra)
-freq, total = spectra["frequency"], spectra["onoise_spectrum"]
-valid = int(np.argmin(np.isfinite(total))) if not np.all(np.isfinite(total)) else total.size
-if valid < 2:
-    raise MeasurementError("ngspice's total output noise is NaN from the start of the sweep")
-band = dict(f_lo=freq[0], f_hi=freq[valid - 1])
-ours = enc.integrated_noise(freq[:valid], density[:valid], **band)
-theirs = enc.integrated_noise(freq[:valid], total[:valid], **band)
-if abs(ours / theirs - 1) > 0.02:
-    raise MeasurementError(f"device sum {ours:.4g} V differs from ngspice's total {theirs:.4g} V below {band['f_hi']:.3g} Hz")
-for name in left_out:
-    print(f"# noise of {name} is NaN in the kit model: left out of the sum (a fully-on switch)")
+freq, density = run.output_noise(where, f"noise_r{RANGE}", params, contributors=f"contributors_r{RANGE}.txt")
 electrons = enc.enc_electrons(freq, density, test.pulse.amplitude, test.charge)
 
 # largest contributors, from the integrated totals of each device

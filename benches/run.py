@@ -4,8 +4,10 @@ import os
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from meas import bench, pulse, spice
-from meas.errors import SimulationError
+import numpy as np
+
+from meas import bench, enc, pulse, spice
+from meas.errors import MeasurementError, SimulationError
 
 ROOT = Path(__file__).resolve().parents[1]
 TRIM_TEMP = 27
@@ -34,8 +36,9 @@ def corner() -> Corner:
         raise SimulationError(f"not run by signoff: {missing} is not set") from None
 
 
-def simulate(where: Corner, name: str, params: dict, control: str, temp=None, may_fail=()) -> str:
-    """Write deck NAME.sp with the channel, the fixture and the given control block, and run it."""
+def simulate(where: Corner, name: str, params: dict, control: str, temp=None, may_fail=(), elements=()) -> str:
+    """Write deck NAME.sp with the channel, the fixture, any further elements and the given control
+    block, and run it."""
     lines = [f"* {name}",
              f".include {where.header}",
              f".include {where.netlist}",
@@ -47,6 +50,7 @@ def simulate(where: Corner, name: str, params: dict, control: str, temp=None, ma
         lines.append(f".temp {temp}")
     lines += ["xdut in out range trim2 trim1 trim0 vref vrefs vgf ibias vdda 0 ledrion",
               ".nodeset v(xdut.csa)={csa_idle}",
+              *elements,
               ".control", "set num_threads=1", "set wr_singlescale", "set csa_node = xdut.csa",
               control.strip(), ".endc", ".end"]
     deck = where.folder / f"{name}.sp"
@@ -119,3 +123,39 @@ def with_gate_resistance(where: Corner) -> tuple[Corner, dict]:
     changed = where.folder / "cells_gate_resistance.spice"
     changed.write_text(gate_resistance.insert_gate_resistors(netlist, "csa_core", ohms, device.width, device.length))
     return replace(where, netlist=changed), ohms
+
+
+def output_noise(where: Corner, name: str, params: dict, contributors=None) -> tuple:
+    """.noise at the output with every device's density: frequencies (Hz) and the output noise
+    density (V/rtHz) summed over devices. With contributors, the integrated total of each device
+    goes to that file in the run folder. vrefdac only names the input.
+
+    The kit's model gives NaN thermal noise for a fully-on nfet switch: such devices are left out
+    of the sum and named in the log, and the sum is checked against ngspice's total where it exists.
+    """
+    control = f"""
+set filetype=ascii
+op
+{START_CHECK}
+alter vrefdac ac = 1
+noise v(out) vrefdac dec 50 1k 1g 1
+setplot noise1
+write {name}.raw
+"""
+    if contributors:
+        control += f"setplot noise2\nprint all > {contributors}\n"
+    simulate(where, name, params, control)
+    spectra = spice.read_raw_ascii(where.folder / f"{name}.raw")
+    density, left_out = enc.device_spectra_sum(spectra)
+    freq, total = spectra["frequency"], spectra["onoise_spectrum"]
+    valid = int(np.argmin(np.isfinite(total))) if not np.all(np.isfinite(total)) else total.size
+    if valid < 2:
+        raise MeasurementError("ngspice's total output noise is NaN from the start of the sweep")
+    band = dict(f_lo=freq[0], f_hi=freq[valid - 1])
+    ours = enc.integrated_noise(freq[:valid], density[:valid], **band)
+    theirs = enc.integrated_noise(freq[:valid], total[:valid], **band)
+    if abs(ours / theirs - 1) > 0.02:
+        raise MeasurementError(f"device sum {ours:.4g} V differs from ngspice's total {theirs:.4g} V below {band['f_hi']:.3g} Hz")
+    for device in left_out:
+        print(f"# noise of {device} is NaN in the kit model: left out of the sum (a fully-on switch)")
+    return freq, density

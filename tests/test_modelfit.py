@@ -1,0 +1,115 @@
+"""Block fits of the channel model: responses with known parameters are fitted back."""
+
+import numpy as np
+import pytest
+
+from meas import modelfit as mf
+from meas.errors import MeasurementError
+
+FREQ = np.logspace(1, 9, 161)
+DET = mf.Detector()
+CSA = mf.Csa(a0=1800, tau1=370e-9, tau2=2e-9, cin=24e-12, cf=1.1e-12, rf=700e3)
+CR = mf.Cr(k_cr=0.55, tau_z=700e-9, tau_p=150e-9, tau_g=20e-9)
+
+
+def close(got, want, rel):
+    assert got == pytest.approx(want, rel=rel), f"{got} is not {want}"
+
+
+def test_first_order_is_fitted_back():
+    stage = mf.FirstOrder(k=2.0, tau=50e-9)
+    got = mf.fit_first_order(FREQ, mf.first_order(FREQ, stage))
+    close(got.k, 2.0, 1e-4)
+    close(got.tau, 50e-9, 1e-3)
+
+
+def test_first_order_keeps_an_inverting_gain():
+    got = mf.fit_first_order(FREQ, mf.first_order(FREQ, mf.FirstOrder(k=-0.5, tau=1e-6)))
+    close(got.k, -0.5, 1e-4)
+
+
+@pytest.mark.parametrize("tau, q", [(120e-9, 0.5), (26e-9, 0.6), (300e-9, 0.35)])
+def test_second_order_is_fitted_back(tau, q):
+    got = mf.fit_second_order(FREQ, mf.second_order(FREQ, mf.SecondOrder(1.0, tau, q)))
+    close(got.tau, tau, 1e-3)
+    close(got.q, q, 1e-3)
+
+
+def test_cr_stage_is_fitted_back_with_its_zero_and_poles_in_place():
+    got = mf.fit_cr(FREQ, mf.cr_response(FREQ, CR), tau_z_guess=CSA.rf * CSA.cf)
+    close(got.k_cr, 0.55, 1e-3)
+    close(got.tau_z, 700e-9, 1e-2)
+    close(got.tau_p, 150e-9, 1e-2)
+    close(got.tau_g, 20e-9, 1e-2)
+
+
+def test_cr_stage_with_pole_and_zero_swapped_is_told_apart():
+    swapped = mf.Cr(k_cr=0.55, tau_z=150e-9, tau_p=700e-9, tau_g=20e-9)
+    got = mf.fit_cr(FREQ, mf.cr_response(FREQ, swapped), tau_z_guess=700e-9)
+    close(got.tau_z, 150e-9, 1e-2)
+    close(got.tau_p, 700e-9, 1e-2)
+
+
+def test_csa_is_fitted_back_from_two_detector_capacitances():
+    data = {c: mf.csa_responses(FREQ, CSA, mf.Detector(c))[0] for c in (270e-12, 0.0)}
+    got = mf.fit_csa(FREQ, data, DET)
+    close(got.rf, CSA.rf, 1e-2)
+    close(got.cf, CSA.cf, 1e-2)
+    close(got.cin, CSA.cin, 5e-2)
+    # the loop's crossover, a0 / tau1, is what the response pins down
+    close(got.a0 / got.tau1, CSA.a0 / CSA.tau1, 5e-2)
+
+
+def test_csa_with_twice_the_feedback_capacitor_is_seen():
+    double = mf.Csa(CSA.a0, CSA.tau1, CSA.tau2, CSA.cin, 2 * CSA.cf, CSA.rf)
+    data = {c: mf.csa_responses(FREQ, double, mf.Detector(c))[0] for c in (270e-12, 0.0)}
+    close(mf.fit_csa(FREQ, data, DET).cf, 2 * CSA.cf, 1e-2)
+
+
+def channel(noise=None):
+    return mf.Channel(CSA, CR, mf.SecondOrder(1, 120e-9, 0.5), mf.SecondOrder(1, 120e-9, 0.5),
+                      mf.FirstOrder(1, 118e-9), mf.FirstOrder(2, 52e-9), vin0=1.3, vout0=1.36, noise=noise)
+
+
+def test_noise_is_fitted_back():
+    known = mf.Noise(en_white=1.0e-18, en_flicker=2e-13, ileak=100e-9, in_white=1e-26,
+                     icr_white=4e-16, eg_white=2e-16)
+    freq = np.logspace(3, 9, 301)
+    density = mf.output_noise(freq, channel(known), DET)
+    got = mf.fit_noise(freq, density, channel(), DET, ileak=100e-9)
+    close(got.en_white, known.en_white, 2e-2)
+    close(got.en_flicker, known.en_flicker, 2e-2)
+    assert got.ileak == 100e-9
+
+
+def test_model_parameters_carry_the_names_of_the_verilog_a_model():
+    names = set(channel(mf.Noise(1e-18, 1e-13, 1e-7, 0, 0, 0)).instance_parameters())
+    text = open("model/ledrion.va").read()
+    for name in names:
+        assert f"parameter real {name} " in text, name
+
+
+@pytest.mark.parametrize("broken", ["nan", "zero", "short", "falling"])
+def test_garbled_response_fails(broken):
+    freq, h = FREQ.copy(), mf.first_order(FREQ, mf.FirstOrder(1, 1e-7))
+    if broken == "nan":
+        h[40] = np.nan
+    elif broken == "zero":
+        h[40] = 0
+    elif broken == "short":
+        h = h[:-1]
+    else:
+        freq = freq[::-1]
+    with pytest.raises(MeasurementError):
+        mf.fit_first_order(freq, h)
+
+
+def test_csa_fit_needs_two_capacitances():
+    with pytest.raises(MeasurementError):
+        mf.fit_csa(FREQ, {270e-12: mf.csa_responses(FREQ, CSA, DET)[0]}, DET)
+
+
+def test_negative_noise_density_fails():
+    density = -np.ones(FREQ.size) * 1e-12
+    with pytest.raises(MeasurementError):
+        mf.fit_noise(FREQ, density, channel(), DET, ileak=100e-9)
