@@ -13,7 +13,7 @@ from dataclasses import dataclass, replace
 import numpy as np
 
 from benches import run
-from meas import enc, modelfit, pulse, spice
+from meas import enc, modelfit, pileup, pulse, spice
 from meas.errors import MeasurementError
 
 CODE = 3
@@ -128,10 +128,12 @@ def fit(where: run.Corner, range_: int, noise_where: run.Corner) -> tuple[modelf
 
 # --- decks of the compiled model -----------------------------------------------------------------
 
-def _model_deck(channel: modelfit.Channel, cdet: float, analysis: str, charge=0.0, source="") -> str:
+def _model_deck(channel: modelfit.Channel, cdet: float, analysis: str, charge=0.0, source="",
+                options="") -> str:
     p = channel.instance_parameters()
     card = " ".join(f"{k}={v:.9g}" for k, v in p.items())
     return f"""* Ledrion model
+{options}
 .param cdet={max(cdet, 1e-15):g} qin={charge:g} tq=0.5u
 * the bench detector: Cdet, 2 ohm and 5 nH; its leakage's shot noise is the model's ileak
 cdet det 0 {{cdet}}
@@ -170,6 +172,25 @@ def model_pulse(where: run.Corner, name: str, channel: modelfit.Channel, range_:
         raise MeasurementError(f"{name}: no charge was injected")
     onset = float(t[flowing[0] - 1])
     return t, v, pulse.find_peak(t, v, onset)
+
+
+# A long record's steps follow the truncation error alone, held tight, so that the quiet stretches
+# between events cost few steps: an isolated 100 fC pulse at 800 ns peaks within 0.05 % of a run in
+# 1 ns steps
+TRAIN_OPTIONS = ".options reltol=1e-5 trtol=1"
+
+
+def model_train(where: run.Corner, name: str, channel: modelfit.Channel, train: pileup.Train,
+                stop: float, cdet=DETECTOR.cdet) -> tuple[np.ndarray, np.ndarray]:
+    """The model's output for a train of events, each the bench's charge shape."""
+    points = pileup.pwl_points(train)
+    body = "\n".join(f"+ {t:.12g} {i:.9g}" for t, i in points)
+    source = f"itrain det 0 pwl(\n{body}\n+ )"
+    # steps at the sources' corners can be shorter than ten digits of a 0.1 s record resolve
+    analysis = f"tran 1n {stop:g} 0 2u\nset numdgt=15\nwrdata {name}.txt v(out)"
+    run_model(where, name, _model_deck(channel, cdet, analysis, source=source, options=TRAIN_OPTIONS))
+    data = spice.read_wrdata(where.folder / f"{name}.txt", 2)
+    return data[:, 0], data[:, 1]
 
 
 def model_noise(where: run.Corner, name: str, channel: modelfit.Channel, cdet=DETECTOR.cdet):

@@ -64,12 +64,12 @@ def record(stop: float) -> str:
 
 
 def shot(where: Corner, name: str, range_: int, code: int, charge: float, stop: float,
-         temp=None, quiet=True, csa=False) -> bench.Shot:
+         temp=None, quiet=True, csa=False, cdet="270p") -> bench.Shot:
     """One charge through the channel, with a quiet run to subtract when asked.
 
     With csa, the CSA output of the charged run goes to NAME_csa.txt as well.
     """
-    params = dict(cdet="270p", range=range_, code=code, qin=f"{charge:g}", tq="0.5u")
+    params = dict(cdet=cdet, range=range_, code=code, qin=f"{charge:g}", tq="0.5u")
     control = [record(stop), f"wrdata {name}_sig.txt v(out) v(vref) v(qamp)*v(qshape)"]
     if csa:
         control.append(f"wrdata {name}_csa.txt v(xdut.csa)")
