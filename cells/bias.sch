@@ -4,191 +4,239 @@ K {}
 V {}
 S {}
 E {}
-C {devices/iopin.sym} -400 -200 0 0 {name=p1 lab=ibias}
-C {devices/ipin.sym} -400 -170 0 0 {name=p2 lab=vref}
-C {devices/iopin.sym} -400 -140 0 0 {name=p3 lab=vgf}
-C {devices/iopin.sym} -400 190 0 0 {name=p14 lab=vgf_hold}
-C {devices/iopin.sym} -400 220 0 0 {name=p15 lab=ibn_ref}
-C {devices/iopin.sym} -400 -110 0 0 {name=p4 lab=itail}
-C {devices/iopin.sym} -400 -80 0 0 {name=p5 lab=isink}
-C {devices/iopin.sym} -400 -50 0 0 {name=p6 lab=icn}
-C {devices/iopin.sym} -400 -20 0 0 {name=p7 lab=icp}
-C {devices/iopin.sym} -400 10 0 0 {name=p8 lab=ibn_pz}
-C {devices/iopin.sym} -400 40 0 0 {name=p9 lab=ibn_sk1}
-C {devices/iopin.sym} -400 70 0 0 {name=p10 lab=ibn_sk2}
-C {devices/iopin.sym} -400 100 0 0 {name=p11 lab=ibn_buf}
-C {devices/iopin.sym} -400 130 0 0 {name=p12 lab=vdda}
-C {devices/iopin.sym} -400 160 0 0 {name=p13 lab=vssa}
-T {Bias: master mirror, reference currents, Mf replica and held gate line} 0 -440 0 0 0.35 0.35 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=Mn0 W=4 L=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+N -150 400 -20 400 {lab=ibias}
+N -20 400 20 400 {lab=ibias}
+N 20 400 150 400 {lab=ibias}
+N 20 400 20 470 {lab=ibias}
+N -20 400 -20 500 {lab=ibias}
+N 150 460 280 460 {lab=vbn}
+N 280 460 280 490 {lab=vbn}
+N 280 350 280 460 {lab=vbn}
+N 280 350 440 350 {lab=vbn}
+N 440 350 610 350 {lab=vbn}
+N 610 350 780 350 {lab=vbn}
+N 20 530 20 570 {lab=vssa}
+N 20 500 20 530 {lab=vssa}
+N 480 530 480 570 {lab=vssa}
+N 480 500 480 530 {lab=vssa}
+N 650 530 650 570 {lab=vssa}
+N 650 500 650 530 {lab=vssa}
+N 820 530 820 570 {lab=vssa}
+N 820 500 820 530 {lab=vssa}
+N 440 350 440 500 {lab=vbn}
+N 610 350 610 500 {lab=vbn}
+N 780 350 780 500 {lab=vbn}
+N 480 440 480 470 {lab=itail}
+N 650 440 650 470 {lab=icp}
+N 280 550 280 570 {lab=vssa}
+N -100 570 20 570 {lab=vssa}
+N 20 570 280 570 {lab=vssa}
+N 280 570 480 570 {lab=vssa}
+N 480 570 650 570 {lab=vssa}
+N 650 570 820 570 {lab=vssa}
+N 820 570 1200 570 {lab=vssa}
+N 820 60 820 470 {lab=vbp}
+N 820 60 880 60 {lab=vbp}
+N 880 60 950 60 {lab=vbp}
+N 820 30 820 60 {lab=vbp}
+N 780 0 780 60 {lab=vbp}
+N 780 60 820 60 {lab=vbp}
+N 950 120 950 150 {lab=vbpf}
+N 950 150 1100 150 {lab=vbpf}
+N 1100 150 1180 150 {lab=vbpf}
+N 1180 150 1280 150 {lab=vbpf}
+N 1280 150 1450 150 {lab=vbpf}
+N 1450 150 1620 150 {lab=vbpf}
+N 1620 150 1790 150 {lab=vbpf}
+N 1790 150 1960 150 {lab=vbpf}
+N 1960 150 2130 150 {lab=vbpf}
+N 2130 150 2300 150 {lab=vbpf}
+N 1180 120 1180 150 {lab=vbpf}
+N 1180 -70 1180 60 {lab=vdda}
+N 820 -70 820 -30 {lab=vdda}
+N 820 -30 820 0 {lab=vdda}
+N 1320 -70 1320 -30 {lab=vdda}
+N 1320 -30 1320 0 {lab=vdda}
+N 1490 -70 1490 -30 {lab=vdda}
+N 1490 -30 1490 0 {lab=vdda}
+N 1660 -70 1660 -30 {lab=vdda}
+N 1660 -30 1660 0 {lab=vdda}
+N 1830 -70 1830 -30 {lab=vdda}
+N 1830 -30 1830 0 {lab=vdda}
+N 2000 -70 2000 -30 {lab=vdda}
+N 2000 -30 2000 0 {lab=vdda}
+N 2170 -70 2170 -30 {lab=vdda}
+N 2170 -30 2170 0 {lab=vdda}
+N 2340 -70 2340 -30 {lab=vdda}
+N 2340 -30 2340 0 {lab=vdda}
+N 1280 0 1280 150 {lab=vbpf}
+N 1320 30 1320 60 {lab=isink}
+N 1450 0 1450 150 {lab=vbpf}
+N 1490 30 1490 60 {lab=icn}
+N 1620 0 1620 150 {lab=vbpf}
+N 1660 30 1660 60 {lab=ibn_pz}
+N 1790 0 1790 150 {lab=vbpf}
+N 1830 30 1830 60 {lab=ibn_sk1}
+N 1960 0 1960 150 {lab=vbpf}
+N 2000 30 2000 60 {lab=ibn_sk2}
+N 2130 0 2130 150 {lab=vbpf}
+N 2170 30 2170 60 {lab=ibn_buf}
+N 2300 0 2300 150 {lab=vbpf}
+N 2340 30 2340 60 {lab=ibn_ref}
+N 720 -70 820 -70 {lab=vdda}
+N 820 -70 1180 -70 {lab=vdda}
+N 1180 -70 1320 -70 {lab=vdda}
+N 1320 -70 1490 -70 {lab=vdda}
+N 1490 -70 1660 -70 {lab=vdda}
+N 1660 -70 1830 -70 {lab=vdda}
+N 1830 -70 2000 -70 {lab=vdda}
+N 2000 -70 2170 -70 {lab=vdda}
+N 2170 -70 2340 -70 {lab=vdda}
+N 1150 300 1320 300 {lab=vref}
+N 1320 300 1470 300 {lab=vref}
+N 1470 300 1620 300 {lab=vref}
+N 1620 300 1770 300 {lab=vref}
+N 1320 300 1320 330 {lab=vref}
+N 1320 330 1320 360 {lab=vref}
+N 1280 360 1280 420 {lab=vgf}
+N 1320 390 1320 420 {lab=vgf}
+N 1470 300 1470 330 {lab=vref}
+N 1470 330 1470 360 {lab=vref}
+N 1430 360 1430 420 {lab=vgf}
+N 1470 390 1470 420 {lab=vgf}
+N 1620 300 1620 330 {lab=vref}
+N 1620 330 1620 360 {lab=vref}
+N 1580 360 1580 420 {lab=vgf}
+N 1620 390 1620 420 {lab=vgf}
+N 1770 300 1770 330 {lab=vref}
+N 1770 330 1770 360 {lab=vref}
+N 1730 360 1730 420 {lab=vgf}
+N 1770 390 1770 420 {lab=vgf}
+N 1280 420 1320 420 {lab=vgf}
+N 1320 420 1430 420 {lab=vgf}
+N 1430 420 1470 420 {lab=vgf}
+N 1470 420 1580 420 {lab=vgf}
+N 1580 420 1620 420 {lab=vgf}
+N 1620 420 1730 420 {lab=vgf}
+N 1730 420 1770 420 {lab=vgf}
+N 1770 420 1900 420 {lab=vgf}
+N 1900 420 2050 420 {lab=vgf}
+N 1900 480 1900 510 {lab=vgf_hold}
+N 1900 510 2000 510 {lab=vgf_hold}
+N 2000 510 2120 510 {lab=vgf_hold}
+N 2120 510 2250 510 {lab=vgf_hold}
+N 1200 570 2000 570 {lab=vssa}
+N 2000 570 2120 570 {lab=vssa}
+C {devices/iopin.sym} -150 400 0 1 {name=p1 lab=ibias}
+C {devices/ipin.sym} 1150 300 0 0 {name=p2 lab=vref}
+C {devices/iopin.sym} 2050 420 0 0 {name=p3 lab=vgf}
+C {devices/iopin.sym} 2250 510 0 0 {name=p14 lab=vgf_hold}
+C {devices/iopin.sym} 2340 60 0 0 {name=p15 lab=ibn_ref}
+C {devices/iopin.sym} 480 440 0 0 {name=p4 lab=itail}
+C {devices/iopin.sym} 1320 60 0 0 {name=p5 lab=isink}
+C {devices/iopin.sym} 1490 60 0 0 {name=p6 lab=icn}
+C {devices/iopin.sym} 650 440 0 0 {name=p7 lab=icp}
+C {devices/iopin.sym} 1660 60 0 0 {name=p8 lab=ibn_pz}
+C {devices/iopin.sym} 1830 60 0 0 {name=p9 lab=ibn_sk1}
+C {devices/iopin.sym} 2000 60 0 0 {name=p10 lab=ibn_sk2}
+C {devices/iopin.sym} 2170 60 0 0 {name=p11 lab=ibn_buf}
+C {devices/iopin.sym} 720 -70 0 1 {name=p12 lab=vdda}
+C {devices/iopin.sym} -100 570 0 1 {name=p13 lab=vssa}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 500 0 0 {name=Mn0 W=4 L=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=ibias}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=ibias}
-C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=vssa}
-C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vssa}
-T {master diode, 10 uA, about 1 V} 70 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 420 0 0 0 {name=Mn1 W=7.6 L=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+T {master diode, 10 uA, about 1 V} -20 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 460 500 0 0 {name=Mn1 W=7.6 L=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 440 -30 0 1 {name=l5 lab=itail}
-C {devices/lab_pin.sym} 400 0 0 0 {name=l6 lab=vbn}
-C {devices/lab_pin.sym} 440 30 0 1 {name=l7 lab=vssa}
-C {devices/lab_pin.sym} 440 0 0 1 {name=l8 lab=vssa}
-T {19 uA to the tail reference} 490 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 840 0 0 0 {name=Mn2 W=4 L=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+T {19 uA to the tail reference} 440 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 630 500 0 0 {name=Mn2 W=4 L=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 860 -30 0 1 {name=l9 lab=icp}
-C {devices/lab_pin.sym} 820 0 0 0 {name=l10 lab=vbn}
-C {devices/lab_pin.sym} 860 30 0 1 {name=l11 lab=vssa}
-C {devices/lab_pin.sym} 860 0 0 1 {name=l12 lab=vssa}
-T {10 uA, PMOS cascode gate} 910 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1260 0 0 0 {name=Mn3 W=4 L=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+T {10 uA, PMOS cascode gate} 610 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 500 0 0 {name=Mn3 W=4 L=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1280 -30 0 1 {name=l13 lab=vbp}
-C {devices/lab_pin.sym} 1240 0 0 0 {name=l14 lab=vbn}
-C {devices/lab_pin.sym} 1280 30 0 1 {name=l15 lab=vssa}
-C {devices/lab_pin.sym} 1280 0 0 1 {name=l16 lab=vssa}
-T {10 uA into the PMOS master} 1330 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1680 0 0 0 {name=Mp0 W=8 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+T {10 uA into the PMOS master} 780 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 0 0 0 {name=Mp0 W=8 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1700 -30 0 1 {name=l17 lab=vdda}
-C {devices/lab_pin.sym} 1660 0 0 0 {name=l18 lab=vbp}
-C {devices/lab_pin.sym} 1700 30 0 1 {name=l19 lab=vbp}
-C {devices/lab_pin.sym} 1700 0 0 1 {name=l20 lab=vdda}
-T {PMOS master diode, 10 uA} 1750 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2100 0 0 0 {name=Mp1 W=18.8 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+T {PMOS master diode, 10 uA} 780 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1300 0 0 0 {name=Mp1 W=18.8 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2120 -30 0 1 {name=l21 lab=vdda}
-C {devices/lab_pin.sym} 2080 0 0 0 {name=l22 lab=vbpf}
-C {devices/lab_pin.sym} 2120 30 0 1 {name=l23 lab=isink}
-C {devices/lab_pin.sym} 2120 0 0 1 {name=l24 lab=vdda}
-T {23.5 uA to the sink reference} 2170 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 260 0 0 {name=Mp2 W=8 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+T {23.5 uA to the sink reference} 1280 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1470 0 0 0 {name=Mp2 W=8 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 230 0 1 {name=l25 lab=vdda}
-C {devices/lab_pin.sym} -20 260 0 0 {name=l26 lab=vbpf}
-C {devices/lab_pin.sym} 20 290 0 1 {name=l27 lab=icn}
-C {devices/lab_pin.sym} 20 260 0 1 {name=l28 lab=vdda}
-T {10 uA, NMOS cascode gate} 70 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 420 260 0 0 {name=Mp3 W=8 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+T {10 uA, NMOS cascode gate} 1450 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1640 0 0 0 {name=Mp3 W=8 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 440 230 0 1 {name=l29 lab=vdda}
-C {devices/lab_pin.sym} 400 260 0 0 {name=l30 lab=vbpf}
-C {devices/lab_pin.sym} 440 290 0 1 {name=l31 lab=ibn_pz}
-C {devices/lab_pin.sym} 440 260 0 1 {name=l32 lab=vdda}
-T {10 uA, follower} 490 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 840 260 0 0 {name=Mp4 W=8 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+T {10 uA, follower} 1620 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1810 0 0 0 {name=Mp4 W=8 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 860 230 0 1 {name=l33 lab=vdda}
-C {devices/lab_pin.sym} 820 260 0 0 {name=l34 lab=vbpf}
-C {devices/lab_pin.sym} 860 290 0 1 {name=l35 lab=ibn_sk1}
-C {devices/lab_pin.sym} 860 260 0 1 {name=l36 lab=vdda}
-T {10 uA, first Sallen-Key} 910 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1260 260 0 0 {name=Mp5 W=8 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+T {10 uA, first Sallen-Key} 1790 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1980 0 0 0 {name=Mp5 W=8 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1280 230 0 1 {name=l37 lab=vdda}
-C {devices/lab_pin.sym} 1240 260 0 0 {name=l38 lab=vbpf}
-C {devices/lab_pin.sym} 1280 290 0 1 {name=l39 lab=ibn_sk2}
-C {devices/lab_pin.sym} 1280 260 0 1 {name=l40 lab=vdda}
-T {10 uA, second Sallen-Key} 1330 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1680 260 0 0 {name=Mp6 W=8 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+T {10 uA, second Sallen-Key} 1960 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2150 0 0 0 {name=Mp6 W=8 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1700 230 0 1 {name=l41 lab=vdda}
-C {devices/lab_pin.sym} 1660 260 0 0 {name=l42 lab=vbpf}
-C {devices/lab_pin.sym} 1700 290 0 1 {name=l43 lab=ibn_buf}
-C {devices/lab_pin.sym} 1700 260 0 1 {name=l44 lab=vdda}
-T {10 uA, output buffer} 1750 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2100 260 0 0 {name=Mr1 W=64 L=20 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+T {10 uA, output buffer} 2130 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1300 360 0 0 {name=Mr1 W=64 L=20 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2120 230 0 1 {name=l45 lab=vref}
-C {devices/lab_pin.sym} 2080 260 0 0 {name=l46 lab=vgf}
-C {devices/lab_pin.sym} 2120 290 0 1 {name=l47 lab=vgf}
-C {devices/lab_pin.sym} 2120 260 0 1 {name=l48 lab=vref}
-T {Mf replica, 4 x 8 units in a well on vref: 0.5 uA sets Mf near 1 Mohm} 2170 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 520 0 0 {name=Mr2 W=64 L=20 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+T {Mf replica, 4 x 8 units in a well on vref: 0.5 uA sets Mf near 1 Mohm} 1260 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1450 360 0 0 {name=Mr2 W=64 L=20 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 490 0 1 {name=l49 lab=vref}
-C {devices/lab_pin.sym} -20 520 0 0 {name=l50 lab=vgf}
-C {devices/lab_pin.sym} 20 550 0 1 {name=l51 lab=vgf}
-C {devices/lab_pin.sym} 20 520 0 1 {name=l52 lab=vref}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 420 520 0 0 {name=Mr3 W=64 L=20 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 360 0 0 {name=Mr3 W=64 L=20 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 440 490 0 1 {name=l53 lab=vref}
-C {devices/lab_pin.sym} 400 520 0 0 {name=l54 lab=vgf}
-C {devices/lab_pin.sym} 440 550 0 1 {name=l55 lab=vgf}
-C {devices/lab_pin.sym} 440 520 0 1 {name=l56 lab=vref}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 840 520 0 0 {name=Mr4 W=64 L=20 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1750 360 0 0 {name=Mr4 W=64 L=20 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 860 490 0 1 {name=l57 lab=vref}
-C {devices/lab_pin.sym} 820 520 0 0 {name=l58 lab=vgf}
-C {devices/lab_pin.sym} 860 550 0 1 {name=l59 lab=vgf}
-C {devices/lab_pin.sym} 860 520 0 1 {name=l60 lab=vref}
-C {sky130_fd_pr/res_high_po.sym} 1260 520 0 0 {name=Rfn W=1 L=1500 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1260 490 0 0 {name=l61 lab=ibias}
-C {devices/lab_pin.sym} 1260 550 0 0 {name=l62 lab=vbn}
-C {devices/lab_pin.sym} 1240 520 0 0 {name=l63 lab=vssa}
-T {NMOS mirror filter, 500 kohm} 1330 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 520 0 0 {name=Cfn model=cap_mim_m3_1 W=25 L=25 MF=16 spiceprefix=X}
-C {devices/lab_pin.sym} 1680 490 0 0 {name=l64 lab=vbn}
-C {devices/lab_pin.sym} 1680 550 0 0 {name=l65 lab=vssa}
-T {20 pF: 16 kHz, master noise kept out of the shaping band} 1750 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2100 520 0 0 {name=Rfp W=1 L=1500 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2100 490 0 0 {name=l66 lab=vbp}
-C {devices/lab_pin.sym} 2100 550 0 0 {name=l67 lab=vbpf}
-C {devices/lab_pin.sym} 2080 520 0 0 {name=l68 lab=vssa}
-T {PMOS mirror filter, 500 kohm} 2170 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 780 0 0 {name=Cfp model=cap_mim_m3_1 W=25 L=25 MF=16 spiceprefix=X}
-C {devices/lab_pin.sym} 0 750 0 0 {name=l69 lab=vbpf}
-C {devices/lab_pin.sym} 0 810 0 0 {name=l70 lab=vdda}
-T {20 pF, 16 kHz} 70 820 0 0 0.2 0.2 {}
-C {devices/capa.sym} 420 780 0 0 {name=Cw_vgf_hold value=100f m=1}
-C {devices/lab_pin.sym} 420 750 0 0 {name=l71 lab=vgf_hold}
-C {devices/lab_pin.sym} 420 810 0 0 {name=l72 lab=vssa}
-T {gate line to Mf and cr_pz, 600 um met2} 490 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 840 780 0 0 {name=Rh W=1 L=2400 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 840 750 0 0 {name=l73 lab=vgf}
-C {devices/lab_pin.sym} 840 810 0 0 {name=l74 lab=vgf_hold}
-C {devices/lab_pin.sym} 820 780 0 0 {name=l75 lab=vssa}
-T {800 kohm: with Ch, 40 us, so the charge that a hit puts on the gates hardly reaches the shared pin} 910 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 780 0 0 {name=Ch model=cap_mim_m3_1 W=25 L=25 MF=40 spiceprefix=X}
-C {devices/lab_pin.sym} 1260 750 0 0 {name=l76 lab=vgf_hold}
-C {devices/lab_pin.sym} 1260 810 0 0 {name=l77 lab=vssa}
-T {50 pF to vssa, not vref: the gates' 0.35 pC at 400 fC moves the line by 7 mV and stays off the CSA reference} 1330 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1680 780 0 0 {name=Mp7 W=8 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/res_high_po.sym} 150 430 0 0 {name=Rfn W=1 L=1500 model=res_high_po spiceprefix=X mult=1}
+T {NMOS mirror filter, 500 kohm} 50 365 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 280 520 0 0 {name=Cfn model=cap_mim_m3_1 W=25 L=25 MF=16 spiceprefix=X}
+T {20 pF: 16 kHz, master noise kept out of the shaping band} 130 615 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 950 90 0 0 {name=Rfp W=1 L=1500 model=res_high_po spiceprefix=X mult=1}
+T {PMOS mirror filter, 500 kohm} 880 170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1180 90 2 0 {name=Cfp model=cap_mim_m3_1 W=25 L=25 MF=16 spiceprefix=X}
+T {20 pF, 16 kHz} 1130 170 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2120 540 0 0 {name=Cw_vgf_hold value=100f m=1}
+T {gate line to Mf and cr_pz, 600 um met2} 2200 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1900 450 0 0 {name=Rh W=1 L=2400 model=res_high_po spiceprefix=X mult=1}
+T {800 kohm: with Ch, 40 us, so the charge that a hit puts on the gates hardly reaches the shared pin} 2010 450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 540 0 0 {name=Ch model=cap_mim_m3_1 W=25 L=25 MF=40 spiceprefix=X}
+T {50 pF to vssa, not vref: the gates' 0.35 pC at 400 fC moves the line by 7 mV and stays off the CSA reference} 1700 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2320 0 0 0 {name=Mp7 W=8 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1700 750 0 1 {name=l201 lab=vdda}
-C {devices/lab_pin.sym} 1660 780 0 0 {name=l202 lab=vbpf}
-C {devices/lab_pin.sym} 1700 810 0 1 {name=l203 lab=ibn_ref}
-C {devices/lab_pin.sym} 1700 780 0 1 {name=l204 lab=vdda}
-T {10 uA, shaper reference buffer} 1750 820 0 0 0.2 0.2 {}
+T {10 uA, shaper reference buffer} 2300 -110 0 0 0.2 0.2 {}
+T {Bias: master mirror, reference currents, Mf replica and held gate line} -150 -220 0 0 0.35 0.35 {}
+C {devices/lab_pin.sym} 130 430 0 0 {name=l1 lab=vssa}
+C {devices/lab_wire.sym} 280 460 0 0 {name=l2 lab=vbn}
+C {devices/lab_wire.sym} 880 60 0 0 {name=l3 lab=vbp}
+C {devices/lab_pin.sym} 930 90 0 0 {name=l4 lab=vssa}
+C {devices/lab_wire.sym} 1100 150 0 0 {name=l5 lab=vbpf}
+C {devices/lab_pin.sym} 1880 450 0 0 {name=l6 lab=vssa}

@@ -156,13 +156,13 @@ doc/crossings.rst).
 
 | Folder | Holds |
 |---|---|
-| cells/ | the xschem leaf cells and their symbols: bias, csa_core, csa_load, cr_pz, sallen_key, out_buf, ctl, ref_buf |
+| cells/ | the xschem leaf cells and their symbols: bias, csa_core, csa_load, cr_pz, sallen_key, out_buf, ctl, ref_buf, and the script that pictures them |
 | spice/ | ledrion.spice, the channel above the leaves, with every loop also brought out |
 | benches/ | ngspice decks, the fixture they share (detector, references, output load), the command benches and their readers |
 | layout/ | csa_core.tcl, the CSA core drawn in Magic with the kit's device generators, and the script for its picture |
 | meas/ | measurement code (ENC, peak, nonlinearity, residual, trim search, loop gain, the pair's gate resistance), tested in tests/ |
 | signoff/ | the configuration, the copied locked limits and the pending list |
-| doc/ | design review table, design failures, plots |
+| doc/ | design review table, design failures, plots, and in schematics/ a picture of each leaf from `make schematic-pictures` |
 
 ## Benches
 
