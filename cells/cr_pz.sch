@@ -4,168 +4,224 @@ K {}
 V {}
 S {}
 E {}
-C {devices/ipin.sym} -400 -200 0 0 {name=p1 lab=in}
-C {devices/opin.sym} -400 -170 0 0 {name=p2 lab=out}
-C {devices/iopin.sym} -400 -140 0 0 {name=p3 lab=fb}
-C {devices/ipin.sym} -400 -110 0 0 {name=p4 lab=vref}
-C {devices/ipin.sym} -400 -80 0 0 {name=p5 lab=vgf}
-C {devices/ipin.sym} -400 -50 0 0 {name=p6 lab=sel800}
-C {devices/ipin.sym} -400 -20 0 0 {name=p7 lab=sel800_b}
-C {devices/iopin.sym} -400 10 0 0 {name=p8 lab=ibn}
-C {devices/iopin.sym} -400 40 0 0 {name=p9 lab=vdda}
-C {devices/iopin.sym} -400 70 0 0 {name=p10 lab=vssa}
-T {CR differentiator with pole-zero cancellation and a gain-of-2.5 stage} 0 -440 0 0 0.35 0.35 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=Cd1 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 lab=vd}
-C {devices/lab_pin.sym} 0 30 0 0 {name=l2 lab=in}
-T {Cd = 2 Cf, unit as Cf, bottom plate on the CSA output: a lighter CSA load for a faster rise} 70 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 420 0 0 0 {name=Cd2 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 420 -30 0 0 {name=l3 lab=vd}
-C {devices/lab_pin.sym} 420 30 0 0 {name=l4 lab=in}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1680 0 0 0 {name=Mz1 W=8 L=20 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+T {copy of Mf, own well on the CSA output: Rf / 2 cancels the CSA pole} -30 0 0 0 0.2 0.2 {}
+T {Cd = 2 Cf, unit as Cf, bottom plate on the CSA output:
+a lighter CSA load for a faster rise} 420 -5 0 0 0.2 0.2 {}
+T {200 ns range: 10.1 kohm with Rd} 262 262 0 0 0.2 0.2 {}
+T {range switch at the vref end, ron under 1 % of Rdx} -200 490 0 0 0.2 0.2 {}
+T {pfet half of the switch} 280 490 0 0 0.2 0.2 {}
+T {Rd 81 kohm: the chain peaks
+at 800 ns at code 3} 580 315 0 0 0.2 0.2 {}
+T {vd node, 150 um met2} 820 245 0 0 0.2 0.2 {}
+T {input pair: wide and long for white and 1/f noise} 790 165 0 0 0.2 0.2 {}
+T {matches M1} 1470 215 0 0 0.2 0.2 {}
+T {mirror load, long for low gm} 1450 -70 0 0 0.2 0.2 {}
+T {as M3, trimmed for offset} 970 -70 0 0 0.2 0.2 {}
+T {second stage} 2160 -70 0 0 0.2 0.2 {}
+T {second stage sink, 60 uA} 2160 280 0 0 0.2 0.2 {}
+T {bias diode, 10 uA} 930 410 0 0 0.2 0.2 {}
+T {tail 85 uA} 1300 380 0 0 0.2 0.2 {}
+T {nulling resistor} 1595 105 0 0 0.2 0.2 {}
+T {Miller capacitor, 2 x 1.42 pF} 1760 115 0 0 0.2 0.2 {}
+T {to the first Sallen-Key, 200 um met2} 2280 235 0 0 0.2 0.2 {}
+T {gain of 2.5 after the CR node, so the shaper
+and buffer noise counts 0.4} 2430 455 0 0 0.2 0.2 {}
+T {3.6 k and 2.4 k: 1.4 k parallel, 4.9 nV/rtHz,
+under the amplifier's own} 2430 355 0 0 0.2 0.2 {}
+T {CR differentiator with pole-zero cancellation and a gain-of-2.5 stage} -200 -200 0 0 0.35 0.35 {}
+N 20 100 20 130 {lab=in}
+N 220 100 220 130 {lab=in}
+N -200 60 20 60 {lab=in}
+N 20 60 220 60 {lab=in}
+N 220 60 420 60 {lab=in}
+N 420 60 600 60 {lab=in}
+N 20 60 20 100 {lab=in}
+N 220 60 220 100 {lab=in}
+N 420 60 420 100 {lab=in}
+N 600 60 600 100 {lab=in}
+N 20 160 20 200 {lab=vd}
+N 220 160 220 200 {lab=vd}
+N 420 160 420 200 {lab=vd}
+N 600 160 600 200 {lab=vd}
+N -200 130 -20 130 {lab=vgf}
+N 160 200 160 240 {lab=vd}
+N 160 300 160 330 {lab=rdx}
+N 20 330 160 330 {lab=rdx}
+N 160 330 300 330 {lab=rdx}
+N 20 330 20 370 {lab=rdx}
+N 300 330 300 370 {lab=rdx}
+N 20 400 130 400 {lab=vssa}
+N 300 400 410 400 {lab=vdda}
+N -200 400 -20 400 {lab=sel800_b}
+N 560 200 560 240 {lab=vd}
+N -200 470 20 470 {lab=vref}
+N 20 470 300 470 {lab=vref}
+N 300 470 560 470 {lab=vref}
+N 20 430 20 470 {lab=vref}
+N 300 430 300 470 {lab=vref}
+N 560 300 560 470 {lab=vref}
+N 760 200 760 230 {lab=vd}
+N 760 290 760 310 {lab=vssa}
+N 20 200 160 200 {lab=vd}
+N 160 200 220 200 {lab=vd}
+N 220 200 420 200 {lab=vd}
+N 420 200 560 200 {lab=vd}
+N 560 200 600 200 {lab=vd}
+N 600 200 760 200 {lab=vd}
+N 760 200 1100 200 {lab=vd}
+N 1140 -30 1140 0 {lab=vdda}
+N 1140 -50 1140 -30 {lab=vdda}
+N 1420 -30 1420 0 {lab=vdda}
+N 1420 -50 1420 -30 {lab=vdda}
+N 2120 -30 2120 0 {lab=vdda}
+N 2120 -50 2120 -30 {lab=vdda}
+N 2120 200 2120 230 {lab=vssa}
+N 2120 230 2120 250 {lab=vssa}
+N 1280 340 1280 370 {lab=vssa}
+N 1280 370 1280 390 {lab=vssa}
+N 1000 340 1000 370 {lab=vssa}
+N 1000 370 1000 390 {lab=vssa}
+N 1140 200 1280 200 {lab=vssa}
+N 1280 200 1420 200 {lab=vssa}
+N 1180 0 1380 0 {lab=load}
+N 1380 0 1380 60 {lab=load}
+N 1380 60 1420 60 {lab=load}
+N 1420 30 1420 60 {lab=load}
+N 1420 60 1420 170 {lab=load}
+N 1140 30 1140 130 {lab=drive}
+N 1140 130 1140 170 {lab=drive}
+N 1140 130 1500 130 {lab=drive}
+N 1500 0 1500 130 {lab=drive}
+N 1500 0 2080 0 {lab=drive}
+N 1500 130 1580 130 {lab=drive}
+N 1140 230 1140 260 {lab=tail}
+N 1140 260 1280 260 {lab=tail}
+N 1420 230 1420 260 {lab=tail}
+N 1280 260 1420 260 {lab=tail}
+N 1280 260 1280 310 {lab=tail}
+N 1040 340 1080 340 {lab=ibn}
+N 1080 340 1240 340 {lab=ibn}
+N 1000 290 1000 310 {lab=ibn}
+N 1000 290 1080 290 {lab=ibn}
+N 1080 290 1080 340 {lab=ibn}
+N -200 580 840 580 {lab=ibn}
+N 840 290 840 580 {lab=ibn}
+N 840 290 1000 290 {lab=ibn}
+N 1580 100 1580 130 {lab=drive}
+N 1580 40 1800 40 {lab=comp}
+N 1800 40 1970 40 {lab=comp}
+N 1800 100 1970 100 {lab=out}
+N 1970 100 2120 100 {lab=out}
+N 2120 30 2120 100 {lab=out}
+N 2120 100 2120 170 {lab=out}
+N 2120 100 2260 100 {lab=out}
+N 2260 100 2700 100 {lab=out}
+N 2260 100 2260 130 {lab=out}
+N 2260 190 2260 210 {lab=vssa}
+N 1460 200 1460 410 {lab=inm}
+N 1460 410 2320 410 {lab=inm}
+N 2320 390 2320 410 {lab=inm}
+N 2320 410 2320 430 {lab=inm}
+N 2320 310 2320 330 {lab=vref}
+N 2320 490 2320 540 {lab=fb}
+N 2320 540 2700 540 {lab=fb}
+N -200 -120 -160 -120 {lab=vdda}
+N -200 660 -160 660 {lab=vssa}
+C {devices/ipin.sym} -200 60 0 0 {name=p1 lab=in}
+C {devices/opin.sym} 2700 100 0 0 {name=p2 lab=out}
+C {devices/iopin.sym} 2700 540 0 0 {name=p3 lab=fb}
+C {devices/ipin.sym} -200 470 0 0 {name=p4 lab=vref}
+C {devices/ipin.sym} -200 130 0 0 {name=p5 lab=vgf}
+C {devices/ipin.sym} -200 330 0 0 {name=p6 lab=sel800}
+C {devices/ipin.sym} -200 400 0 0 {name=p7 lab=sel800_b}
+C {devices/iopin.sym} -200 580 0 0 {name=p8 lab=ibn}
+C {devices/iopin.sym} -200 -120 0 1 {name=p9 lab=vdda}
+C {devices/iopin.sym} -200 660 0 1 {name=p10 lab=vssa}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 420 130 2 1 {name=Cd1 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 130 2 1 {name=Cd2 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 130 0 0 {name=Mz1 W=8 L=20 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1700 -30 0 1 {name=l9 lab=in}
-C {devices/lab_pin.sym} 1660 0 0 0 {name=l10 lab=vgf}
-C {devices/lab_pin.sym} 1700 30 0 1 {name=l11 lab=vd}
-C {devices/lab_pin.sym} 1700 0 0 1 {name=l12 lab=in}
-T {copy of Mf, own well on the CSA output: Rf / 2 cancels the CSA pole} 1750 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2100 0 0 0 {name=Mz2 W=8 L=20 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 130 0 0 {name=Mz2 W=8 L=20 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2120 -30 0 1 {name=l13 lab=in}
-C {devices/lab_pin.sym} 2080 0 0 0 {name=l14 lab=vgf}
-C {devices/lab_pin.sym} 2120 30 0 1 {name=l15 lab=vd}
-C {devices/lab_pin.sym} 2120 0 0 1 {name=l16 lab=in}
-C {sky130_fd_pr/res_high_po.sym} 840 260 0 0 {name=Rd W=1 L=248.69 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 840 230 0 0 {name=l25 lab=vd}
-C {devices/lab_pin.sym} 840 290 0 0 {name=l26 lab=vref}
-C {devices/lab_pin.sym} 820 260 0 0 {name=l27 lab=vssa}
-T {Rd 81 kohm: the chain peaks at 800 ns at code 3} 910 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1260 260 0 0 {name=Rdx W=1 L=34.84 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1260 230 0 0 {name=l28 lab=vd}
-C {devices/lab_pin.sym} 1260 290 0 0 {name=l29 lab=rdx}
-C {devices/lab_pin.sym} 1240 260 0 0 {name=l30 lab=vssa}
-T {200 ns range: 10.1 kohm with Rd} 1330 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1680 260 0 0 {name=Msn W=20 L=0.5 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/res_high_po.sym} 560 270 0 0 {name=Rd W=1 L=248.69 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 160 270 0 0 {name=Rdx W=1 L=34.84 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 400 0 0 {name=Msn W=20 L=0.5 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1700 230 0 1 {name=l31 lab=rdx}
-C {devices/lab_pin.sym} 1660 260 0 0 {name=l32 lab=sel800_b}
-C {devices/lab_pin.sym} 1700 290 0 1 {name=l33 lab=vref}
-C {devices/lab_pin.sym} 1700 260 0 1 {name=l34 lab=vssa}
-T {range switch at the vref end, ron under 1 % of Rdx} 1750 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2100 260 0 0 {name=Msp W=40 L=0.5 nf=4 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 280 400 0 0 {name=Msp W=40 L=0.5 nf=4 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2120 230 0 1 {name=l35 lab=rdx}
-C {devices/lab_pin.sym} 2080 260 0 0 {name=l36 lab=sel800}
-C {devices/lab_pin.sym} 2120 290 0 1 {name=l37 lab=vref}
-C {devices/lab_pin.sym} 2120 260 0 1 {name=l38 lab=vdda}
-T {pfet half of the switch} 2170 300 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 520 0 0 {name=Cw_vd value=30f m=1}
-C {devices/lab_pin.sym} 0 490 0 0 {name=l39 lab=vd}
-C {devices/lab_pin.sym} 0 550 0 0 {name=l40 lab=vssa}
-T {vd node, 150 um met2} 70 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 420 520 0 0 {name=Mb W=10 L=2 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+C {devices/capa.sym} 760 260 0 0 {name=Cw_vd value=30f m=1}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1020 340 0 1 {name=Mb W=10 L=2 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 440 490 0 1 {name=l41 lab=ibn}
-C {devices/lab_pin.sym} 400 520 0 0 {name=l42 lab=ibn}
-C {devices/lab_pin.sym} 440 550 0 1 {name=l43 lab=vssa}
-C {devices/lab_pin.sym} 440 520 0 1 {name=l44 lab=vssa}
-T {bias diode, 10 uA} 490 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 840 520 0 0 {name=Mt W=85 L=2 nf=17 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1260 340 0 0 {name=Mt W=85 L=2 nf=17 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 860 490 0 1 {name=l45 lab=tail}
-C {devices/lab_pin.sym} 820 520 0 0 {name=l46 lab=ibn}
-C {devices/lab_pin.sym} 860 550 0 1 {name=l47 lab=vssa}
-C {devices/lab_pin.sym} 860 520 0 1 {name=l48 lab=vssa}
-T {tail 85 uA} 910 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1260 520 0 0 {name=M1 W=400 L=2 nf=40 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1120 200 0 0 {name=M1 W=400 L=2 nf=40 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1280 490 0 1 {name=l49 lab=drive}
-C {devices/lab_pin.sym} 1240 520 0 0 {name=l50 lab=vd}
-C {devices/lab_pin.sym} 1280 550 0 1 {name=l51 lab=tail}
-C {devices/lab_pin.sym} 1280 520 0 1 {name=l52 lab=vssa}
-T {input pair: wide and long for white and 1/f noise} 1330 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1680 520 0 0 {name=M2 W=400 L=2 nf=40 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1440 200 0 1 {name=M2 W=400 L=2 nf=40 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1700 490 0 1 {name=l53 lab=load}
-C {devices/lab_pin.sym} 1660 520 0 0 {name=l54 lab=inm}
-C {devices/lab_pin.sym} 1700 550 0 1 {name=l55 lab=tail}
-C {devices/lab_pin.sym} 1700 520 0 1 {name=l56 lab=vssa}
-T {matches M1} 1750 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2100 520 0 0 {name=M3 W=60 L=3 nf=6 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 0 0 0 {name=M3 W=60 L=3 nf=6 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2120 490 0 1 {name=l57 lab=vdda}
-C {devices/lab_pin.sym} 2080 520 0 0 {name=l58 lab=load}
-C {devices/lab_pin.sym} 2120 550 0 1 {name=l59 lab=load}
-C {devices/lab_pin.sym} 2120 520 0 1 {name=l60 lab=vdda}
-T {mirror load, long for low gm} 2170 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 780 0 0 {name=M4 W=60.9 L=3 nf=6 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1160 0 0 1 {name=M4 W=60.9 L=3 nf=6 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 750 0 1 {name=l61 lab=vdda}
-C {devices/lab_pin.sym} -20 780 0 0 {name=l62 lab=load}
-C {devices/lab_pin.sym} 20 810 0 1 {name=l63 lab=drive}
-C {devices/lab_pin.sym} 20 780 0 1 {name=l64 lab=vdda}
-T {as M3, trimmed for offset} 70 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 420 780 0 0 {name=M5 W=160 L=0.5 nf=16 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2100 0 0 0 {name=M5 W=160 L=0.5 nf=16 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 440 750 0 1 {name=l65 lab=vdda}
-C {devices/lab_pin.sym} 400 780 0 0 {name=l66 lab=drive}
-C {devices/lab_pin.sym} 440 810 0 1 {name=l67 lab=out}
-C {devices/lab_pin.sym} 440 780 0 1 {name=l68 lab=vdda}
-T {second stage} 490 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 840 780 0 0 {name=M6 W=60 L=2 nf=12 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 200 0 0 {name=M6 W=60 L=2 nf=12 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 860 750 0 1 {name=l69 lab=out}
-C {devices/lab_pin.sym} 820 780 0 0 {name=l70 lab=ibn}
-C {devices/lab_pin.sym} 860 810 0 1 {name=l71 lab=vssa}
-C {devices/lab_pin.sym} 860 780 0 1 {name=l72 lab=vssa}
-T {second stage sink, 60 uA} 910 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1260 780 0 0 {name=Rz W=1 L=8.5 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1260 750 0 0 {name=l73 lab=comp}
-C {devices/lab_pin.sym} 1260 810 0 0 {name=l74 lab=drive}
-C {devices/lab_pin.sym} 1240 780 0 0 {name=l75 lab=vssa}
-T {nulling resistor} 1330 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 780 0 0 {name=Cca model=cap_mim_m3_1 W=26.5 L=26.5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1680 750 0 0 {name=l76 lab=comp}
-C {devices/lab_pin.sym} 1680 810 0 0 {name=l77 lab=out}
-T {Miller capacitor, 2 x 1.42 pF} 1750 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 780 0 0 {name=Ccb model=cap_mim_m3_1 W=26.5 L=26.5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2100 750 0 0 {name=l78 lab=comp}
-C {devices/lab_pin.sym} 2100 810 0 0 {name=l79 lab=out}
-C {devices/capa.sym} 0 1040 0 0 {name=Cw_out value=40f m=1}
-C {devices/lab_pin.sym} 0 1010 0 0 {name=l80 lab=out}
-C {devices/lab_pin.sym} 0 1070 0 0 {name=l81 lab=vssa}
-T {to the first Sallen-Key, 200 um met2} 70 1080 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 420 1040 0 0 {name=Ra W=2 L=21.6 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 420 1010 0 0 {name=l82 lab=inm}
-C {devices/lab_pin.sym} 420 1070 0 0 {name=l83 lab=fb}
-C {devices/lab_pin.sym} 400 1040 0 0 {name=l84 lab=vssa}
-T {gain of 2.5 after the CR node, so the shaper and buffer noise counts 0.4} 490 1080 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 840 1040 0 0 {name=Rb W=2 L=14.4 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 840 1010 0 0 {name=l85 lab=vref}
-C {devices/lab_pin.sym} 840 1070 0 0 {name=l86 lab=inm}
-C {devices/lab_pin.sym} 820 1040 0 0 {name=l87 lab=vssa}
-T {3.6 k and 2.4 k: 1.4 k parallel, 4.9 nV/rtHz, under the amplifier's own} 910 1080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1580 70 0 0 {name=Rz W=1 L=8.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 70 0 0 {name=Cca model=cap_mim_m3_1 W=26.5 L=26.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1970 70 0 0 {name=Ccb model=cap_mim_m3_1 W=26.5 L=26.5 MF=1 spiceprefix=X}
+C {devices/capa.sym} 2260 160 0 0 {name=Cw_out value=40f m=1}
+C {sky130_fd_pr/res_high_po.sym} 2320 460 0 0 {name=Ra W=2 L=21.6 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2320 360 0 0 {name=Rb W=2 L=14.4 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 180 130 0 0 {name=l1 lab=vgf}
+C {devices/lab_pin.sym} 140 270 0 0 {name=l2 lab=vssa}
+C {devices/lab_pin.sym} 130 400 0 1 {name=l3 lab=vssa}
+C {devices/lab_pin.sym} 410 400 0 1 {name=l4 lab=vdda}
+C {devices/lab_pin.sym} 260 400 0 0 {name=l5 lab=sel800}
+C {devices/lab_pin.sym} 540 270 0 0 {name=l6 lab=vssa}
+C {devices/gnd.sym} 760 310 0 0 {name=l7 lab=vssa global=false}
+C {devices/vdd.sym} 1140 -50 0 0 {name=l8 lab=vdda global=false}
+C {devices/vdd.sym} 1420 -50 0 0 {name=l9 lab=vdda global=false}
+C {devices/vdd.sym} 2120 -50 0 0 {name=l10 lab=vdda global=false}
+C {devices/gnd.sym} 2120 250 0 0 {name=l11 lab=vssa global=false}
+C {devices/gnd.sym} 1280 390 0 0 {name=l12 lab=vssa global=false}
+C {devices/gnd.sym} 1000 390 0 0 {name=l13 lab=vssa global=false}
+C {devices/lab_wire.sym} 1280 200 0 0 {name=l14 lab=vssa}
+C {devices/lab_pin.sym} 2080 200 0 0 {name=l15 lab=ibn}
+C {devices/lab_pin.sym} 1560 70 0 0 {name=l16 lab=vssa}
+C {devices/gnd.sym} 2260 210 0 0 {name=l17 lab=vssa global=false}
+C {devices/lab_pin.sym} 2300 460 0 0 {name=l18 lab=vssa}
+C {devices/lab_pin.sym} 2300 360 0 0 {name=l19 lab=vssa}
+C {devices/lab_pin.sym} 2320 310 0 1 {name=l20 lab=vref}
+C {devices/lab_wire.sym} 380 200 0 0 {name=l21 lab=vd}
+C {devices/lab_wire.sym} 100 330 0 0 {name=l22 lab=rdx}
+C {devices/lab_wire.sym} 1260 130 0 0 {name=l23 lab=drive}
+C {devices/lab_wire.sym} 1410 60 0 0 {name=l24 lab=load}
+C {devices/lab_wire.sym} 1220 260 0 0 {name=l25 lab=tail}
+C {devices/lab_wire.sym} 1720 410 0 0 {name=l26 lab=inm}
+C {devices/lab_wire.sym} 1710 40 0 0 {name=l27 lab=comp}
+C {devices/vdd.sym} -160 -120 0 0 {name=l28 lab=vdda global=false}
+C {devices/gnd.sym} -160 660 0 0 {name=l29 lab=vssa global=false}

@@ -4,374 +4,495 @@ K {}
 V {}
 S {}
 E {}
-C {devices/ipin.sym} -400 -600 0 0 {name=p1 lab=in}
-C {devices/opin.sym} -400 -560 0 0 {name=p2 lab=out}
-C {devices/ipin.sym} -400 -520 0 0 {name=p3 lab=fb}
-C {devices/ipin.sym} -400 -480 0 0 {name=p4 lab=sel800}
-C {devices/ipin.sym} -400 -440 0 0 {name=p5 lab=sel800_b}
-C {devices/ipin.sym} -400 -400 0 0 {name=p6 lab=t0}
-C {devices/ipin.sym} -400 -360 0 0 {name=p7 lab=t0_b}
-C {devices/ipin.sym} -400 -320 0 0 {name=p8 lab=t1}
-C {devices/ipin.sym} -400 -280 0 0 {name=p9 lab=t1_b}
-C {devices/ipin.sym} -400 -240 0 0 {name=p10 lab=t2}
-C {devices/ipin.sym} -400 -200 0 0 {name=p11 lab=t2_b}
-C {devices/ipin.sym} -400 -160 0 0 {name=p12 lab=ibn}
-C {devices/iopin.sym} -400 -120 0 0 {name=p13 lab=vdda}
-C {devices/iopin.sym} -400 -80 0 0 {name=p14 lab=vssa}
-T {range bank} -60 -520 0 0 0.4 0.4 {}
-T {trim bank} -60 -170 0 0 0.4 0.4 {}
-T {shaper amplifier} 4140 -520 0 0 0.4 0.4 {}
-C {sky130_fd_pr/res_high_po.sym} 0 -400 0 0 {name=R1B W=2 L=57.54 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 -430 0 1 {name=l1 lab=in}
-C {devices/lab_pin.sym} 0 -370 0 1 {name=l2 lab=r1tap}
-C {devices/lab_pin.sym} -20 -400 0 0 {name=l3 lab=vssa}
-T {800 ns part, 8.4 kohm} -60 -350 0 0 0.2 0.2 {}
-T {W = 2 for width tolerance} -60 -330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 -400 0 0 {name=MR1N W=100 L=0.5 nf=10 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+T {nfet half of the range TG} -40 140 0 0 0.2 0.2 {}
+T {100/340 split keeps Ron} -40 158 0 0 0.2 0.2 {}
+T {flat from 1.25 to 2.0 V} -40 176 0 0 0.2 0.2 {}
+T {wide: conducts 1.5 to 2.0 V} 240 140 0 0 0.2 0.2 {}
+T {at ss 3.0 V -20 C} 240 158 0 0 0.2 0.2 {}
+T {TG 42 ohm tt, 80 max} 240 176 0 0 0.2 0.2 {}
+T {800 ns part, 8.4 kohm} 490 140 0 0 0.2 0.2 {}
+T {W = 2 for width tolerance} 490 158 0 0 0.2 0.2 {}
+T {200 ns part, 1.65 kohm} 720 140 0 0 0.2 0.2 {}
+T {plus 42 ohm switch:} 720 158 0 0 0.2 0.2 {}
+T {chain peaks at 200 ns, code 3} 720 176 0 0 0.2 0.2 {}
+T {same as MR1N} 960 140 0 0 0.2 0.2 {}
+T {same as MR1P} 1240 140 0 0 0.2 0.2 {}
+T {800 ns part, 8.4 kohm} 1490 140 0 0 0.2 0.2 {}
+T {on the mid side: switch} 1490 158 0 0 0.2 0.2 {}
+T {cap lands on mid} 1490 176 0 0 0.2 0.2 {}
+T {200 ns part, 1.65 kohm} 1720 140 0 0 0.2 0.2 {}
+T {plus 42 ohm switch} 1720 158 0 0 0.2 0.2 {}
+T {range bank} 0 -90 0 0 0.4 0.4 {}
+T {400 um met2} 860 -960 0 0 0.2 0.2 {}
+T {at 0.1 fF/um} 860 -942 0 0 0.2 0.2 {}
+T {0.72 Cu = 7.06 pF in four} 1030 -960 0 0 0.2 0.2 {}
+T {less 0.48 pF of switch} 1030 -942 0 0 0.2 0.2 {}
+T {and wire load on mid} 1030 -924 0 0 0.2 0.2 {}
+T {same as C1F1} 1230 -960 0 0 0.2 0.2 {}
+T {same as C1F1} 1430 -960 0 0 0.2 0.2 {}
+T {same as C1F1} 1630 -960 0 0 0.2 0.2 {}
+T {TG scaled to its cap} 1790 -655 0 0 0.2 0.2 {}
+T {Ron C under 0.35 ns} 2155 -655 0 0 0.2 0.2 {}
+T {at ss 3.0 V -20 C} 2155 -637 0 0 0.2 0.2 {}
+T {0.1 Cu = 0.98 pF} 1990 -930 0 0 0.2 0.2 {}
+T {TG scaled to its cap} 2330 -655 0 0 0.2 0.2 {}
+T {Ron C under 0.35 ns} 2695 -655 0 0 0.2 0.2 {}
+T {at ss 3.0 V -20 C} 2695 -637 0 0 0.2 0.2 {}
+T {0.2 Cu = 1.96 pF} 2530 -930 0 0 0.2 0.2 {}
+T {TG scaled to its cap} 2870 -655 0 0 0.2 0.2 {}
+T {Ron C under 0.35 ns} 3235 -655 0 0 0.2 0.2 {}
+T {at ss 3.0 V -20 C} 3235 -637 0 0 0.2 0.2 {}
+T {0.4 Cu = 3.92 pF} 2990 -948 0 0 0.2 0.2 {}
+T {as two C1B1 units} 2990 -930 0 0 0.2 0.2 {}
+T {same as C1B2a} 3180 -930 0 0 0.2 0.2 {}
+T {trim bank} 1740 -1020 0 0 0.4 0.4 {}
+T {0.72 Cu = 7.06 pF in four} 170 290 0 0 0.2 0.2 {}
+T {less 1.24 pF on plus,} 170 308 0 0 0.2 0.2 {}
+T {mostly the M1 gate} 170 326 0 0 0.2 0.2 {}
+T {same as C2F1} 370 326 0 0 0.2 0.2 {}
+T {same as C2F1} 570 326 0 0 0.2 0.2 {}
+T {same as C2F1} 770 326 0 0 0.2 0.2 {}
+T {Vgs = vdda:} 950 590 0 0 0.2 0.2 {}
+T {Ron C about 0.2 ns} 950 608 0 0 0.2 0.2 {}
+T {Vgs = vdda:} 1150 590 0 0 0.2 0.2 {}
+T {Ron C about 0.2 ns} 1150 608 0 0 0.2 0.2 {}
+T {Vgs = vdda:} 1350 590 0 0 0.2 0.2 {}
+T {Ron C about 0.2 ns} 1350 608 0 0 0.2 0.2 {}
+T {0.1 Cu = 0.98 pF} 990 326 0 0 0.2 0.2 {}
+T {0.2 Cu = 1.96 pF} 1190 326 0 0 0.2 0.2 {}
+T {0.4 Cu = 3.92 pF} 1390 308 0 0 0.2 0.2 {}
+T {as two C2B1 units} 1390 326 0 0 0.2 0.2 {}
+T {same as C2B2a} 1570 326 0 0 0.2 0.2 {}
+T {300 um met2} 1760 490 0 0 0.2 0.2 {}
+T {at 0.1 fF/um} 1760 508 0 0 0.2 0.2 {}
+T {trim bank} 1000 240 0 0 0.4 0.4 {}
+T {1.5 % wider than M3:} 2050 -340 0 0 0.2 0.2 {}
+T {cancels the offset from} 2050 -322 0 0 0.2 0.2 {}
+T {the drive-load Vds step} 2050 -304 0 0 0.2 0.2 {}
+T {mirror load, 42.5 uA} 2385 -300 0 0 0.2 0.2 {}
+T {long L, low gm: noise} 2385 -282 0 0 0.2 0.2 {}
+T {42.5 uA, 800 um2 gate:} 2040 -100 0 0 0.2 0.2 {}
+T {white and flicker noise} 2040 -82 0 0 0.2 0.2 {}
+T {W/L = 200 keeps the tail} 2040 -64 0 0 0.2 0.2 {}
+T {out of triode at 1.25 V in} 2040 -46 0 0 0.2 0.2 {}
+T {same as M1} 2655 15 0 0 0.2 0.2 {}
+T {ibn diode, 10 uA} 2035 185 0 0 0.2 0.2 {}
+T {L = 2 for matching} 2035 203 0 0 0.2 0.2 {}
+T {8.5 x MB: 85 uA tail} 2475 215 0 0 0.2 0.2 {}
+T {wide, near weak inversion:} 3560 -345 0 0 0.2 0.2 {}
+T {gm for the 0.6 kohm load} 3560 -327 0 0 0.2 0.2 {}
+T {of the 200 ns range} 3560 -309 0 0 0.2 0.2 {}
+T {6 x MB: 60 uA sink} 3560 80 0 0 0.2 0.2 {}
+T {slews the C1 bank} 3560 98 0 0 0.2 0.2 {}
+T {500 um met2} 3690 40 0 0 0.2 0.2 {}
+T {at 0.1 fF/um} 3690 58 0 0 0.2 0.2 {}
+T {4.9 kohm above 1/gm5:} 2750 -510 0 0 0.2 0.2 {}
+T {zero in left half plane} 2750 -492 0 0 0.2 0.2 {}
+T {for the 200 ns range} 2750 -474 0 0 0.2 0.2 {}
+T {in parallel at 800 ns:} 3020 -528 0 0 0.2 0.2 {}
+T {2.6 kohm there, the} 3020 -510 0 0 0.2 0.2 {}
+T {lighter load needs a} 3020 -492 0 0 0.2 0.2 {}
+T {lower zero} 3020 -474 0 0 0.2 0.2 {}
+T {on at 800 ns,} 3010 -218 0 0 0.2 0.2 {}
+T {0.3 to 0.6 kohm} 3010 -200 0 0 0.2 0.2 {}
+T {2.84 pF Miller in two:} 3110 -85 0 0 0.2 0.2 {}
+T {63 deg worst margin} 3110 -67 0 0 0.2 0.2 {}
+T {same as CCa} 3330 -85 0 0 0.2 0.2 {}
+T {shaper amplifier} 2040 -440 0 0 0.4 0.4 {}
+N 20 60 130 60 {lab=vssa}
+N 300 60 410 60 {lab=vdda}
+N 20 0 20 30 {lab=in}
+N 300 0 300 30 {lab=in}
+N 540 0 540 30 {lab=in}
+N 20 90 20 120 {lab=r1tap}
+N 300 90 300 120 {lab=r1tap}
+N 540 90 540 120 {lab=r1tap}
+N 760 90 760 120 {lab=r1tap}
+N 20 120 300 120 {lab=r1tap}
+N 300 120 540 120 {lab=r1tap}
+N 540 120 760 120 {lab=r1tap}
+N 760 0 760 30 {lab=mid}
+N 1020 60 1130 60 {lab=vssa}
+N 1300 60 1410 60 {lab=vdda}
+N 1020 0 1020 30 {lab=mid}
+N 1300 0 1300 30 {lab=mid}
+N 1540 0 1540 30 {lab=mid}
+N 1020 90 1020 120 {lab=r2tap}
+N 1300 90 1300 120 {lab=r2tap}
+N 1540 90 1540 120 {lab=r2tap}
+N 1760 90 1760 120 {lab=r2tap}
+N 1020 120 1300 120 {lab=r2tap}
+N 1300 120 1540 120 {lab=r2tap}
+N 1540 120 1760 120 {lab=r2tap}
+N 1760 0 1760 30 {lab=plus}
+N -300 0 20 0 {lab=in}
+N 20 0 300 0 {lab=in}
+N 300 0 540 0 {lab=in}
+N -300 60 -20 60 {lab=sel800_b}
+N 760 0 1020 0 {lab=mid}
+N 1020 0 1300 0 {lab=mid}
+N 1300 0 1540 0 {lab=mid}
+N 760 -900 760 0 {lab=mid}
+N 1760 0 1900 0 {lab=plus}
+N 1900 0 2280 0 {lab=plus}
+N 880 -900 880 -860 {lab=mid}
+N 880 -800 880 -780 {lab=vssa}
+N 1060 -900 1060 -860 {lab=mid}
+N 1060 -800 1060 -560 {lab=out}
+N 1260 -900 1260 -860 {lab=mid}
+N 1260 -800 1260 -560 {lab=out}
+N 1460 -900 1460 -860 {lab=mid}
+N 1460 -800 1460 -560 {lab=out}
+N 1660 -900 1660 -860 {lab=mid}
+N 1660 -800 1660 -560 {lab=out}
+N 1830 -700 1940 -700 {lab=vssa}
+N 2140 -700 2250 -700 {lab=vdda}
+N 2040 -900 2040 -860 {lab=mid}
+N 2040 -800 2040 -760 {lab=c1_0}
+N 1940 -760 2040 -760 {lab=c1_0}
+N 2040 -760 2140 -760 {lab=c1_0}
+N 1940 -760 1940 -730 {lab=c1_0}
+N 2140 -760 2140 -730 {lab=c1_0}
+N 1940 -670 1940 -560 {lab=out}
+N 2140 -670 2140 -560 {lab=out}
+N 2370 -700 2480 -700 {lab=vssa}
+N 2680 -700 2790 -700 {lab=vdda}
+N 2580 -900 2580 -860 {lab=mid}
+N 2580 -800 2580 -760 {lab=c1_1}
+N 2480 -760 2580 -760 {lab=c1_1}
+N 2580 -760 2680 -760 {lab=c1_1}
+N 2480 -760 2480 -730 {lab=c1_1}
+N 2680 -760 2680 -730 {lab=c1_1}
+N 2480 -670 2480 -560 {lab=out}
+N 2680 -670 2680 -560 {lab=out}
+N 2910 -700 3020 -700 {lab=vssa}
+N 3220 -700 3330 -700 {lab=vdda}
+N 3040 -900 3040 -860 {lab=mid}
+N 3040 -800 3040 -760 {lab=c1_2}
+N 3220 -900 3220 -860 {lab=mid}
+N 3220 -800 3220 -760 {lab=c1_2}
+N 3020 -760 3040 -760 {lab=c1_2}
+N 3040 -760 3220 -760 {lab=c1_2}
+N 3020 -760 3020 -730 {lab=c1_2}
+N 3220 -760 3220 -730 {lab=c1_2}
+N 3020 -670 3020 -560 {lab=out}
+N 3220 -670 3220 -560 {lab=out}
+N 760 -900 880 -900 {lab=mid}
+N 880 -900 1060 -900 {lab=mid}
+N 1060 -900 1260 -900 {lab=mid}
+N 1260 -900 1460 -900 {lab=mid}
+N 1460 -900 1660 -900 {lab=mid}
+N 1660 -900 2040 -900 {lab=mid}
+N 2040 -900 2580 -900 {lab=mid}
+N 2580 -900 3040 -900 {lab=mid}
+N 3040 -900 3220 -900 {lab=mid}
+N 1900 0 1900 350 {lab=plus}
+N 200 350 200 390 {lab=plus}
+N 200 450 200 470 {lab=vssa}
+N 400 350 400 390 {lab=plus}
+N 400 450 400 470 {lab=vssa}
+N 600 350 600 390 {lab=plus}
+N 600 450 600 470 {lab=vssa}
+N 800 350 800 390 {lab=plus}
+N 800 450 800 470 {lab=vssa}
+N 1010 350 1010 390 {lab=plus}
+N 1010 450 1010 465 {lab=c2_0}
+N 1010 465 1010 480 {lab=c2_0}
+N 1010 510 1010 540 {lab=vssa}
+N 1010 540 1010 560 {lab=vssa}
+N 1210 350 1210 390 {lab=plus}
+N 1210 450 1210 465 {lab=c2_1}
+N 1210 465 1210 480 {lab=c2_1}
+N 1210 510 1210 540 {lab=vssa}
+N 1210 540 1210 560 {lab=vssa}
+N 1410 350 1410 390 {lab=plus}
+N 1410 450 1410 465 {lab=c2_2}
+N 1590 350 1590 390 {lab=plus}
+N 1590 450 1590 465 {lab=c2_2}
+N 1410 465 1590 465 {lab=c2_2}
+N 1410 465 1410 480 {lab=c2_2}
+N 1410 510 1410 540 {lab=vssa}
+N 1410 540 1410 560 {lab=vssa}
+N 1780 350 1780 390 {lab=plus}
+N 1780 450 1780 470 {lab=vssa}
+N 200 350 400 350 {lab=plus}
+N 400 350 600 350 {lab=plus}
+N 600 350 800 350 {lab=plus}
+N 800 350 1010 350 {lab=plus}
+N 1010 350 1210 350 {lab=plus}
+N 1210 350 1410 350 {lab=plus}
+N 1410 350 1590 350 {lab=plus}
+N 1590 350 1780 350 {lab=plus}
+N 1780 350 1900 350 {lab=plus}
+N 2320 -230 2320 -200 {lab=vdda}
+N 2320 -250 2320 -230 {lab=vdda}
+N 2600 -230 2600 -200 {lab=vdda}
+N 2600 -250 2600 -230 {lab=vdda}
+N 3530 -230 3530 -200 {lab=vdda}
+N 3530 -250 3530 -230 {lab=vdda}
+N 3530 0 3530 30 {lab=vssa}
+N 3530 30 3530 50 {lab=vssa}
+N 2460 140 2460 170 {lab=vssa}
+N 2460 170 2460 190 {lab=vssa}
+N 2180 140 2180 170 {lab=vssa}
+N 2180 170 2180 190 {lab=vssa}
+N 2320 0 2460 0 {lab=vssa}
+N 2460 0 2600 0 {lab=vssa}
+N 2360 -200 2560 -200 {lab=load}
+N 2560 -200 2560 -140 {lab=load}
+N 2560 -140 2600 -140 {lab=load}
+N 2600 -170 2600 -140 {lab=load}
+N 2600 -140 2600 -30 {lab=load}
+N 2320 -170 2320 -70 {lab=drive}
+N 2320 -70 2320 -30 {lab=drive}
+N 2320 -70 2730 -70 {lab=drive}
+N 2730 -440 2730 -70 {lab=drive}
+N 2730 -440 2810 -440 {lab=drive}
+N 2810 -440 3000 -440 {lab=drive}
+N 3000 -440 3450 -440 {lab=drive}
+N 3450 -440 3450 -200 {lab=drive}
+N 3450 -200 3490 -200 {lab=drive}
+N 2320 30 2320 60 {lab=tail}
+N 2320 60 2460 60 {lab=tail}
+N 2600 30 2600 60 {lab=tail}
+N 2460 60 2600 60 {lab=tail}
+N 2460 60 2460 110 {lab=tail}
+N 2220 140 2260 140 {lab=ibn}
+N 2260 140 2420 140 {lab=ibn}
+N 2180 90 2180 110 {lab=ibn}
+N 2180 90 2260 90 {lab=ibn}
+N 2260 90 2260 140 {lab=ibn}
+N -300 760 2020 760 {lab=ibn}
+N 2020 90 2020 760 {lab=ibn}
+N 2020 90 2180 90 {lab=ibn}
+N 2810 -440 2810 -400 {lab=drive}
+N 3000 -440 3000 -400 {lab=drive}
+N 3000 -340 3000 -310 {lab=rzp}
+N 3000 -280 3110 -280 {lab=vdda}
+N 2810 -340 2810 -230 {lab=comp}
+N 3000 -250 3000 -230 {lab=comp}
+N 2810 -230 3000 -230 {lab=comp}
+N 3000 -230 3150 -230 {lab=comp}
+N 3150 -230 3320 -230 {lab=comp}
+N 3150 -230 3150 -200 {lab=comp}
+N 3320 -230 3320 -200 {lab=comp}
+N 3150 -140 3150 -100 {lab=out}
+N 3320 -140 3320 -100 {lab=out}
+N 3530 -170 3530 -100 {lab=out}
+N 3530 -100 3530 -30 {lab=out}
+N 3670 -100 3670 -70 {lab=out}
+N 3670 -10 3670 10 {lab=vssa}
+N 3150 -100 3320 -100 {lab=out}
+N 3320 -100 3530 -100 {lab=out}
+N 3530 -100 3670 -100 {lab=out}
+N 3670 -100 3800 -100 {lab=out}
+N 3800 -100 3950 -100 {lab=out}
+N 1060 -560 1260 -560 {lab=out}
+N 1260 -560 1460 -560 {lab=out}
+N 1460 -560 1660 -560 {lab=out}
+N 1660 -560 1940 -560 {lab=out}
+N 1940 -560 2140 -560 {lab=out}
+N 2140 -560 2480 -560 {lab=out}
+N 2480 -560 2680 -560 {lab=out}
+N 2680 -560 3020 -560 {lab=out}
+N 3020 -560 3220 -560 {lab=out}
+N 3220 -560 3800 -560 {lab=out}
+N 3800 -560 3800 -100 {lab=out}
+N 2640 0 2640 330 {lab=fb}
+N 2640 330 3950 330 {lab=fb}
+N -300 -1020 -260 -1020 {lab=vdda}
+N -300 840 -260 840 {lab=vssa}
+C {devices/ipin.sym} -300 0 0 0 {name=p1 lab=in}
+C {devices/opin.sym} 3950 -100 0 0 {name=p2 lab=out}
+C {devices/ipin.sym} 3950 330 0 0 {name=p3 lab=fb}
+C {devices/ipin.sym} -300 260 0 0 {name=p4 lab=sel800}
+C {devices/ipin.sym} -300 60 0 0 {name=p5 lab=sel800_b}
+C {devices/ipin.sym} -300 310 0 0 {name=p6 lab=t0}
+C {devices/ipin.sym} -300 360 0 0 {name=p7 lab=t0_b}
+C {devices/ipin.sym} -300 410 0 0 {name=p8 lab=t1}
+C {devices/ipin.sym} -300 460 0 0 {name=p9 lab=t1_b}
+C {devices/ipin.sym} -300 510 0 0 {name=p10 lab=t2}
+C {devices/ipin.sym} -300 560 0 0 {name=p11 lab=t2_b}
+C {devices/ipin.sym} -300 760 0 0 {name=p12 lab=ibn}
+C {devices/iopin.sym} -300 -1020 0 1 {name=p13 lab=vdda}
+C {devices/iopin.sym} -300 840 0 1 {name=p14 lab=vssa}
+C {sky130_fd_pr/res_high_po.sym} 540 60 0 0 {name=R1B W=2 L=57.54 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 60 0 0 {name=MR1N W=100 L=0.5 nf=10 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 320 -430 0 1 {name=l4 lab=in}
-C {devices/lab_pin.sym} 280 -400 0 0 {name=l5 lab=sel800_b}
-C {devices/lab_pin.sym} 320 -370 0 1 {name=l6 lab=r1tap}
-C {devices/lab_pin.sym} 320 -400 0 1 {name=l7 lab=vssa}
-T {nfet half of the range TG} 240 -350 0 0 0.2 0.2 {}
-T {100/340 split keeps Ron} 240 -330 0 0 0.2 0.2 {}
-T {flat from 1.25 to 2.0 V} 240 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 -400 0 0 {name=MR1P W=340 L=0.5 nf=34 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 280 60 0 0 {name=MR1P W=340 L=0.5 nf=34 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 620 -430 0 1 {name=l8 lab=in}
-C {devices/lab_pin.sym} 580 -400 0 0 {name=l9 lab=sel800}
-C {devices/lab_pin.sym} 620 -370 0 1 {name=l10 lab=r1tap}
-C {devices/lab_pin.sym} 620 -400 0 1 {name=l11 lab=vdda}
-T {wide: conducts 1.5 to 2.0 V} 540 -350 0 0 0.2 0.2 {}
-T {at ss 3.0 V -20 C} 540 -330 0 0 0.2 0.2 {}
-T {TG 42 ohm tt, 80 max} 540 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 900 -400 0 0 {name=R1A W=2 L=10.74 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 900 -430 0 1 {name=l12 lab=r1tap}
-C {devices/lab_pin.sym} 900 -370 0 1 {name=l13 lab=mid}
-C {devices/lab_pin.sym} 880 -400 0 0 {name=l14 lab=vssa}
-T {200 ns part, 1.65 kohm} 840 -350 0 0 0.2 0.2 {}
-T {plus 42 ohm switch:} 840 -330 0 0 0.2 0.2 {}
-T {chain peaks at 200 ns, code 3} 840 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 -400 0 0 {name=R2B W=2 L=57.54 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1200 -430 0 1 {name=l15 lab=mid}
-C {devices/lab_pin.sym} 1200 -370 0 1 {name=l16 lab=r2tap}
-C {devices/lab_pin.sym} 1180 -400 0 0 {name=l17 lab=vssa}
-T {800 ns part, 8.4 kohm} 1140 -350 0 0 0.2 0.2 {}
-T {on the mid side: switch} 1140 -330 0 0 0.2 0.2 {}
-T {cap lands on mid} 1140 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 -400 0 0 {name=MR2N W=100 L=0.5 nf=10 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/res_high_po.sym} 760 60 2 1 {name=R1A W=2 L=10.74 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1540 60 0 0 {name=R2B W=2 L=57.54 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 60 0 0 {name=MR2N W=100 L=0.5 nf=10 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1520 -430 0 1 {name=l18 lab=mid}
-C {devices/lab_pin.sym} 1480 -400 0 0 {name=l19 lab=sel800_b}
-C {devices/lab_pin.sym} 1520 -370 0 1 {name=l20 lab=r2tap}
-C {devices/lab_pin.sym} 1520 -400 0 1 {name=l21 lab=vssa}
-T {same as MR1N} 1440 -350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 -400 0 0 {name=MR2P W=340 L=0.5 nf=34 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1280 60 0 0 {name=MR2P W=340 L=0.5 nf=34 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1820 -430 0 1 {name=l22 lab=mid}
-C {devices/lab_pin.sym} 1780 -400 0 0 {name=l23 lab=sel800}
-C {devices/lab_pin.sym} 1820 -370 0 1 {name=l24 lab=r2tap}
-C {devices/lab_pin.sym} 1820 -400 0 1 {name=l25 lab=vdda}
-T {same as MR1P} 1740 -350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2100 -400 0 0 {name=R2A W=2 L=10.74 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2100 -430 0 1 {name=l26 lab=r2tap}
-C {devices/lab_pin.sym} 2100 -370 0 1 {name=l27 lab=plus}
-C {devices/lab_pin.sym} 2080 -400 0 0 {name=l28 lab=vssa}
-T {200 ns part, 1.65 kohm} 2040 -350 0 0 0.2 0.2 {}
-T {plus 42 ohm switch} 2040 -330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -50 0 0 {name=C1F1 model=cap_mim_m3_1 W=28.54 L=28.54 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 -80 0 1 {name=l29 lab=mid}
-C {devices/lab_pin.sym} 0 -20 0 1 {name=l30 lab=out}
-T {0.72 Cu = 7.06 pF in four} -60 0 0 0 0.2 0.2 {}
-T {less 0.48 pF of switch} -60 20 0 0 0.2 0.2 {}
-T {and wire load on mid} -60 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -50 0 0 {name=C1F2 model=cap_mim_m3_1 W=28.54 L=28.54 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 300 -80 0 1 {name=l31 lab=mid}
-C {devices/lab_pin.sym} 300 -20 0 1 {name=l32 lab=out}
-T {same as C1F1} 240 0 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -50 0 0 {name=C1F3 model=cap_mim_m3_1 W=28.54 L=28.54 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 600 -80 0 1 {name=l33 lab=mid}
-C {devices/lab_pin.sym} 600 -20 0 1 {name=l34 lab=out}
-T {same as C1F1} 540 0 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -50 0 0 {name=C1F4 model=cap_mim_m3_1 W=28.54 L=28.54 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 900 -80 0 1 {name=l35 lab=mid}
-C {devices/lab_pin.sym} 900 -20 0 1 {name=l36 lab=out}
-T {same as C1F1} 840 0 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -50 0 0 {name=C2F1 model=cap_mim_m3_1 W=26.81 L=26.81 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1200 -80 0 1 {name=l37 lab=plus}
-C {devices/lab_pin.sym} 1200 -20 0 1 {name=l38 lab=vssa}
-T {0.72 Cu = 7.06 pF in four} 1140 0 0 0 0.2 0.2 {}
-T {less 1.24 pF on plus,} 1140 20 0 0 0.2 0.2 {}
-T {mostly the M1 gate} 1140 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -50 0 0 {name=C2F2 model=cap_mim_m3_1 W=26.81 L=26.81 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1500 -80 0 1 {name=l39 lab=plus}
-C {devices/lab_pin.sym} 1500 -20 0 1 {name=l40 lab=vssa}
-T {same as C2F1} 1440 0 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 -50 0 0 {name=C2F3 model=cap_mim_m3_1 W=26.81 L=26.81 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1800 -80 0 1 {name=l41 lab=plus}
-C {devices/lab_pin.sym} 1800 -20 0 1 {name=l42 lab=vssa}
-T {same as C2F1} 1740 0 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 -50 0 0 {name=C2F4 model=cap_mim_m3_1 W=26.81 L=26.81 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2100 -80 0 1 {name=l43 lab=plus}
-C {devices/lab_pin.sym} 2100 -20 0 1 {name=l44 lab=vssa}
-T {same as C2F1} 2040 0 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2400 -50 0 0 {name=Cw_mid value=40f m=1}
-C {devices/lab_pin.sym} 2400 -80 0 1 {name=l45 lab=mid}
-C {devices/lab_pin.sym} 2400 -20 0 1 {name=l46 lab=vssa}
-T {400 um met2} 2340 0 0 0 0.2 0.2 {}
-T {at 0.1 fF/um} 2340 20 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2700 -50 0 0 {name=Cw_out value=50f m=1}
-C {devices/lab_pin.sym} 2700 -80 0 1 {name=l47 lab=out}
-C {devices/lab_pin.sym} 2700 -20 0 1 {name=l48 lab=vssa}
-T {500 um met2} 2640 0 0 0 0.2 0.2 {}
-T {at 0.1 fF/um} 2640 20 0 0 0.2 0.2 {}
-C {devices/capa.sym} 3000 -50 0 0 {name=Cw_plus value=30f m=1}
-C {devices/lab_pin.sym} 3000 -80 0 1 {name=l49 lab=plus}
-C {devices/lab_pin.sym} 3000 -20 0 1 {name=l50 lab=vssa}
-T {300 um met2} 2940 0 0 0 0.2 0.2 {}
-T {at 0.1 fF/um} 2940 20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 250 0 0 {name=C1B0 model=cap_mim_m3_1 W=22.02 L=22.02 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 220 0 1 {name=l51 lab=mid}
-C {devices/lab_pin.sym} 0 280 0 1 {name=l52 lab=c1_0}
-T {0.1 Cu = 0.98 pF} -60 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 250 0 0 {name=MC1N0 W=30 L=0.5 nf=5 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/res_high_po.sym} 1760 60 2 1 {name=R2A W=2 L=10.74 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 -830 0 0 {name=C1F1 model=cap_mim_m3_1 W=28.54 L=28.54 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 -830 0 0 {name=C1F2 model=cap_mim_m3_1 W=28.54 L=28.54 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 -830 0 0 {name=C1F3 model=cap_mim_m3_1 W=28.54 L=28.54 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1660 -830 0 0 {name=C1F4 model=cap_mim_m3_1 W=28.54 L=28.54 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 420 0 0 {name=C2F1 model=cap_mim_m3_1 W=26.81 L=26.81 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 420 0 0 {name=C2F2 model=cap_mim_m3_1 W=26.81 L=26.81 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 420 0 0 {name=C2F3 model=cap_mim_m3_1 W=26.81 L=26.81 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 420 0 0 {name=C2F4 model=cap_mim_m3_1 W=26.81 L=26.81 MF=1 spiceprefix=X}
+C {devices/capa.sym} 880 -830 0 0 {name=Cw_mid value=40f m=1}
+C {devices/capa.sym} 3670 -40 0 0 {name=Cw_out value=50f m=1}
+C {devices/capa.sym} 1780 420 0 0 {name=Cw_plus value=30f m=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2040 -830 0 0 {name=C1B0 model=cap_mim_m3_1 W=22.02 L=22.02 MF=1 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1960 -700 0 1 {name=MC1N0 W=30 L=0.5 nf=5 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 320 220 0 1 {name=l53 lab=c1_0}
-C {devices/lab_pin.sym} 280 250 0 0 {name=l54 lab=t0}
-C {devices/lab_pin.sym} 320 280 0 1 {name=l55 lab=out}
-C {devices/lab_pin.sym} 320 250 0 1 {name=l56 lab=vssa}
-T {TG scaled to its cap} 240 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 250 0 0 {name=MC1P0 W=60 L=0.5 nf=10 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2120 -700 0 0 {name=MC1P0 W=60 L=0.5 nf=10 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 620 220 0 1 {name=l57 lab=c1_0}
-C {devices/lab_pin.sym} 580 250 0 0 {name=l58 lab=t0_b}
-C {devices/lab_pin.sym} 620 280 0 1 {name=l59 lab=out}
-C {devices/lab_pin.sym} 620 250 0 1 {name=l60 lab=vdda}
-T {Ron C under 0.35 ns} 540 300 0 0 0.2 0.2 {}
-T {at ss 3.0 V -20 C} 540 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 250 0 0 {name=C2B0 model=cap_mim_m3_1 W=22.02 L=22.02 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 900 220 0 1 {name=l61 lab=plus}
-C {devices/lab_pin.sym} 900 280 0 1 {name=l62 lab=c2_0}
-T {0.1 Cu = 0.98 pF} 840 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 250 0 0 {name=MC2N0 W=8 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1010 420 0 0 {name=C2B0 model=cap_mim_m3_1 W=22.02 L=22.02 MF=1 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 990 510 0 0 {name=MC2N0 W=8 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1220 220 0 1 {name=l63 lab=c2_0}
-C {devices/lab_pin.sym} 1180 250 0 0 {name=l64 lab=t0}
-C {devices/lab_pin.sym} 1220 280 0 1 {name=l65 lab=vssa}
-C {devices/lab_pin.sym} 1220 250 0 1 {name=l66 lab=vssa}
-T {Vgs = vdda:} 1140 300 0 0 0.2 0.2 {}
-T {Ron C about 0.2 ns} 1140 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 550 0 0 {name=C1B1 model=cap_mim_m3_1 W=31.21 L=31.21 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 520 0 1 {name=l67 lab=mid}
-C {devices/lab_pin.sym} 0 580 0 1 {name=l68 lab=c1_1}
-T {0.2 Cu = 1.96 pF} -60 600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 550 0 0 {name=MC1N1 W=60 L=0.5 nf=10 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2580 -830 0 0 {name=C1B1 model=cap_mim_m3_1 W=31.21 L=31.21 MF=1 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2500 -700 0 1 {name=MC1N1 W=60 L=0.5 nf=10 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 320 520 0 1 {name=l69 lab=c1_1}
-C {devices/lab_pin.sym} 280 550 0 0 {name=l70 lab=t1}
-C {devices/lab_pin.sym} 320 580 0 1 {name=l71 lab=out}
-C {devices/lab_pin.sym} 320 550 0 1 {name=l72 lab=vssa}
-T {TG scaled to its cap} 240 600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 550 0 0 {name=MC1P1 W=120 L=0.5 nf=20 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2660 -700 0 0 {name=MC1P1 W=120 L=0.5 nf=20 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 620 520 0 1 {name=l73 lab=c1_1}
-C {devices/lab_pin.sym} 580 550 0 0 {name=l74 lab=t1_b}
-C {devices/lab_pin.sym} 620 580 0 1 {name=l75 lab=out}
-C {devices/lab_pin.sym} 620 550 0 1 {name=l76 lab=vdda}
-T {Ron C under 0.35 ns} 540 600 0 0 0.2 0.2 {}
-T {at ss 3.0 V -20 C} 540 620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 550 0 0 {name=C2B1 model=cap_mim_m3_1 W=31.21 L=31.21 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 900 520 0 1 {name=l77 lab=plus}
-C {devices/lab_pin.sym} 900 580 0 1 {name=l78 lab=c2_1}
-T {0.2 Cu = 1.96 pF} 840 600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 550 0 0 {name=MC2N1 W=16 L=0.5 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1210 420 0 0 {name=C2B1 model=cap_mim_m3_1 W=31.21 L=31.21 MF=1 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1190 510 0 0 {name=MC2N1 W=16 L=0.5 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1220 520 0 1 {name=l79 lab=c2_1}
-C {devices/lab_pin.sym} 1180 550 0 0 {name=l80 lab=t1}
-C {devices/lab_pin.sym} 1220 580 0 1 {name=l81 lab=vssa}
-C {devices/lab_pin.sym} 1220 550 0 1 {name=l82 lab=vssa}
-T {Vgs = vdda:} 1140 600 0 0 0.2 0.2 {}
-T {Ron C about 0.2 ns} 1140 620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 850 0 0 {name=C1B2a model=cap_mim_m3_1 W=31.21 L=31.21 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 820 0 1 {name=l83 lab=mid}
-C {devices/lab_pin.sym} 0 880 0 1 {name=l84 lab=c1_2}
-T {0.4 Cu = 3.92 pF} -60 900 0 0 0.2 0.2 {}
-T {as two C1B1 units} -60 920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 850 0 0 {name=C1B2b model=cap_mim_m3_1 W=31.21 L=31.21 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 300 820 0 1 {name=l85 lab=mid}
-C {devices/lab_pin.sym} 300 880 0 1 {name=l86 lab=c1_2}
-T {same as C1B2a} 240 900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 850 0 0 {name=MC1N2 W=120 L=0.5 nf=20 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3040 -830 0 0 {name=C1B2a model=cap_mim_m3_1 W=31.21 L=31.21 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3220 -830 0 0 {name=C1B2b model=cap_mim_m3_1 W=31.21 L=31.21 MF=1 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3040 -700 0 1 {name=MC1N2 W=120 L=0.5 nf=20 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 620 820 0 1 {name=l87 lab=c1_2}
-C {devices/lab_pin.sym} 580 850 0 0 {name=l88 lab=t2}
-C {devices/lab_pin.sym} 620 880 0 1 {name=l89 lab=out}
-C {devices/lab_pin.sym} 620 850 0 1 {name=l90 lab=vssa}
-T {TG scaled to its cap} 540 900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 850 0 0 {name=MC1P2 W=240 L=0.5 nf=40 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3200 -700 0 0 {name=MC1P2 W=240 L=0.5 nf=40 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 920 820 0 1 {name=l91 lab=c1_2}
-C {devices/lab_pin.sym} 880 850 0 0 {name=l92 lab=t2_b}
-C {devices/lab_pin.sym} 920 880 0 1 {name=l93 lab=out}
-C {devices/lab_pin.sym} 920 850 0 1 {name=l94 lab=vdda}
-T {Ron C under 0.35 ns} 840 900 0 0 0.2 0.2 {}
-T {at ss 3.0 V -20 C} 840 920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 850 0 0 {name=C2B2a model=cap_mim_m3_1 W=31.21 L=31.21 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1200 820 0 1 {name=l95 lab=plus}
-C {devices/lab_pin.sym} 1200 880 0 1 {name=l96 lab=c2_2}
-T {0.4 Cu = 3.92 pF} 1140 900 0 0 0.2 0.2 {}
-T {as two C2B1 units} 1140 920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 850 0 0 {name=C2B2b model=cap_mim_m3_1 W=31.21 L=31.21 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1500 820 0 1 {name=l97 lab=plus}
-C {devices/lab_pin.sym} 1500 880 0 1 {name=l98 lab=c2_2}
-T {same as C2B2a} 1440 900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 850 0 0 {name=MC2N2 W=32 L=0.5 nf=4 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1410 420 0 0 {name=C2B2a model=cap_mim_m3_1 W=31.21 L=31.21 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1590 420 0 0 {name=C2B2b model=cap_mim_m3_1 W=31.21 L=31.21 MF=1 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1390 510 0 0 {name=MC2N2 W=32 L=0.5 nf=4 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1820 820 0 1 {name=l99 lab=c2_2}
-C {devices/lab_pin.sym} 1780 850 0 0 {name=l100 lab=t2}
-C {devices/lab_pin.sym} 1820 880 0 1 {name=l101 lab=vssa}
-C {devices/lab_pin.sym} 1820 850 0 1 {name=l102 lab=vssa}
-T {Vgs = vdda:} 1740 900 0 0 0.2 0.2 {}
-T {Ron C about 0.2 ns} 1740 920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4200 -400 0 0 {name=M3 W=60 L=3 nf=6 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2580 -200 0 0 {name=M3 W=60 L=3 nf=6 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 4220 -430 0 1 {name=l103 lab=vdda}
-C {devices/lab_pin.sym} 4180 -400 0 0 {name=l104 lab=load}
-C {devices/lab_pin.sym} 4220 -370 0 1 {name=l105 lab=load}
-C {devices/lab_pin.sym} 4220 -400 0 1 {name=l106 lab=vdda}
-T {mirror load, 42.5 uA} 4140 -350 0 0 0.2 0.2 {}
-T {long L, low gm: noise} 4140 -330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4500 -400 0 0 {name=M4 W=60.9 L=3 nf=6 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2340 -200 0 1 {name=M4 W=60.9 L=3 nf=6 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 4520 -430 0 1 {name=l107 lab=vdda}
-C {devices/lab_pin.sym} 4480 -400 0 0 {name=l108 lab=load}
-C {devices/lab_pin.sym} 4520 -370 0 1 {name=l109 lab=drive}
-C {devices/lab_pin.sym} 4520 -400 0 1 {name=l110 lab=vdda}
-T {1.5 % wider than M3:} 4440 -350 0 0 0.2 0.2 {}
-T {cancels the offset from} 4440 -330 0 0 0.2 0.2 {}
-T {the drive-load Vds step} 4440 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4800 -400 0 0 {name=M5 W=160 L=0.5 nf=16 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3510 -200 0 0 {name=M5 W=160 L=0.5 nf=16 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 4820 -430 0 1 {name=l111 lab=vdda}
-C {devices/lab_pin.sym} 4780 -400 0 0 {name=l112 lab=drive}
-C {devices/lab_pin.sym} 4820 -370 0 1 {name=l113 lab=out}
-C {devices/lab_pin.sym} 4820 -400 0 1 {name=l114 lab=vdda}
-T {wide, near weak inversion:} 4740 -350 0 0 0.2 0.2 {}
-T {gm for the 0.6 kohm load} 4740 -330 0 0 0.2 0.2 {}
-T {of the 200 ns range} 4740 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4200 -50 0 0 {name=M2 W=400 L=2 nf=40 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2620 0 0 1 {name=M2 W=400 L=2 nf=40 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 4220 -80 0 1 {name=l115 lab=load}
-C {devices/lab_pin.sym} 4180 -50 0 0 {name=l116 lab=fb}
-C {devices/lab_pin.sym} 4220 -20 0 1 {name=l117 lab=tail}
-C {devices/lab_pin.sym} 4220 -50 0 1 {name=l118 lab=vssa}
-T {same as M1} 4140 0 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4500 -50 0 0 {name=M1 W=400 L=2 nf=40 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2300 0 0 0 {name=M1 W=400 L=2 nf=40 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 4520 -80 0 1 {name=l119 lab=drive}
-C {devices/lab_pin.sym} 4480 -50 0 0 {name=l120 lab=plus}
-C {devices/lab_pin.sym} 4520 -20 0 1 {name=l121 lab=tail}
-C {devices/lab_pin.sym} 4520 -50 0 1 {name=l122 lab=vssa}
-T {42.5 uA, 800 um2 gate:} 4440 0 0 0 0.2 0.2 {}
-T {white and flicker noise} 4440 20 0 0 0.2 0.2 {}
-T {W/L = 200 keeps the tail} 4440 40 0 0 0.2 0.2 {}
-T {out of triode at 1.25 V in} 4440 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 4800 -50 0 0 {name=RZ W=1 L=14 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 4800 -80 0 1 {name=l123 lab=drive}
-C {devices/lab_pin.sym} 4800 -20 0 1 {name=l124 lab=comp}
-C {devices/lab_pin.sym} 4780 -50 0 0 {name=l125 lab=vssa}
-T {4.9 kohm above 1/gm5:} 4740 0 0 0 0.2 0.2 {}
-T {zero in left half plane} 4740 20 0 0 0.2 0.2 {}
-T {for the 200 ns range} 4740 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 5100 250 0 0 {name=RZP W=1 L=14 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 5100 220 0 1 {name=l126 lab=drive}
-C {devices/lab_pin.sym} 5100 280 0 1 {name=l127 lab=rzp}
-C {devices/lab_pin.sym} 5080 250 0 0 {name=l128 lab=vssa}
-T {in parallel at 800 ns:} 5040 300 0 0 0.2 0.2 {}
-T {2.6 kohm there, the} 5040 320 0 0 0.2 0.2 {}
-T {lighter load needs a} 5040 340 0 0 0.2 0.2 {}
-T {lower zero} 5040 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 5400 250 0 0 {name=MRZ W=40 L=0.5 nf=4 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/res_high_po.sym} 2810 -370 0 0 {name=RZ W=1 L=14 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 3000 -370 0 0 {name=RZP W=1 L=14 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2980 -280 0 0 {name=MRZ W=40 L=0.5 nf=4 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 5420 220 0 1 {name=l129 lab=rzp}
-C {devices/lab_pin.sym} 5380 250 0 0 {name=l130 lab=sel800_b}
-C {devices/lab_pin.sym} 5420 280 0 1 {name=l131 lab=comp}
-C {devices/lab_pin.sym} 5420 250 0 1 {name=l132 lab=vdda}
-T {on at 800 ns,} 5340 300 0 0 0.2 0.2 {}
-T {0.3 to 0.6 kohm} 5340 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 5100 -50 0 0 {name=CCa model=cap_mim_m3_1 W=26.5 L=26.5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 5100 -80 0 1 {name=l133 lab=comp}
-C {devices/lab_pin.sym} 5100 -20 0 1 {name=l134 lab=out}
-T {2.84 pF Miller in two:} 5040 0 0 0 0.2 0.2 {}
-T {63 deg worst margin} 5040 20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 5400 -50 0 0 {name=CCb model=cap_mim_m3_1 W=26.5 L=26.5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 5400 -80 0 1 {name=l135 lab=comp}
-C {devices/lab_pin.sym} 5400 -20 0 1 {name=l136 lab=out}
-T {same as CCa} 5340 0 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4200 250 0 0 {name=MB W=10 L=2 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3150 -170 0 0 {name=CCa model=cap_mim_m3_1 W=26.5 L=26.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3320 -170 0 0 {name=CCb model=cap_mim_m3_1 W=26.5 L=26.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2200 140 0 1 {name=MB W=10 L=2 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 4220 220 0 1 {name=l137 lab=ibn}
-C {devices/lab_pin.sym} 4180 250 0 0 {name=l138 lab=ibn}
-C {devices/lab_pin.sym} 4220 280 0 1 {name=l139 lab=vssa}
-C {devices/lab_pin.sym} 4220 250 0 1 {name=l140 lab=vssa}
-T {ibn diode, 10 uA} 4140 300 0 0 0.2 0.2 {}
-T {L = 2 for matching} 4140 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4500 250 0 0 {name=MT W=85 L=2 nf=17 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2440 140 0 0 {name=MT W=85 L=2 nf=17 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 4520 220 0 1 {name=l141 lab=tail}
-C {devices/lab_pin.sym} 4480 250 0 0 {name=l142 lab=ibn}
-C {devices/lab_pin.sym} 4520 280 0 1 {name=l143 lab=vssa}
-C {devices/lab_pin.sym} 4520 250 0 1 {name=l144 lab=vssa}
-T {8.5 x MB: 85 uA tail} 4440 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4800 250 0 0 {name=M6 W=60 L=2 nf=12 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3510 0 0 0 {name=M6 W=60 L=2 nf=12 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 4820 220 0 1 {name=l145 lab=out}
-C {devices/lab_pin.sym} 4780 250 0 0 {name=l146 lab=ibn}
-C {devices/lab_pin.sym} 4820 280 0 1 {name=l147 lab=vssa}
-C {devices/lab_pin.sym} 4820 250 0 1 {name=l148 lab=vssa}
-T {6 x MB: 60 uA sink} 4740 300 0 0 0.2 0.2 {}
-T {slews the C1 bank} 4740 320 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 130 60 0 1 {name=l1 lab=vssa}
+C {devices/lab_pin.sym} 410 60 0 1 {name=l2 lab=vdda}
+C {devices/lab_pin.sym} 520 60 0 0 {name=l3 lab=vssa}
+C {devices/lab_pin.sym} 740 60 0 0 {name=l4 lab=vssa}
+C {devices/lab_pin.sym} 260 60 0 0 {name=l5 lab=sel800}
+C {devices/lab_wire.sym} 420 120 0 0 {name=l6 lab=r1tap}
+C {devices/lab_pin.sym} 1130 60 0 1 {name=l7 lab=vssa}
+C {devices/lab_pin.sym} 1410 60 0 1 {name=l8 lab=vdda}
+C {devices/lab_pin.sym} 1520 60 0 0 {name=l9 lab=vssa}
+C {devices/lab_pin.sym} 1740 60 0 0 {name=l10 lab=vssa}
+C {devices/lab_pin.sym} 1260 60 0 0 {name=l11 lab=sel800}
+C {devices/lab_wire.sym} 1420 120 0 0 {name=l12 lab=r2tap}
+C {devices/lab_pin.sym} 980 60 0 0 {name=l13 lab=sel800_b}
+C {devices/gnd.sym} 880 -780 0 0 {name=l14 lab=vssa global=false}
+C {devices/lab_pin.sym} 1830 -700 0 0 {name=l15 lab=vssa}
+C {devices/lab_pin.sym} 2250 -700 0 1 {name=l16 lab=vdda}
+C {devices/lab_pin.sym} 1980 -700 0 1 {name=l17 lab=t0}
+C {devices/lab_pin.sym} 2100 -700 0 0 {name=l18 lab=t0_b}
+C {devices/lab_wire.sym} 2000 -760 0 0 {name=l19 lab=c1_0}
+C {devices/lab_pin.sym} 2370 -700 0 0 {name=l20 lab=vssa}
+C {devices/lab_pin.sym} 2790 -700 0 1 {name=l21 lab=vdda}
+C {devices/lab_pin.sym} 2520 -700 0 1 {name=l22 lab=t1}
+C {devices/lab_pin.sym} 2640 -700 0 0 {name=l23 lab=t1_b}
+C {devices/lab_wire.sym} 2540 -760 0 0 {name=l24 lab=c1_1}
+C {devices/lab_pin.sym} 2910 -700 0 0 {name=l25 lab=vssa}
+C {devices/lab_pin.sym} 3330 -700 0 1 {name=l26 lab=vdda}
+C {devices/lab_pin.sym} 3060 -700 0 1 {name=l27 lab=t2}
+C {devices/lab_pin.sym} 3180 -700 0 0 {name=l28 lab=t2_b}
+C {devices/lab_wire.sym} 3080 -760 0 0 {name=l29 lab=c1_2}
+C {devices/gnd.sym} 200 470 0 0 {name=l30 lab=vssa global=false}
+C {devices/gnd.sym} 400 470 0 0 {name=l31 lab=vssa global=false}
+C {devices/gnd.sym} 600 470 0 0 {name=l32 lab=vssa global=false}
+C {devices/gnd.sym} 800 470 0 0 {name=l33 lab=vssa global=false}
+C {devices/gnd.sym} 1010 560 0 0 {name=l34 lab=vssa global=false}
+C {devices/lab_pin.sym} 970 510 0 0 {name=l35 lab=t0}
+C {devices/lab_wire.sym} 1010 465 0 0 {name=l36 lab=c2_0}
+C {devices/gnd.sym} 1210 560 0 0 {name=l37 lab=vssa global=false}
+C {devices/lab_pin.sym} 1170 510 0 0 {name=l38 lab=t1}
+C {devices/lab_wire.sym} 1210 465 0 0 {name=l39 lab=c2_1}
+C {devices/gnd.sym} 1410 560 0 0 {name=l40 lab=vssa global=false}
+C {devices/lab_pin.sym} 1370 510 0 0 {name=l41 lab=t2}
+C {devices/lab_wire.sym} 1410 465 0 0 {name=l42 lab=c2_2}
+C {devices/gnd.sym} 1780 470 0 0 {name=l43 lab=vssa global=false}
+C {devices/vdd.sym} 2320 -250 0 0 {name=l44 lab=vdda global=false}
+C {devices/vdd.sym} 2600 -250 0 0 {name=l45 lab=vdda global=false}
+C {devices/vdd.sym} 3530 -250 0 0 {name=l46 lab=vdda global=false}
+C {devices/gnd.sym} 3530 50 0 0 {name=l47 lab=vssa global=false}
+C {devices/gnd.sym} 2460 190 0 0 {name=l48 lab=vssa global=false}
+C {devices/gnd.sym} 2180 190 0 0 {name=l49 lab=vssa global=false}
+C {devices/lab_wire.sym} 2460 0 0 0 {name=l50 lab=vssa}
+C {devices/lab_pin.sym} 3490 0 0 0 {name=l51 lab=ibn}
+C {devices/lab_pin.sym} 2790 -370 0 0 {name=l52 lab=vssa}
+C {devices/lab_pin.sym} 2980 -370 0 0 {name=l53 lab=vssa}
+C {devices/lab_pin.sym} 3110 -280 0 1 {name=l54 lab=vdda}
+C {devices/lab_pin.sym} 2960 -280 0 0 {name=l55 lab=sel800_b}
+C {devices/gnd.sym} 3670 10 0 0 {name=l56 lab=vssa global=false}
+C {devices/lab_wire.sym} 2440 -70 0 0 {name=l57 lab=drive}
+C {devices/lab_wire.sym} 2590 -140 0 0 {name=l58 lab=load}
+C {devices/lab_wire.sym} 2400 60 0 0 {name=l59 lab=tail}
+C {devices/lab_wire.sym} 2930 -230 0 0 {name=l60 lab=comp}
+C {devices/lab_wire.sym} 3000 -320 0 0 {name=l61 lab=rzp}
+C {devices/lab_wire.sym} 1200 0 0 0 {name=l62 lab=mid}
+C {devices/lab_wire.sym} 2100 0 0 0 {name=l63 lab=plus}
+C {devices/vdd.sym} -260 -1020 0 0 {name=l64 lab=vdda global=false}
+C {devices/gnd.sym} -260 840 0 0 {name=l65 lab=vssa global=false}
