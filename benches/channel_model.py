@@ -23,6 +23,8 @@ DETECTOR = modelfit.Detector()
 # the blocks' nets, from the CSA input to the output; n5 is R5 C5's node in the buffer cell
 PROBES = ["in", "xdut.csa", "xdut.pz", "xdut.sk1", "xdut.sk2", "xdut.xloops.xbuf.n5", "out"]
 AC_SWEEP = "dec 20 10 1g"
+# the output noise at two capacitances tells the series noise from the rest
+NOISE_CDETS = (270e-12, 0.0)
 # A relative error of a block at f moves the pulse's peak in proportion to |H(f)| f per unit of
 # log f, H being the channel's transimpedance, and the output noise power in proportion to S(f) f:
 # the fits weigh each frequency so, down to this share of the largest
@@ -41,7 +43,8 @@ class Transistors:
     peaking_time: float  # s
     tail: float          # share of the peak left 3 us after it (800 ns) or 1 us (200 ns)
     noise_freq: np.ndarray
-    noise_density: np.ndarray  # V/rtHz
+    noise_density: np.ndarray  # V/rtHz, at 270 pF
+    spectra: dict              # detector capacitance -> (frequencies, V/rtHz)
 
 
 def stop_for(range_: int) -> float:
@@ -99,9 +102,12 @@ def transistor_figures(where: run.Corner, range_: int, noise_where: run.Corner) 
     stop = stop_for(range_) + (2e-6 if range_ else 1e-6)
     shot = run.shot(where, f"tr_r{range_}", range_, CODE, CHARGE, stop)
     tail = tail_share(shot.time, shot.signal, shot.pulse, tail_after(range_))
-    params = dict(cdet="270p", range=range_, code=CODE, qin=0, tq="0.5u")
-    freq, density = run.output_noise(noise_where, f"noise_r{range_}", params)
-    return Transistors(shot.pulse.amplitude, shot.pulse.peaking_time, tail, freq, density)
+    spectra = {}
+    for cdet in NOISE_CDETS:
+        params = dict(cdet=f"{cdet:g}", range=range_, code=CODE, qin=0, tq="0.5u")
+        spectra[cdet] = run.output_noise(noise_where, f"noise_r{range_}_c{cdet * 1e12:.0f}", params)
+    freq, density = spectra[DETECTOR.cdet]
+    return Transistors(shot.pulse.amplitude, shot.pulse.peaking_time, tail, freq, density, spectra)
 
 
 def tail_share(t, v, p: pulse.Pulse, after: float) -> float:
@@ -118,11 +124,13 @@ def fit(where: run.Corner, range_: int, noise_where: run.Corner) -> tuple[modelf
     freq, ac = transistor_ac(where, range_)
     channel = fit_blocks(freq, ac)
     trans = transistor_figures(where, range_, noise_where)
-    density = np.interp(np.log(freq), np.log(trans.noise_freq), trans.noise_density ** 2,
-                        left=np.nan, right=np.nan)
-    band = np.isfinite(density) & (freq >= trans.noise_freq[0])
-    noise = modelfit.fit_noise(freq[band], density[band], channel, DETECTOR, BENCH_LEAKAGE,
-                               _weight(freq[band], density[band]))
+    spectra, weights = {}, {}
+    for cdet, (f, density) in trans.spectra.items():
+        if not np.array_equal(f, trans.noise_freq):
+            raise MeasurementError("the noise runs were swept over different frequencies")
+        spectra[cdet] = density ** 2
+        weights[cdet] = _weight(f, density ** 2)
+    noise = modelfit.fit_noise(trans.noise_freq, spectra, channel, DETECTOR, BENCH_LEAKAGE, weights)
     return replace(channel, noise=noise), trans
 
 

@@ -1,5 +1,7 @@
 """ENC against detector capacitance: the model from 0 pF to 300 pF in both ranges, with the slope
-of a straight-line fit in e-/pF, and the transistors at 0, 135 and 270 pF. ENC is the integrated
+of a straight-line fit in e-/pF, and the transistors at 0, 135 and 270 pF. The model's noise is
+fitted to the transistors' output noise at 0 pF and 270 pF, so that 135 pF is the point that
+checks it. ENC is the integrated
 output noise over the peak per electron of a 100 fC pulse at the same capacitance, at trim code 3;
 the transistor points carry the drawn pair's gate resistance, as the ENC benches do. The results
 go to encslope.csv in the run folder.
@@ -31,14 +33,17 @@ for range_, label in ((1, "800"), (0, "200")):
     print(f"line_dev_{label}_pct = {worst:.3g}")
 
     for c in TRANSISTOR_PF:
+        stop = cm.stop_for(range_) + (2e-6 if range_ else 1e-6)
         if c == 270:
-            peak, freq, density = trans.peak, trans.noise_freq, trans.noise_density
+            peak = trans.peak
         else:
-            stop = cm.stop_for(range_) + (2e-6 if range_ else 1e-6)
-            shot = run.shot(where, f"tr_r{range_}_c{c}", range_, cm.CODE, cm.CHARGE, stop, cdet=f"{c}p")
+            peak = run.shot(where, f"tr_r{range_}_c{c}", range_, cm.CODE, cm.CHARGE, stop, cdet=f"{c}p").pulse.amplitude
+        fitted = [cdet for cdet in trans.spectra if abs(cdet - c * 1e-12) < 1e-15]
+        if fitted:
+            freq, density = trans.spectra[fitted[0]]
+        else:
             params = dict(cdet=f"{c}p", range=range_, code=cm.CODE, qin=0, tq="0.5u")
             freq, density = run.output_noise(noise_where, f"noise_r{range_}_c{c}", params)
-            peak = shot.pulse.amplitude
         electrons = enc.enc_electrons(freq, density, peak, cm.CHARGE)
         model_here = float(np.interp(c, MODEL_PF, model))
         rows.append(f"{label},transistors,{c},{electrons:.5g}")

@@ -1,9 +1,10 @@
 """Rate scan on the model: fixed-seed Poisson trains of 100 fC events, and of charges spread
 evenly in log over 4 fC to 400 fC, at 1 kHz to 100 kHz in both ranges. For each rate it prints the
-baseline shift (the mean output where an event starts, less the idle level), the peak loss (one
-less the median of each event's peak above its starting level over the isolated pulse of the same
-charge, in per cent), the 5th percentile of that ratio, and the share of events with a neighbour
-within the peak window. The results go to ratescan.csv in the run folder.
+baseline shift (the output's average from the first event to the last, less the idle level), the
+mean level where an event starts, the peak loss (one less the mean over the events of each peak
+above its starting level over the isolated pulse of the same charge, in per cent), the 5th
+percentile of that ratio, and the share of events with a neighbour within the peak window (one and
+a half peaking times). The results go to ratescan.csv in the run folder.
 """
 
 import numpy as np
@@ -19,7 +20,7 @@ TRAINS = {"fixed": 100e-15, "spread": pileup.log_uniform(4e-15, 400e-15)}
 
 where = run.corner()
 noise_where, _ = run.with_gate_resistance(where)
-rows = ["range_ns,train,rate_hz,events,baseline_mv,peak_loss_pct,ratio_p05,piled_pct"]
+rows = ["range_ns,train,rate_hz,events,baseline_mv,start_mv,peak_loss_pct,ratio_p05,piled_pct"]
 
 for range_, label in ((1, "800"), (0, "200")):
     channel, _ = cm.fit(where, range_, noise_where)
@@ -44,15 +45,18 @@ for range_, label in ((1, "800"), (0, "200")):
             t, v = cm.model_train(where, name, channel, train, stop)
             result = pileup.measure(t, v, channel.vout0, train, window)
             ratio = result.amplitude / (gain * train.charges)
-            baseline_mv = float(np.mean(result.baseline)) * 1e3
-            loss_pct = (1 - float(np.median(ratio))) * 100
+            baseline_mv = pileup.mean_shift(t, v, channel.vout0, train.times[0], train.times[-1]) * 1e3
+            start_mv = float(np.mean(result.baseline)) * 1e3
+            loss_pct = (1 - float(np.mean(ratio))) * 100
             p05 = float(np.percentile(ratio, 5))
             piled_pct = float(np.mean(result.piled)) * 100
             key = f"{label}_{train_name}_{rate / 1e3:g}k"
             print(f"baseline_{key}_mv = {baseline_mv:.4g}")
+            print(f"start_{key}_mv = {start_mv:.4g}")
             print(f"peak_loss_{key}_pct = {loss_pct:.4g}")
             print(f"ratio_p05_{key} = {p05:.4g}")
             print(f"piled_{key}_pct = {piled_pct:.4g}")
-            rows.append(f"{label},{train_name},{rate:g},{COUNT},{baseline_mv:.5g},{loss_pct:.5g},{p05:.5g},{piled_pct:.4g}")
+            rows.append(f"{label},{train_name},{rate:g},{COUNT},{baseline_mv:.5g},{start_mv:.5g},{loss_pct:.5g},"
+                        f"{p05:.5g},{piled_pct:.4g}")
 
 (where.folder / "ratescan.csv").write_text("\n".join(rows) + "\n")

@@ -33,7 +33,7 @@ def ratescan(rows, png):
             top.plot(rate, [float(r["baseline_mv"]) for r in sel], style, color=COLOURS[label], label=name)
             bottom.plot(rate, [float(r["peak_loss_pct"]) for r in sel], style, color=COLOURS[label], label=name)
     top.set_ylabel("baseline shift (mV)")
-    bottom.set_ylabel("peak loss, median (%)")
+    bottom.set_ylabel("peak loss, mean (%)")
     bottom.set_xlabel("event rate (kHz)")
     for ax in (top, bottom):
         ax.set_xscale("log")

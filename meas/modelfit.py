@@ -317,19 +317,26 @@ def fit_csa(freq, responses: dict, det: Detector, weight=None) -> Csa:
     return Csa(*np.exp(best.x))
 
 
-def fit_noise(freq, density, ch: Channel, det: Detector, ileak: float, weight=None) -> Noise:
+def fit_noise(freq, spectra: dict, ch: Channel, det: Detector, ileak: float, weights=None) -> Noise:
     """The noise densities whose sum through the fitted channel best matches the measured output
-    noise density (V^2/Hz), each not negative; the leakage's 2 q I is known, not fitted."""
-    freq, _ = _check(freq, np.asarray(density, dtype=float) + 0j)
-    density = np.asarray(density, dtype=float)
-    if np.any(density <= 0):
-        raise MeasurementError("the output noise density must be positive")
-    w = _weights(freq, weight)
-    cols = noise_columns(freq, ch, det)
+    noise densities (spectra: detector capacitance in F -> V^2/Hz at freq), each not negative.
+    Spectra at two capacitances or more tell the series noise, which grows with the capacitance
+    at the input, from the sources that do not. The leakage's 2 q I is known, not fitted."""
+    if not spectra:
+        raise MeasurementError("the noise fit needs at least one output noise spectrum")
     names = ["en_white", "en_flicker", "in_white", "icr_white", "eg_white"]
-    known = cols["in_white"] * 2 * Q_E * ileak
-    a = np.column_stack([w * cols[n] / density for n in names])
-    b = w * (1 - known / density)
+    rows, targets = [], []
+    for cdet, density in sorted(spectra.items()):
+        freq_c, _ = _check(freq, np.asarray(density, dtype=float) + 0j)
+        density = np.asarray(density, dtype=float)
+        if np.any(density <= 0):
+            raise MeasurementError("the output noise density must be positive")
+        w = _weights(freq_c, None if weights is None else weights[cdet])
+        cols = noise_columns(freq_c, ch, Detector(cdet, det.r, det.l))
+        known = cols["in_white"] * 2 * Q_E * ileak
+        rows.append(np.column_stack([w * cols[n] / density for n in names]))
+        targets.append(w * (1 - known / density))
+    a, b = np.vstack(rows), np.concatenate(targets)
     scale = np.max(np.abs(a), axis=0)
     if np.any(scale == 0):
         raise MeasurementError("a noise source does not reach the output")

@@ -75,10 +75,11 @@ def test_noise_is_fitted_back():
     known = mf.Noise(en_white=1.0e-18, en_flicker=2e-13, ileak=100e-9, in_white=1e-26,
                      icr_white=4e-16, eg_white=2e-16)
     freq = np.logspace(3, 9, 301)
-    density = mf.output_noise(freq, channel(known), DET)
-    got = mf.fit_noise(freq, density, channel(), DET, ileak=100e-9)
+    spectra = {c: mf.output_noise(freq, channel(known), mf.Detector(c)) for c in (270e-12, 0.0)}
+    got = mf.fit_noise(freq, spectra, channel(), DET, ileak=100e-9)
     close(got.en_white, known.en_white, 2e-2)
     close(got.en_flicker, known.en_flicker, 2e-2)
+    close(got.eg_white, known.eg_white, 5e-2)
     assert got.ileak == 100e-9
 
 
@@ -112,4 +113,6 @@ def test_csa_fit_needs_two_capacitances():
 def test_negative_noise_density_fails():
     density = -np.ones(FREQ.size) * 1e-12
     with pytest.raises(MeasurementError):
-        mf.fit_noise(FREQ, density, channel(), DET, ileak=100e-9)
+        mf.fit_noise(FREQ, {270e-12: density}, channel(), DET, ileak=100e-9)
+    with pytest.raises(MeasurementError):
+        mf.fit_noise(FREQ, {}, channel(), DET, ileak=100e-9)
