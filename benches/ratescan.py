@@ -1,10 +1,10 @@
 """Rate scan on the model: fixed-seed Poisson trains of 100 fC events, and of charges spread
 evenly in log over 4 fC to 400 fC, at 1 kHz to 100 kHz in both ranges. For each rate it prints the
 baseline shift (the output's average from the first event to the last, less the idle level), the
-mean level where an event starts, the peak loss (one less the mean over the events of each peak
+mean level where an event starts, the peak loss (one less the median over the events of each peak
 above its starting level over the isolated pulse of the same charge, in per cent), the 5th
 percentile of that ratio, and the share of events with a neighbour within the peak window (one and
-a half peaking times). The results go to ratescan.csv in the run folder.
+a half peaking times). The median is the typical event; the 5th percentile shows the piled ones. The results go to ratescan.csv in the run folder.
 """
 
 import numpy as np
@@ -47,7 +47,7 @@ for range_, label in ((1, "800"), (0, "200")):
             ratio = result.amplitude / (gain * train.charges)
             baseline_mv = pileup.mean_shift(t, v, channel.vout0, train.times[0], train.times[-1]) * 1e3
             start_mv = float(np.mean(result.baseline)) * 1e3
-            loss_pct = (1 - float(np.mean(ratio))) * 100
+            loss_pct = (1 - float(np.median(ratio))) * 100
             p05 = float(np.percentile(ratio, 5))
             piled_pct = float(np.mean(result.piled)) * 100
             key = f"{label}_{train_name}_{rate / 1e3:g}k"

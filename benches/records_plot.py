@@ -31,9 +31,11 @@ def ratescan(rows, png):
             rate = np.array([float(r["rate_hz"]) for r in sel]) / 1e3
             name = f"{label} ns, {'100 fC' if train == 'fixed' else '4 fC to 400 fC'}"
             top.plot(rate, [float(r["baseline_mv"]) for r in sel], style, color=COLOURS[label], label=name)
-            bottom.plot(rate, [float(r["peak_loss_pct"]) for r in sel], style, color=COLOURS[label], label=name)
+            worst = [max(100 * (1 - float(r["ratio_p05"])), 1e-3) for r in sel]
+            bottom.plot(rate, worst, style, color=COLOURS[label], label=name)
     top.set_ylabel("baseline shift (mV)")
-    bottom.set_ylabel("peak loss, mean (%)")
+    bottom.set_ylabel("peak loss of the 5 % worst events (%)")
+    bottom.set_yscale("log")
     bottom.set_xlabel("event rate (kHz)")
     for ax in (top, bottom):
         ax.set_xscale("log")

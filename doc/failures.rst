@@ -269,3 +269,34 @@ bandwidths: at code 3, ff peaks at 170 ns and ss at 242 ns (27 C), a ratio of 1.
 over code 0 gave about 1.3. The law is now 0.72 + 0.1 code (was 0.77 + 0.083 code), which keeps
 code 3 where it was: ff_cold reads 187.1 ns and ss_hot 214.0 ns (single trim runs, extracted
 core).
+
+Model peak 3.4 % low at tt, first fit
+-------------------------------------
+
+The first model bench at tt put the model's 100 fC peak 3.4 % under the transistors' at 800 ns
+and 5.5 % under at 200 ns, while its ENC agreed within 4 %. A linear response built from the
+transistors' own AC data gave a peak 2.0 % under the transient at 800 ns, so most of the gap was
+the block fits: each frequency was weighed by the channel's transimpedance there, but a block's
+relative error moves the peak in proportion to that transimpedance times the frequency on a
+logarithmic sweep, and the fits were loose at 1 MHz to 3 MHz, where the 200 ns pulse has its
+weight. The fits now weigh by |H| f (and the noise fit by S f), and the model's peak is 1.7 %
+under at both peaking times at tt; over the five corners it is 1.0 % to 2.5 % under at 800 ns
+(model bench, extracted core). The rest is the feedback MOS resistors' curvature: at 800 ns the
+CSA output's peak per fC falls 0.9 % from 10 fC to 100 fC and the CR stage's rises 1.4 %, which
+the linear model does not carry.
+
+Model ENC at 0 pF half the transistors'
+---------------------------------------
+
+With its noise fitted to the transistors' output noise at 270 pF alone, the model gave 922 e- at
+0 pF and 200 ns against 1780 e- on the transistors, and 2873 e- against 3203 e- at 135 pF
+(encslope bench, tt). At 270 pF the series noise dominates so much that the fit could not tell
+the sources that do not grow with the input capacitance. The noise is now fitted to the output
+noise at 0 pF and 270 pF together, and 135 pF is the point that checks it.
+
+Rate-scan records with repeated time points
+-------------------------------------------
+
+The first rate scan stopped with "time is not strictly increasing": at the corners of the train's
+current source ngspice takes steps shorter than the ten digits that wrdata printed of a 0.02 s
+time. The record decks print fifteen digits.
