@@ -3,7 +3,7 @@ and the ENC at 270 pF, from a model fitted at this corner to the transistor chan
 
 from benches import channel_model as cm
 from benches import run
-from meas import enc
+from meas import enc, modelfit
 
 where = run.corner()
 noise_where, _ = run.with_gate_resistance(where)
@@ -15,7 +15,7 @@ for range_, label in ((1, "800"), (0, "200")):
         print(f"# {label} ns model {key} = {value:.5g}")
 
     t, v, model = cm.model_pulse(where, f"model_r{range_}", channel, range_)
-    error = abs(model.amplitude / trans.peak - 1) * 100
+    error = modelfit.peak_error_pct(model.amplitude, trans.peak)
     model_tail = cm.tail_share(t, v, model, cm.tail_after(range_))
     trans_enc = enc.enc_electrons(trans.noise_freq, trans.noise_density, trans.peak, cm.CHARGE)
     model_enc = cm.model_enc(where, f"model_enc_r{range_}", channel, range_)

@@ -100,7 +100,7 @@ now covers it. A case whose covering run is not built yet says so, and stands in
      - Hides misses
      - Both figures are magnitudes, taken before any worst case is picked, and their tests use a
        known positive and a known negative error.
-     - tests/test_residual.py; the model bench is not built yet
+     - tests/test_residual.py; tests/test_modelfit.py (the model's peak error)
    * - 12
      - The 200 ns range loses half its gain and its noise is the shaper's. At 270 pF the CSA's
        rise (about 60 ns) is longer than the 200 ns shaper's time constants, so the CR node keeps
@@ -139,7 +139,8 @@ now covers it. A case whose covering run is not built yet says so, and stands in
      - Hides misses
      - Nodesets in the bench fixture; every deck checks its start state and quits with status 1
        outside its windows; the command benches refuse a log with failed stepping or the
-       fallback. The 200 ns range's DC point under mismatch stays open (pending list).
+       fallback. The 200 ns range's DC point converges in all 30 baseline mismatch samples of the
+       present channel (doc/powerup.rst).
      - every bench; tests/test_spice.py on stored logs
    * - 16
      - A power-up row timed against the run's own final value passes a channel that powers up

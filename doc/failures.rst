@@ -281,9 +281,9 @@ relative error moves the peak in proportion to that transimpedance times the fre
 logarithmic sweep, and the fits were loose at 1 MHz to 3 MHz, where the 200 ns pulse has its
 weight. The fits now weigh by |H| f (and the noise fit by S f), and the model's peak is 1.7 %
 under at both peaking times at tt; over the five corners it is 1.0 % to 2.5 % under at 800 ns
-(model bench, extracted core). The rest is the feedback MOS resistors' curvature: at 800 ns the
-CSA output's peak per fC falls 0.9 % from 10 fC to 100 fC and the CR stage's rises 1.4 %, which
-the linear model does not carry.
+(model bench, extracted core). What remains is the channel's curvature, which the linear model
+does not carry: at 800 ns the CSA output's peak per fC falls 0.9 % from 10 fC to 100 fC and the
+CR stage's rises 1.4 % (the feedback MOS resistor and its copies).
 
 Model ENC at 0 pF half the transistors'
 ---------------------------------------

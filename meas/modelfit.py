@@ -170,6 +170,13 @@ def output_noise(freq, ch: Channel, det: Detector):
             + cols["icr_white"] * n.icr_white + cols["eg_white"] * n.eg_white)
 
 
+def peak_error_pct(model_peak: float, transistor_peak: float) -> float:
+    """The magnitude of the model's peak error against the transistors, in per cent."""
+    if not np.isfinite(model_peak) or not np.isfinite(transistor_peak) or transistor_peak == 0:
+        raise MeasurementError(f"no peak error from {model_peak} V against {transistor_peak} V")
+    return abs(model_peak / transistor_peak - 1) * 100
+
+
 # --- fits ----------------------------------------------------------------------------------------
 
 def _check(freq, *responses):

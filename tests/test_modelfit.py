@@ -116,3 +116,16 @@ def test_negative_noise_density_fails():
         mf.fit_noise(FREQ, {270e-12: density}, channel(), DET, ileak=100e-9)
     with pytest.raises(MeasurementError):
         mf.fit_noise(FREQ, {}, channel(), DET, ileak=100e-9)
+
+
+def test_peak_error_is_a_magnitude_both_ways():
+    assert mf.peak_error_pct(0.0824, 0.0800) == pytest.approx(3.0)
+    assert mf.peak_error_pct(0.0776, 0.0800) == pytest.approx(3.0)
+    assert mf.peak_error_pct(0.0400, 0.0800) == pytest.approx(50.0)
+
+
+def test_peak_error_without_a_transistor_peak_fails():
+    with pytest.raises(MeasurementError):
+        mf.peak_error_pct(0.08, 0.0)
+    with pytest.raises(MeasurementError):
+        mf.peak_error_pct(float("nan"), 0.08)

@@ -1,0 +1,476 @@
+Ledrion: CSA and CR-RC^5 shaper channel for APD readout
+=======================================================
+
+Ledrion is one readout channel for an avalanche photodiode (APD) on a CsI crystal of an
+electromagnetic calorimeter, meant as drop-in IP for a multichannel chip on SKY130 with the
+g5v0d10v5 devices at 3.3 V. A charge-sensitive amplifier (CSA) with a MOS feedback resistor is
+followed by a CR differentiator with pole-zero cancellation, a gain-of-2.5 stage, two Sallen-Key
+stages of a double real pole each, and an output buffer of gain 2 with the fifth pole ahead of it.
+The shaper peaks 200 ns (range pin low) or 800 ns (range pin high) after the charge, and a 3-bit
+code trims its capacitors. Its main figure is the equivalent noise charge (ENC) with a 270 pF
+detector: 2577 e- at 800 ns and 5101 e- at 200 ns at tt.
+
+Every figure in this sheet names the run that made it and says whether it comes from the
+transistors (the leaves' schematics with estimated wire loads and the CSA core from its extracted
+layout), or from the model (model/ledrion.va, fitted at the same corner). Where nothing is said
+of the conditions they are the default ones below.
+
+.. contents::
+   :local:
+
+Block diagram
+-------------
+
+::
+
+              Cf 1 pF                                              range, trim[2:0]
+            +--||--+                                                    |
+            +-[Mf]-+ vgf_hold                                           v
+   in ------| CSA  |-- vcsa --[ Cd, 2 Mf copies, Rd ]--vd--[x2.5]-[ SK1 ]--[ SK2 ]--[ R5 C5 ]--[ x2 ]-- out
+   APD      |      |                          |                  |                        |     5 pF +
+   270 pF   +------+                          +----- vrefs_int --+------------------------+  sampling
+                                                       ^                                     switch
+                                             vrefs --[x1] reference follower
+   vref: the CSA's reference and the vgf replica's source    vgf: sets Mf's gate through the replica
+   ibias: master bias, 10 uA                                  vdda, vssa: supply
+
+- CSA: folded cascode with a PMOS input pair of 8 mm a side at 1.8 mA each; degenerated bleeding
+  sinks take 2.35 mA of the pair's current at the folding nodes so that the folded branches run at
+  0.55 mA. Feedback: 1 pF MIM and a PMOS MOS resistor Mf in its own n-well, discharging Cf with a
+  time constant of 0.5 us to 1 us.
+- CR stage: Cd = 2 pF (two units of Cf) with two copies of Mf across it, whose zero cancels the
+  CSA's pole, and Rd to vrefs_int; then a non-inverting gain of 2.5.
+- Shaper: two unity-gain Sallen-Key stages with equal resistors and capacitors (res_high_po and
+  cap_mim_m3_1), the range pin switching the resistor banks and the trim code scaling every
+  integrator capacitor by 0.72 + 0.1 code; R5 C5 and a gain-of-2 buffer that drives 5 pF and the
+  next stage's sampling switch.
+- Bias: one cell from ibias; the Mf gates sit on a line of their own in each channel, fed from the
+  vgf replica through 800 kohm and held by 50 pF; a per-channel follower of vrefs takes the
+  shaper's return currents.
+
+Pins
+----
+
+Levels at the five corners from the sign-off run of 2026-12-21 (``signoff run
+signoff/ledrion.toml``, transistors: pulse bench at 800 ns and code 3 for in, out and vgf) unless
+stated; "chip" is what the multichannel chip must provide.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 18 18 18 36
+
+   * - Pin
+     - Minimum
+     - Typical (tt)
+     - Maximum
+     - Function and what the chip provides
+   * - vdda, vssa
+     - 3.0 V
+     - 3.3 V, 5.89 mA
+     - 3.6 V
+     - Supply. 19.43 mW at tt with the bench's bias currents (power bench).
+   * - in
+     - 1.2991 V (ss_cold)
+     - 1.2995 V
+     - 1.2997 V (ff_hot)
+     - CSA input, to the APD cathode; electrons arrive here. It idles at vref (pulse bench). The
+       detector's leakage flows out through Mf (0 to 1 uA, see Leakage).
+   * - out
+     - idle: vref + 64.7 mV (ff_cold)
+     - idle: vref + 76.9 mV
+     - idle: vref + 89.1 mV (ss_hot); at 800 ns a 400 fC pulse rises 0.30 V (ss_hot) to 0.38 V (ff_cold) above it (gain times charge)
+     - Shaped positive pulse. Drives 5 pF and a sampling switch (a g5v0d10v5 transmission gate
+       into 1 pF in the benches).
+   * - range
+     - 0
+     -
+     - vdda
+     - Low selects 200 ns, high 800 ns. Static CMOS level from the chip (1 kohm in the benches).
+   * - trim2, trim1, trim0
+     - 0
+     - code 3
+     - vdda
+     - Capacitor trim code; the peaking-time rows trim it for each process at 27 C. Static CMOS
+       levels.
+   * - vref
+     - 1.3 V
+     - 1.3 V
+     - 1.3 V
+     - CSA reference and the vgf replica's source, from the chip's reference DAC with a 100 nF
+       bypass (1 kohm source in the benches). Each channel draws the replica's 0.5 uA from it.
+   * - vrefs
+     - 1.3 V
+     - 1.3 V
+     - 1.3 V
+     - Shaper reference, a second DAC output with its own 100 nF bypass. It drives only the gate of
+       each channel's reference follower and carries no DC current; the follower returns about
+       11 uA of the shaper's current at 800 ns with 100 nA of leakage from the supply.
+   * - vgf
+     - 0.165 V (ss_cold)
+     - 0.289 V
+     - 0.406 V (ff_hot)
+     - Mf gate bias: the chip sinks 0.5 uA from the pin for each channel, and the on-chip replica
+       sets the voltage. The gates settle to it with a 40 us time constant.
+   * - ibias
+     - 1.057 V (ff_hot)
+     - 1.105 V
+     - 1.154 V (ss_cold)
+     - Master bias: the chip sources 10 uA into the pin (levels from the operating point printed
+       by the inl and power benches).
+
+Conditions
+----------
+
+Default conditions: vdda 3.3 V, 27 C, tt; APD of 270 pF with 100 nA of leakage (a reverse-biased
+diode, so that .noise carries its 2qI shot noise), 2 ohm and 5 nH in series; charge as a trapezoid
+current with 2 ns edges and 18 ns of area; vref and vrefs at 1.3 V through 1 kohm with 100 nF;
+10 uA into ibias; 0.5 uA sunk from vgf; trim code 3 unless a row trims it; output loaded by 5 pF
+and the sampling switch clocked at 10 MHz.
+
+Operating range, each the specification's: supply 3.0 V to 3.6 V; temperature -20 C to 70 C;
+detector 0 pF to 300 pF; leakage 0 to 1 uA (see Leakage); input charge 4 fC to 400 fC. The
+sign-off corners are:
+
+======== ======= ====== ====== ==================
+Corner   Process Supply Temp   res and cap
+======== ======= ====== ====== ==================
+tt       tt      3.3 V  27 C   typical
+ss_cold  ss      3.0 V  -20 C  high
+ss_hot   ss      3.0 V  70 C   high
+ff_cold  ff      3.6 V  -20 C  low
+ff_hot   ff      3.6 V  70 C   low
+======== ======= ====== ====== ==================
+
+Results
+-------
+
+All figures in this section come from one run of ``signoff run signoff/ledrion.toml`` on
+2026-12-21, which ended in SIGNOFF PASS. Every figure is from the transistors: the CSA core from
+Magic's extraction of its drawn layout (capacitance only, parallel fingers merged, and the drawn
+pair's gate resistance in the ENC benches), the other leaves from their schematics with estimated
+wire loads; signoff labels each row "on the schematic" because of those leaves. The model rows
+compare the model with the transistors at the same corner. Rows marked (own) are the project's own
+rows beside the specification's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 9 9 9 9 9 11
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+     - Status
+   * - Conversion gain, 100 fC, 800 ns (mV/fC)
+     - 0.3 to 1.2
+     - 0.848
+     - 0.784
+     - 0.756
+     - 0.939
+     - 0.891
+     - met
+   * - ENC at 270 pF, 800 ns, trimmed (e-)
+     - at most 3500
+     - 2577
+     - 2310
+     - 2816
+     - 2354
+     - 2903
+     - met
+   * - ENC at 270 pF, 200 ns, trimmed (e-)
+     - at most 6000
+     - 5101
+     - 4429
+     - 5562
+     - 4619
+     - 5878
+     - met
+   * - Peaking time, 800 ns, trimmed at 27 C (ns)
+     - 720 to 880
+     - 815
+     - 756
+     - 819
+     - 781
+     - 843
+     - met
+   * - Peaking time, 200 ns, trimmed at 27 C (ns)
+     - 180 to 220
+     - 199.6
+     - 189.7
+     - 214.0
+     - 187.1
+     - 211.7
+     - met
+   * - Peak nonlinearity, 4 fC to 400 fC, 800 ns (% of full scale)
+     - at most 2
+     - 0.22
+     - 0.28
+     - 0.23
+     - 0.32
+     - 0.60
+     - met
+   * - Peak nonlinearity, 4 fC to 400 fC, 200 ns (% of full scale)
+     - at most 2
+     - 0.38
+     - 0.40
+     - 0.43
+     - 0.35
+     - 0.26
+     - met
+   * - Residual 3 us after a 400 fC peak, 800 ns (% of the peak)
+     - at most 1
+     - 0.29
+     - 0.25
+     - 0.66
+     - 0.11
+     - 0.37
+     - met
+   * - CSA phase margin, worst of 0 and 270 pF and both ranges (deg)
+     - at least 55
+     - 62.0
+     - 61.5
+     - 61.5
+     - 63.1
+     - 65.3
+     - met
+   * - Follower and Sallen-Key phase margin, worst of both ranges and codes 0 and 7 (deg)
+     - at least 55
+     - 68.3
+     - 59.6
+     - 73.3
+     - 62.6
+     - 60.2
+     - met
+   * - Output buffer phase margin (deg)
+     - at least 55
+     - 63.9
+     - 65.3
+     - 64.8
+     - 63.2
+     - 62.8
+     - met
+   * - Supply power, tt (mW)
+     - at most 20
+     - 19.43
+     -
+     -
+     -
+     -
+     - met
+   * - Model peak against the transistors, 100 fC, 800 ns (%)
+     - at most 3
+     - 1.67
+     - 1.01
+     - 1.63
+     - 2.13
+     - 2.47
+     - met
+   * - ENC at 270 pF, 800 ns, stretch (e-)
+     - at most 2500
+     - 2577
+     - 2310
+     - 2816
+     - 2354
+     - 2903
+     - missed at tt, ss_hot and ff_hot
+   * - Power-up: settled baseline against the DC point, worst range (mV, own)
+     - at most 1
+     - 0.0002
+     - 0.0019
+     - 0.0097
+     - 0.0015
+     - 0.040
+     - met
+   * - Power-up: time to within 1 mV, worst range (us, own)
+     - at most 1000
+     - 793
+     - 798
+     - 804
+     - 777
+     - 779
+     - met
+   * - Cross-talk into a neighbour on shared references (% of the 400 fC peak, own)
+     - at most 0.1
+     - 0.0037
+     - 0.0055
+     - 0.0038
+     - 0.0054
+     - 0.0075
+     - met
+   * - Reference follower phase margin (deg, own)
+     - at least 55
+     - 87.1
+     - 94.5
+     - 92.8
+     - 81.3
+     - 78.6
+     - met
+
+Under mismatch, at tt with the kit's statistical models and fixed seeds:
+
+- residual 3 us after a 400 fC peak, 10 samples: 0.24 % to 0.42 % (sample 4), at most 1 %, met;
+- untrimmed output baseline at 800 ns, 30 samples: mean 77.1 mV above vref, sigma 3.87 mV, at
+  most 10 mV (stretch row), met.
+
+The peaking-time rows trim the code for each process at 27 C and measure at the corner; the ENC
+rows find their code the same way, then divide the integrated output noise from 1 kHz to 1 GHz
+by the peak per electron of a 10 fC pulse. The enc_800ns stretch row stays open in the pending
+list with its best figure.
+
+Model agreement
+~~~~~~~~~~~~~~~
+
+The model bench (``signoff sim signoff/ledrion.toml model``, part of the sign-off run) fits
+model/ledrion.va at each corner to the transistor channel at trim code 3: the AC response of each
+block in place, so that each block is loaded by its real neighbour (probes on the nets between the
+blocks, at 0 pF and 270 pF), and the output noise at 0 pF and 270 pF. It then runs the compiled
+model and compares it with a transient of the transistors at 100 fC. The 200 ns error and the
+ENCs are printed, not rows. The transistors' ENC here is at code 3 with the 100 fC peak, so it
+differs from the trimmed ENC rows above (at ff_hot code 3 gives 6236 e- at 200 ns, where the
+trimmed code gives 5878 e-).
+
+======== ================ ================ ================== ==================
+Corner   Peak error,      Peak error,      ENC 800 ns, model  ENC 200 ns, model
+         800 ns (row)     200 ns           / transistors      / transistors
+======== ================ ================ ================== ==================
+tt       1.67 %           1.67 %           2536 / 2535 e-     5097 / 5076 e-
+ss_cold  1.01 %           1.82 %           2192 / 2225 e-     4153 / 4139 e-
+ss_hot   1.63 %           2.12 %           2642 / 2664 e-     5234 / 5218 e-
+ff_cold  2.13 %           1.46 %           2417 / 2391 e-     4914 / 4879 e-
+ff_hot   2.47 %           1.37 %           2984 / 2961 e-     6229 / 6236 e-
+======== ================ ================ ================== ==================
+
+The model's peak is under the transistors' at every corner, and the gap is the channel's own
+curvature, which a linear model cannot carry: at 800 ns and tt a linear response built from the
+transistors' own AC data peaks 2.0 % under their 100 fC transient, and in that transient the CSA
+output's peak per fC is 0.9 % lower at 100 fC than at 10 fC while the CR stage's is 1.4 % higher
+(the feedback MOS resistor and its pole-zero copies). The block fits themselves put the model
+0.4 % over that linear response. The model's ENC is within 1.5 % of the transistors' at 270 pF; against
+detector capacitance see the ENC curve below.
+
+
+Curves
+------
+
+Each plot comes from the transistors at tt (leaves' schematics, CSA core from its extracted
+layout) unless it says the model; doc/curves.rst gives the command behind each.
+
+CURVES_SECTION
+
+Leakage
+-------
+
+LEAKAGE_SECTION
+
+Leaf schematics
+---------------
+
+Each leaf is an xschem schematic in cells/, drawn in signal flow with wires; ``make
+schematic-pictures`` writes these pictures (doc/schematics/). The drawings were redrawn from
+sheets of devices joined only by labels; the netlists that xschem writes from them are the same
+as before, device for device and net for net.
+
+Bias: the master mirror from ibias, the reference currents of every block, the Mf replica on vref and the held gate line of Mf and its copies.
+
+.. image:: schematics/bias.png
+   :width: 100 %
+
+CSA core (drawn): the PMOS input pair, the cascodes, Cf, Mf and Cc.
+
+.. image:: schematics/csa_core.png
+   :width: 100 %
+
+CSA load: the pair's tail, the bleeding sinks, the folded branches' sources and the cascode bias.
+
+.. image:: schematics/csa_load.png
+   :width: 100 %
+
+CR stage: Cd, the two pole-zero copies of Mf, Rd with its range switch, and the gain-of-2.5 stage.
+
+.. image:: schematics/cr_pz.png
+   :width: 100 %
+
+Sallen-Key stage (used twice): the amplifier, the range-switched resistor banks, the trimmed capacitor banks and the range-switched nulling resistor.
+
+.. image:: schematics/sallen_key.png
+   :width: 100 %
+
+Output buffer: R5 with its range switch, the trimmed C5, the amplifier of gain 2 and its divider.
+
+.. image:: schematics/out_buf.png
+   :width: 100 %
+
+Control: the range and trim inverters.
+
+.. image:: schematics/ctl.png
+   :width: 100 %
+
+Reference follower of vrefs, which takes the shaper's return currents.
+
+.. image:: schematics/ref_buf.png
+   :width: 100 %
+
+
+Planted faults
+--------------
+
+Three slips that a designer could make in the circuits are planted as [[fault]] entries of
+signoff/ledrion.toml: each is a patch in tests/faults/ that signoff applies to a copy of the
+project, whose first lines say that it is a deliberate test bug, and each must make one row fail.
+The drawn core has its own planted layout fault in signoff/csa_core.toml (Mf's well strapped to
+in), which LVS catches. In the sign-off run of 2026-12-21 all three circuit faults were caught
+(faults: 3 of 3 passed).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 58
+
+   * - Fault
+     - Row that fails
+     - What the row read on a copy with the fault (one run of the bench)
+   * - One of the two pole-zero copies of Mf left out of the CR stage
+     - residual
+     - 1.29 % at ss_hot, against 0.66 % without the fault; at tt it read only 0.73 %, because the
+       CSA's pole (0.7 us) has nearly died away 3 us after the peak
+   * - The Sallen-Key nulling resistor's switch on the wrong phase of the range line
+     - sk_pm
+     - 20.6 deg at ss_cold, 800 ns, code 0 (59.6 deg worst without the fault)
+   * - Ra and Rb of the gain stage swapped (gain 1.68 instead of 2.46)
+     - enc_200ns
+     - 6381 e- at ff_hot (5878 e- without the fault)
+
+The faults move the model's figures as well, since the model is fitted to the faulty channel. On
+the model bench at tt the swapped gain resistors take the model's 800 ns peak from 83.4 mV to
+57.1 mV and its 200 ns ENC from 5097 e- to 5315 e- (model peak error 1.63 %, so the model still
+follows the faulty transistors); the missing pole-zero copy doubles the fitted CR zero from 672 ns
+to 1365 ns and turns the model's tail 3 us after the 800 ns peak from +0.93 % into -1.58 % of the
+peak.
+
+
+What was not run
+----------------
+
+These were not run, or run only in part; every figure above holds only for what was run.
+
+- Mismatch: only at tt (10 samples of the residual, 30 of the baseline); the power-up bench at ten
+  samples outside CI (doc/powerup.rst). No mismatch at the other corners.
+- Corner crossings (slow devices at a high supply, and so on): only each block's shortest bench,
+  at three crossings, outside CI (doc/crossings.rst); not the ENC, nonlinearity, trim, residual,
+  cross-talk or model benches.
+- The curves of this sheet, the leakage sweep, the rate scan and the ENC slope: at tt only. The
+  rate scan and the sweep of detector capacitance run on the model; the transistors only at 0,
+  135 and 270 pF, at trim code 3.
+- Layout: only the CSA core is drawn and extracted (capacitance only). The other leaves are
+  schematics with estimated wire loads; there is no layout, DRC or LVS of the whole channel, and
+  no resistance of the wiring outside the core's devices.
+- Noise in transient: ngspice's devices are silent in a transient, so the rate scan is noiseless,
+  and the ENC figures come from .noise alone.
+- The model is linear and fitted at the bench's 100 nA of leakage and code 3: it does not carry
+  the channel's curvature, the change of Mf's operating point with leakage or mean current, the
+  trim codes other than 3, or temperature between corners.
+- Supply rejection, substrate coupling, ESD, more than two channels on shared references, and
+  switching range or trim while the channel runs.
+

@@ -47,9 +47,10 @@ and capacitors high) and ff_cold and ff_hot (ff, 3.6 V, -20 C and 70 C, low). Th
 simulated from its drawn layout (Magic's extraction, capacitance only, with each device's parallel
 fingers merged and the drawn pair's gate resistance in the ENC benches); the other leaves are
 schematics with estimated wire loads. signoff labels every row "on the schematic" because of
-those leaves. The run ends in SIGNOFF OPEN, which is not a sign-off: the model row and the parts
-not built yet (the Verilog-A model, the circuit faults, the datasheet) stand in
-`signoff/pending`.
+those leaves. The run of 2026-12-21 ends in SIGNOFF PASS, with its three planted circuit faults
+caught; the stretch row for ENC at 800 ns is still missed and stands in `signoff/pending` with
+its best figure. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every row at each
+corner, the pins with their levels, the model's agreement and the curves.
 
 | Row | Limit | tt | Worst | Status |
 |---|---|---|---|---|
@@ -66,7 +67,7 @@ not built yet (the Verilog-A model, the circuit faults, the datasheet) stand in
 | Follower and Sallen-Key phase margin | at least 55 deg | | 59.6 (ss_cold, 200 ns, code 7) | met |
 | Output buffer phase margin | at least 55 deg | | 62.8 (ff_hot) | met |
 | Supply power, tt | at most 20 mW | 19.44 | | met |
-| Model peak against the transistors | at most 3 % | | | not built |
+| Model peak against the transistors, 100 fC, 800 ns | at most 3 % | 1.67 | 2.47 (ff_hot) | met |
 | ENC at 800 ns, stretch | at most 2500 e- | 2577 | 2903 (ff_hot) | missed at three corners (stretch) |
 | Baseline sigma under mismatch, stretch | at most 10 mV | | 3.87 (30 samples) | met (stretch) |
 | Power-up: settled baseline against the DC point | at most 1 mV (own row) | | 0.040 (ff_hot, 800 ns) | met |
@@ -83,6 +84,25 @@ enc800 logs). The Mf gate pin idles between 0.16 V (ss_cold) and 0.41 V (ff_hot)
 the 100 nA of leakage with 107 mV to 133 mV across it (pulse bench). Each channel draws the vgf
 replica's 0.5 uA from vref, returns 0.5 uA into the vgf sink and draws no measurable current
 from vrefs (xtalk bench). doc/pulse.png (from `make demo`) shows both ranges at tt.
+
+## Model
+
+model/ledrion.va is the channel in Verilog-A for OpenVAF, compiled at build time (`make model`)
+and loaded into every ngspice run through the configuration's osdi entry. Each pole is a ddt()
+state written as its block's equation: the CSA as an amplifier of two poles around Cf and Rf with
+its input capacitance, the CR stage with its pole-zero zero, the gain stage's pole, each
+Sallen-Key stage's two poles, R5 C5 and the buffer. white_noise and flicker_noise sources carry
+the CSA's series noise, the detector leakage's 2qI, the other parallel noise and the shaper's
+own. The model bench fits it at each corner to the transistor channel (each block's AC response in
+place, loaded by its real neighbour, and the output noise at 0 pF and 270 pF; meas/modelfit.py)
+and compares its 100 fC peak with the transistors': 1.0 % to 2.5 % low at 800 ns (the model_peak
+row), 1.4 % to 2.1 % low at 200 ns, and its ENC within 1.5 % of the transistors' at 270 pF, at
+every corner. Two long records run on it at tt, outside CI:
+
+| Command | Result (model, tt) |
+|---|---|
+| `make encslope` | ENC against detector capacitance, 0 pF to 300 pF: a straight line of 1155 e- + 4.92 e-/pF at 800 ns and 1381 e- + 13.62 e-/pF at 200 ns, from which the curve departs by up to 12 % and 15 %; the transistors at 0, 135 and 270 pF give 1384, 1786 and 2535 e- at 800 ns and 1780, 3203 and 5076 e- at 200 ns (code 3, 100 fC peak), the model 1 % under them at 135 pF ([doc/encslope.rst](doc/encslope.rst)) |
+| `make ratescan` | Poisson trains of 200 events at 1 kHz to 100 kHz: the baseline shifts 9.2 mV at 100 kHz and 800 ns with 100 fC events (1.0 mV at 200 ns), the typical event keeps its peak within 0.01 %, and a fifth of the events pile up at 100 kHz and 800 ns ([doc/ratescan.rst](doc/ratescan.rst)) |
 
 ## Drawn core
 
@@ -141,16 +161,19 @@ A fresh machine of this kind needs two commands, from the repository root:
 | Command | What it does |
 |---|---|
 | `make demo` | netlists the cells and shoots 100 fC through the channel in both ranges at tt, printing the peak and peaking time and writing doc/pulse.png |
-| `bash .ci/run` | installs scipy, matplotlib and pytest, then runs `make check`: netlists, the drawn core and its extraction, the measurement tests, the whole `signoff run` of signoff/ledrion.toml and of signoff/csa_core.toml, and the pending list |
+| `bash .ci/run` | installs scipy, matplotlib and pytest, then runs `make check`: netlists, the compiled model, the drawn core and its extraction, the measurement tests, the whole `signoff run` of signoff/ledrion.toml and of signoff/csa_core.toml, and the pending list |
 
 The project needs ngspice, xschem, the SKY130 kit under `$PDK_ROOT` and `signoff`, the sign-off
 command of this machine. signoff runs every bench at the five corners of the specification and
 judges each figure against the locked limits; its last line is the verdict, and only
 `SIGNOFF PASS` is signed off. Anything not met yet stands in `signoff/pending`, which CI prints.
-While designing, `make sim BENCH=pulse CORNER=tt` runs one bench at one corner, and
-`make powerup-mismatch` runs the power-up bench at ten mismatch samples and `make crossings`
-runs each block's shortest bench at three corner crossings, both outside CI (doc/powerup.rst,
-doc/crossings.rst).
+While designing, `make sim BENCH=pulse CORNER=tt` runs one bench at one corner. Outside CI,
+`make powerup-mismatch` runs the power-up bench at ten mismatch samples, `make crossings` runs
+each block's shortest bench at three corner crossings, `make ratescan` and `make encslope` run
+the model's long records, `make curves` makes the datasheet's transistor curves and
+`make schematic-pictures` pictures every leaf (doc/powerup.rst, doc/crossings.rst,
+doc/ratescan.rst, doc/encslope.rst, doc/curves.rst). The project also needs OpenVAF (`openvaf`)
+to compile the model.
 
 ## Layout of the repository
 
@@ -160,8 +183,10 @@ doc/crossings.rst).
 | spice/ | ledrion.spice, the channel above the leaves, with every loop also brought out |
 | benches/ | ngspice decks, the fixture they share (detector, references, output load), the command benches and their readers |
 | layout/ | csa_core.tcl, the CSA core drawn in Magic with the kit's device generators, and the script for its picture |
-| meas/ | measurement code (ENC, peak, nonlinearity, residual, trim search, loop gain, the pair's gate resistance), tested in tests/ |
+| model/ | ledrion.va, the channel model for OpenVAF |
+| meas/ | measurement code (ENC, peak, nonlinearity, residual, trim search, loop gain, the pair's gate resistance, the model fits, pile-up), tested in tests/ |
 | signoff/ | the configuration, the copied locked limits and the pending list |
+| tests/faults/ | the planted faults, patches that signoff applies to a copy |
 | doc/ | design review table, design failures, plots, and in schematics/ a picture of each leaf from `make schematic-pictures` |
 
 ## Benches
@@ -187,3 +212,4 @@ windows before any charge and quits with an error on a false state (doc/powerup.
 | baseline | idle output above vref, for the mismatch row |
 | powerup | supply, references and bias currents ramped from zero in 10 us; the baseline's distance from the DC point after 1.5 ms and its settling time, in both ranges |
 | xtalk | two channels on one vref, vrefs and vgf (one 1 uA sink), each with its own detector and load; 400 fC into one at 800 ns, code 3; the other's largest output excursion after subtracting a quiet run, of the hit peak; the DC current each channel returns into vref, vrefs and vgf |
+| model | fits the model at the corner to the transistor channel (AC of each block in place at 0 and 270 pF, output noise at 0 and 270 pF, code 3), then compares the compiled model's 100 fC peak with the transistors' at 800 ns (the row) and 200 ns, and both ENCs at 270 pF |
