@@ -222,3 +222,14 @@ def save(where: run.Corner, range_: int, channel: modelfit.Channel) -> None:
     """The fitted parameters, for the record of the run."""
     path = where.folder / f"model_r{range_}.json"
     path.write_text(json.dumps(channel.instance_parameters(), indent=1) + "\n")
+
+
+def each_range():
+    """For the corner that signoff hands over, the model fitted in each range (800 ns, then 200 ns),
+    its parameters saved in the run folder: (corner, range, label, model, transistor figures)."""
+    where = run.corner()
+    noise_where, _ = run.with_gate_resistance(where)
+    for range_, label in ((1, "800"), (0, "200")):
+        channel, trans = fit(where, range_, noise_where)
+        save(where, range_, channel)
+        yield where, range_, label, channel, trans

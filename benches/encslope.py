@@ -16,13 +16,10 @@ from meas import enc
 MODEL_PF = np.arange(0, 301, 10)
 TRANSISTOR_PF = [0, 135, 270]
 
-where = run.corner()
-noise_where, _ = run.with_gate_resistance(where)
+noise_where, _ = run.with_gate_resistance(run.corner())
 rows = ["range_ns,source,cdet_pf,enc_e"]
 
-for range_, label in ((1, "800"), (0, "200")):
-    channel, trans = cm.fit(where, range_, noise_where)
-    cm.save(where, range_, channel)
+for where, range_, label, channel, trans in cm.each_range():
 
     model = np.array([cm.model_enc(where, f"model_r{range_}_c{c}", channel, range_, c * 1e-12) for c in MODEL_PF])
     slope, intercept = np.polyfit(MODEL_PF, model, 1)

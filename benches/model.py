@@ -2,15 +2,9 @@
 and the ENC at 270 pF, from a model fitted at this corner to the transistor channel's blocks."""
 
 from benches import channel_model as cm
-from benches import run
 from meas import enc, modelfit
 
-where = run.corner()
-noise_where, _ = run.with_gate_resistance(where)
-
-for range_, label in ((1, "800"), (0, "200")):
-    channel, trans = cm.fit(where, range_, noise_where)
-    cm.save(where, range_, channel)
+for where, range_, label, channel, trans in cm.each_range():
     for key, value in channel.instance_parameters().items():
         print(f"# {label} ns model {key} = {value:.5g}")
 

@@ -10,7 +10,6 @@ a half peaking times). The median is the typical event; the 5th percentile shows
 import numpy as np
 
 from benches import channel_model as cm
-from benches import run
 from meas import pileup
 
 RATES = [1e3, 2e3, 5e3, 10e3, 20e3, 50e3, 100e3]
@@ -18,13 +17,9 @@ COUNT = 200
 START = 5e-6
 TRAINS = {"fixed": 100e-15, "spread": pileup.log_uniform(4e-15, 400e-15)}
 
-where = run.corner()
-noise_where, _ = run.with_gate_resistance(where)
 rows = ["range_ns,train,rate_hz,events,baseline_mv,start_mv,peak_loss_pct,ratio_p05,piled_pct"]
 
-for range_, label in ((1, "800"), (0, "200")):
-    channel, _ = cm.fit(where, range_, noise_where)
-    cm.save(where, range_, channel)
+for where, range_, label, channel, _ in cm.each_range():
 
     # the isolated pulse, with the same solver settings as the trains
     lone = pileup.Train(np.array([START]), np.array([100e-15]))

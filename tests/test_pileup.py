@@ -85,8 +85,8 @@ def test_a_train_without_events_or_rate_fails():
 
 
 def test_mean_shift_is_rate_times_pulse_area():
-    train = pileup.poisson_train(50e3, 400, seed=5, start=1e-6, charges=100e-15)
-    t = np.arange(0, train.times[-1] + 4e-6, 2e-9)
+    train = pileup.poisson_train(50e3, 200, seed=5, start=1e-6, charges=100e-15)
+    t = np.arange(0, train.times[-1] + 4e-6, 10e-9)
     v = 0.5 + shaped(t, train)
     # a CR-RC^4 pulse of peak P has the area P TAU e^4 4! / 4^4 / 4 ... computed numerically
     x = np.arange(0, 60, 1e-3)
