@@ -10,7 +10,7 @@ PYTHON ?= python3
 
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all netlist subckt layout extracted layout-picture gate-resistance sim test signoff check demo powerup-mismatch crossings clean
+.PHONY: all netlist subckt layout extracted layout-picture gate-resistance sim test signoff check demo powerup-mismatch crossings curves clean
 
 all: netlist
 
@@ -93,3 +93,19 @@ crossings: netlist subckt layout extracted
 	    signoff sim benches/crossings.toml $$bench --corner $$corner > $$log 2>&1 || { status=1; echo "failed, see $$log"; }; \
 	    grep -E "^$$bench |^row " $$log; \
 	done; done; exit $$status
+
+# the datasheet's curves at tt, each bench in its own folder under build/curves, then doc/*.png;
+# too long for CI, described in doc/curves.rst
+CURVE_BENCHES := pulses inl800 inl200 csa_loop sk_loop buf_loop ref_loop powerup xtalk leakage
+
+# a run that fails is shown and makes the target fail at the end, after every other run and plot
+curves: netlist subckt layout extracted
+	@mkdir -p build/curves
+	@status=0; for bench in $(CURVE_BENCHES); do \
+	    echo "== $$bench at tt"; \
+	    log=build/curves/$$bench.log; \
+	    signoff sim -j 2 benches/datasheet.toml $$bench --corner tt --out build/curves/$$bench > $$log 2>&1 || { status=1; echo "failed, see $$log"; }; \
+	    grep -E "^$$bench " $$log; \
+	done; \
+	$(PYTHON) -m benches.curves || status=1; \
+	exit $$status

@@ -1,18 +1,20 @@
 * Bench fixture: detector, references, control pins and the output load
 * Nodes for the deck: in, out, det, vdda, vref, vrefs, vgf, ibias, range, trim2..0, clk, clk_b.
 * Subcircuits for further channels: apd (det in) and sampled_load (out clk clk_b vdda).
-* Parameters the deck sets: cdet, range, code, qin (C), tq (s).
+* Parameters the deck sets: cdet, range, code, qin (C), tq (s), and after the include ileak (A) where not 100 nA.
 
 vsupply vdda 0 {vdd}
 
-* APD: 270 pF, 100 nA leakage with its shot noise, 2 ohm and 5 nH
+* APD: 270 pF, ileak of leakage (100 nA) with its shot noise, 2 ohm and 5 nH
 .subckt apd det in
 cdet det 0 {max(cdet, 1e-15)}
 dleak 0 det apd_leak
 rdet det det_s 2
 ldet det_s in 5n
 .ends
-.model apd_leak d is=100n n=1 cjo=0 eg=1e-3 xti=0
+* a deck that sets ileak does so after this file; an IS of 1 aA stands in for none
+.param ileak=100n
+.model apd_leak d is={max(ileak, 1e-18)} n=1 cjo=0 eg=1e-3 xti=0
 xapd det in apd
 
 * charge: electrons leave det in a trapezoid, 2 ns edges and 18 ns of area

@@ -35,7 +35,7 @@ def ramp(source, level):
 # switch stays open in both, so that the transient ends in the DC point's circuit.
 bits = {name: (CODE >> bit) & 1 for name, bit in (("vtrim2", 2), ("vtrim1", 1), ("vtrim0", 0))}
 control = [
-    "save v(out) v(vref) v(xdut.csa)",
+    "save v(out) v(vref) v(xdut.csa) v(vdda) v(vrefs)",
     "op",
     run.START_CHECK,
     "let dc_mv = 1e3 * (v(out) - v(vref))",
@@ -51,6 +51,7 @@ control = [
     f"alter @vclkb[pulse] = [ 0 {where.vdd:g} 0 {RAMP:g} 1n 1 2 ]",
     f"tran {MAX_STEP:g} {STOP:g} 0 {MAX_STEP:g}",
     "wrdata powerup.txt v(out) v(vref)",
+    "wrdata powerup_nodes.txt v(vdda) v(vref) v(vrefs) v(xdut.csa) v(out)",
 ]
 text = run.simulate(where, f"powerup_r{RANGE}", params, "\n".join(control))
 figures = spice.figures(text)

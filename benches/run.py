@@ -34,8 +34,14 @@ def corner() -> Corner:
         raise SimulationError(f"not run by signoff: {missing} is not set") from None
 
 
-def simulate(where: Corner, name: str, params: dict, control: str, temp=None, may_fail=()) -> str:
-    """Write deck NAME.sp with the channel, the fixture and the given control block, and run it."""
+CHANNEL = ("xdut in out range trim2 trim1 trim0 vref vrefs vgf ibias vdda 0 ledrion",
+           ".nodeset v(xdut.csa)={csa_idle}")
+
+
+def simulate(where: Corner, name: str, params: dict, control: str, temp=None, may_fail=(),
+             circuit=CHANNEL) -> str:
+    """Write deck NAME.sp with the circuit (the closed channel unless given), the fixture and the
+    given control block, and run it."""
     lines = [f"* {name}",
              f".include {where.header}",
              f".include {where.netlist}",
@@ -45,8 +51,7 @@ def simulate(where: Corner, name: str, params: dict, control: str, temp=None, ma
     # the last .temp card holds, so a trim search runs at 27 C at any corner
     if temp is not None:
         lines.append(f".temp {temp}")
-    lines += ["xdut in out range trim2 trim1 trim0 vref vrefs vgf ibias vdda 0 ledrion",
-              ".nodeset v(xdut.csa)={csa_idle}",
+    lines += [*circuit,
               ".control", "set num_threads=1", "set wr_singlescale", "set csa_node = xdut.csa",
               control.strip(), ".endc", ".end"]
     deck = where.folder / f"{name}.sp"

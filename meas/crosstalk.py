@@ -38,7 +38,12 @@ def crosstalk(time, hit, neighbour, onset) -> Crosstalk:
 
 
 def from_runs(signal_file: Path, quiet_file: Path) -> Crosstalk:
-    """Cross-talk from two wrdata tables of the same bench.
+    """Cross-talk from two wrdata tables of the same bench (see waveforms)."""
+    return crosstalk(*waveforms(signal_file, quiet_file))
+
+
+def waveforms(signal_file: Path, quiet_file: Path):
+    """Time, the hit channel's and the neighbour's outputs less the quiet run, and the onset.
 
     signal_file holds time, the hit channel's output, the neighbour's output and the
     injected current; quiet_file holds time and both outputs of the run without charge,
@@ -61,7 +66,7 @@ def from_runs(signal_file: Path, quiet_file: Path) -> Crosstalk:
     if apart > SAME_START:
         raise MeasurementError(f"the two runs start {apart * 1e3:.3g} mV apart before the charge: "
                                "one operating point is not the channel's")
-    return crosstalk(time, hit, neighbour, onset)
+    return time, hit, neighbour, onset
 
 
 def _table(path, least):

@@ -10,6 +10,11 @@ MIN_POINTS = 3
 
 def inl_pct(charge, peak) -> float:
     """Largest deviation from the least-squares line, in percent of the largest |peak|."""
+    return float(np.max(np.abs(residuals_pct(charge, peak))))
+
+
+def residuals_pct(charge, peak) -> np.ndarray:
+    """Each peak's deviation from the least-squares line, in percent of the largest |peak|."""
     charge, peak = checks.pair(charge, peak, "charge", "peak")
     if charge.size < MIN_POINTS:
         raise MeasurementError(f"{charge.size} points, need at least {MIN_POINTS}")
@@ -19,5 +24,4 @@ def inl_pct(charge, peak) -> float:
     if full_scale == 0:
         raise MeasurementError("zero full scale")
     slope, offset = np.polyfit(charge, peak, 1)
-    residual = peak - (slope * charge + offset)
-    return float(np.max(np.abs(residual)) / full_scale * 100)
+    return (peak - (slope * charge + offset)) / full_scale * 100

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from meas import MeasurementError
-from meas.crosstalk import crosstalk, from_runs
+from meas.crosstalk import crosstalk, from_runs, waveforms
 
 from conftest import crrc_pulse, uneven_time
 
@@ -70,3 +70,12 @@ def test_from_runs_subtracts_the_quiet_run(cases):
 def test_from_runs_refuses_bad_tables(cases, signal, quiet, message):
     with pytest.raises(MeasurementError, match=message):
         from_runs(cases / signal, cases / quiet)
+
+
+def test_waveforms_are_both_outputs_less_the_quiet_run(cases):
+    time, hit, neighbour, onset = waveforms(cases / "xtalk_sig.txt", cases / "xtalk_quiet.txt")
+    assert time.size == hit.size == neighbour.size
+    assert np.max(hit) == pytest.approx(0.3, rel=1e-3)
+    assert np.max(np.abs(neighbour)) == pytest.approx(0.45e-3, rel=1e-3)
+    assert np.abs(hit[time < onset]).max() < 1e-9
+    assert 0 < onset < time[np.argmax(hit)]

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from meas import MeasurementError
-from meas.linearity import inl_pct
+from meas.linearity import inl_pct, residuals_pct
 
 CHARGE = np.linspace(0, 100e-15, 5)
 
@@ -53,3 +53,23 @@ def test_negative_pulses_give_positive_figure():
 def test_rejects(charge, peak, message):
     with pytest.raises(MeasurementError, match=message):
         inl_pct(charge, peak)
+
+
+@pytest.mark.parametrize("bend", [0.04, -0.04])
+def test_residuals_follow_the_bend_with_its_sign(bend):
+    # y = x + b x^2 on five even points leaves b ((x - 1/2)^2 - 1/8) after the fit
+    x = CHARGE / CHARGE[-1]
+    peak = 0.07 * (x + bend * x**2)
+    expected = 0.07 * bend * ((x - 0.5) ** 2 - 0.125) / np.max(np.abs(peak)) * 100
+    assert residuals_pct(CHARGE, peak) == pytest.approx(expected, abs=1e-9)
+
+
+def test_residuals_and_inl_agree():
+    x = CHARGE / CHARGE[-1]
+    peak = 0.07 * (x - 0.03 * x**2)
+    assert np.max(np.abs(residuals_pct(CHARGE, peak))) == pytest.approx(inl_pct(CHARGE, peak), rel=1e-12)
+
+
+def test_residuals_refuse_garbled_input():
+    with pytest.raises(MeasurementError, match="numeric"):
+        residuals_pct(CHARGE, ["a", "b", "c", "d", "e"])

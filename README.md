@@ -150,7 +150,8 @@ judges each figure against the locked limits; its last line is the verdict, and 
 While designing, `make sim BENCH=pulse CORNER=tt` runs one bench at one corner, and
 `make powerup-mismatch` runs the power-up bench at ten mismatch samples and `make crossings`
 runs each block's shortest bench at three corner crossings, both outside CI (doc/powerup.rst,
-doc/crossings.rst).
+doc/crossings.rst). `make curves`, also outside CI, runs the benches of the datasheet's curves at
+tt and the detector leakage sweep, and draws the plots of doc/curves.rst.
 
 ## Layout of the repository
 
@@ -167,7 +168,8 @@ doc/crossings.rst).
 ## Benches
 
 Every bench feeds the channel from the same fixture: an APD of 270 pF with 100 nA of leakage (a
-reverse-biased diode, so its shot noise appears in .noise), 2 ohm and 5 nH in series, charge as a
+reverse-biased diode, so its shot noise appears in .noise; the leakage bench sets it through the
+fixture's ileak), 2 ohm and 5 nH in series, charge as a
 trapezoid current with 2 ns edges, vref and vrefs each through 1 kohm with 100 nF, 10 uA into
 ibias, 0.5 uA sunk from vgf, the control pins through 1 kohm, and at the output 5 pF plus a g5v0d10v5
 transmission gate into 1 pF clocked at 10 MHz with 2 ns edges. Pulse figures subtract a run
@@ -187,3 +189,5 @@ windows before any charge and quits with an error on a false state (doc/powerup.
 | baseline | idle output above vref, for the mismatch row |
 | powerup | supply, references and bias currents ramped from zero in 10 us; the baseline's distance from the DC point after 1.5 ms and its settling time, in both ranges |
 | xtalk | two channels on one vref, vrefs and vgf (one 1 uA sink), each with its own detector and load; 400 fC into one at 800 ns, code 3; the other's largest output excursion after subtracting a quiet run, of the hit peak; the DC current each channel returns into vref, vrefs and vgf |
+| pulses | outside CI (benches/datasheet.toml): 100 fC at every trim code in both ranges, peak and peaking time |
+| leakage | outside CI (benches/datasheet.toml): detector leakage from 0 to 1 uA at 800 ns, the idle levels, the CSA's linear limit and the 400 fC peak |
