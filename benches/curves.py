@@ -1,6 +1,7 @@
 """The datasheet's curves at tt, drawn from the runs that make curves leaves in build/curves."""
 
 import csv
+import io
 import re
 import sys
 import traceback
@@ -11,6 +12,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
+from PIL import Image
 
 from meas import bench, crosstalk, leakage, linearity, loop, spice
 from meas.errors import MeasurementError
@@ -47,9 +49,12 @@ def folder(bench_name, **at) -> Path:
 
 
 def save(figure, name):
+    """The figure as a PNG of at most 128 colours, which keeps the plots small."""
     path = DOC / name
-    figure.savefig(path, dpi=DPI)
+    drawn = io.BytesIO()
+    figure.savefig(drawn, format="png", dpi=DPI)
     plt.close(figure)
+    Image.open(drawn).convert("RGB").quantize(colors=128).save(path, optimize=True)
     print(f"wrote doc/{name} ({path.stat().st_size // 1024} kB)")
 
 
@@ -200,7 +205,7 @@ def crosstalk_plot():
     axes[0].set_ylabel("hit channel's output (mV)")
     axes[1].set_ylabel("neighbour's output (uV)")
     axes[1].set_xlabel("time after the charge (us)")
-    axes[1].set_xlim(-0.5, after[-1])
+    axes[1].set_xlim(-0.5, 6)
     for panel in axes:
         panel.axhline(0, color="black", linewidth=0.6)
         panel.grid(True, alpha=0.3)

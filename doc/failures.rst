@@ -269,3 +269,14 @@ bandwidths: at code 3, ff peaks at 170 ns and ss at 242 ns (27 C), a ratio of 1.
 over code 0 gave about 1.3. The law is now 0.72 + 0.1 code (was 0.77 + 0.083 code), which keeps
 code 3 where it was: ff_cold reads 187.1 ns and ss_hot 214.0 ns (single trim runs, extracted
 core).
+
+Pulse height at low detector leakage
+------------------------------------
+
+The leakage sweep of the datasheet (leakage bench, tt, 800 ns, code 3, extracted core) found the
+400 fC peak 6.1 % lower with no leakage than with the bench detector's 100 nA, and more than 2 %
+lower below 45 nA, with the peaking time unchanged. The CSA's own step is larger there (275 mV
+against 265 mV), so the loss comes after the CSA, most likely from the pole-zero copies, which
+carry the leakage into Rd at a drain voltage of their own and so track Mf only at one current.
+Not mended yet. Datasheet curves (Leakage tolerance) gives the range over which the peak holds
+within 2 %, 45 nA to 849 nA.

@@ -1,0 +1,143 @@
+Datasheet curves
+================
+
+These are the channel's main curves at tt (3.3 V, 27 C), all from the transistor channel with
+the CSA core simulated from its extracted layout (Magic, capacitance only, parallel fingers
+merged) and the other leaves from their schematics. ``make curves`` draws every plot from one
+set of runs. It runs each bench once with
+``signoff sim -j 2 benches/datasheet.toml BENCH --corner tt --out build/curves/BENCH`` and then
+``python3 -m benches.curves``, which reads the run folders and writes the PNG files in doc/.
+benches/datasheet.toml includes the channel's configuration, so the inl, loop, power-up and
+cross-talk curves come from the sign-off benches themselves, read by the same measurement code.
+It adds two command benches of its own, pulses and leakage. The target fails at the end if any
+run or plot failed. Every figure below comes from one run of ``make curves``.
+
+Pulse shape over the trim code
+------------------------------
+
+.. image:: pulses.png
+
+A 100 fC charge from the 270 pF detector at each of the eight trim codes, in both ranges, shown
+as the output minus a run without charge (bench pulses). The trim scales every integrator
+capacitor by 0.72 + 0.1 code, so the peaking time goes from 651 ns to 1023 ns in the 800 ns range
+and from 170 ns to 239 ns in the 200 ns range, and the peak falls as the pulse widens (103.4 mV
+to 68.4 mV, and 59.6 mV to 43.7 mV). Code 3 gives 84.8 mV at 815 ns, as the pulse bench does, and
+51.8 mV at 201 ns. The short ticks on the 200 ns edges fall on edges of the sampling clock, where
+the switch's kick-back in the quiet run does not cancel exactly.
+
+Linearity
+---------
+
+.. image:: inl.png
+
+Each peak's distance from the least-squares line through the peaks of 4 fC to 400 fC, in per cent
+of the largest peak, from the inl800 and inl200 benches (code 3). The largest residual is 0.22 %
+at 800 ns (full scale 345 mV) and 0.38 % at 200 ns (211 mV), against the specification's 2 %.
+
+Loop gain
+---------
+
+.. image:: loops.png
+
+The loop gain of every feedback loop that sign-off checks, by double injection at the same
+breaks as the csa_loop, sk_loop, buf_loop and ref_loop benches, at every setting those benches run
+at tt. A dot marks each unity-gain crossing, and the legend gives the phase margin. The
+Sallen-Key loops have an inner positive-feedback path, so their phase leads past +180 degrees
+and the margin is read as the phase less 180 degrees.
+
+==================  ============================  =============  =================
+Loop                Settings                      Gain at 10 Hz  Phase margin
+==================  ============================  =============  =================
+CSA                 0 pF and 270 pF, both ranges  83 dB          62.0 to 103.2 deg
+CR follower         both ranges, codes 0 and 7    60 dB          75.0 to 93.8 deg
+Sallen-Key 1        both ranges, codes 0 and 7    86 dB          69.2 to 84.8 deg
+Sallen-Key 2        both ranges, codes 0 and 7    86 dB          68.2 to 81.3 deg
+Output buffer       800 ns, code 3                86 dB          63.9 deg
+Reference follower  800 ns, code 3                80 dB          87.1 deg
+==================  ============================  =============  =================
+
+Power-up
+--------
+
+.. image:: powerup.png
+
+The powerup bench ramps the supply, both reference DAC outputs, the bias currents and the control
+pins from zero in 10 us and follows the channel for 1.5 ms, in both ranges at code 3. The
+references settle through their 1 kohm and 100 nF, the CSA output and out swing widely while the
+references come up, and the baseline then settles onto the DC point (76.95 mV above vref in the
+800 ns range, 10.64 mV in the 200 ns range). It stays within 1 mV of it after 793 us and 594 us.
+The bench writes the nodes of the upper panels to powerup_nodes.txt beside its own record.
+
+Cross-talk
+----------
+
+.. image:: crosstalk.png
+
+The xtalk bench: 400 fC into one channel at 800 ns, code 3, with a second channel on the same
+vref, vrefs and vgf, each output less a quiet run. The hit channel peaks at 344.5 mV. The
+neighbour's output rises by about 8 uV during the pulse, and its largest excursion, 12.7 uV or
+0.0037 % of the peak (the bench's figure, against the 0.1 % of the channel's own row), is a narrow
+spike on an edge of the sampling clock, where the two runs' time steps differ.
+
+Leakage tolerance
+-----------------
+
+.. image:: leakage.png
+
+The leakage bench sweeps the detector's leakage from 0 to 1 uA at 800 ns and code 3 (the code
+that the trim finds at tt), with a 400 fC charge and a quiet run at each point. The fixture's
+detector diode takes its saturation current from the parameter ileak, 100 nA unless a deck sets
+it, so that every other bench sees the detector unchanged. For each point the table gives the
+output's and the CSA output's idle levels above vref, the CSA's linear limit and its headroom,
+and the 400 fC peak against its value at the bench detector's 100 nA.
+
+We define the CSA's linear limit from its loop gain at 10 Hz. The bench opens the CSA loop at
+the same break as csa_loop and puts a DC voltage in the break, which lifts the amplifier's output
+while Mf and the leakage hold the feedback side where they are. The limit is the output level at
+which the loop gain has fallen to half (6 dB below) its value at the idle level, interpolated in
+log gain between steps of 100 mV. The headroom is the limit less the idle level.
+
+============  =============  =============  ==============  =============  ============  ================  ==============
+Leakage (nA)  out idle (mV)  CSA idle (mV)  CSA limit (mV)  Headroom (mV)  CSA top (mV)  400 fC peak (mV)  Against 100 nA
+============  =============  =============  ==============  =============  ============  ================  ==============
+0             0.2            0.1            1070            1070           275           323.5             -6.13 %
+25            19.1           46.4           1062            1016           318           333.2             -3.32 %
+50            38.4           77.6           1060            982            347           338.8             -1.71 %
+75            57.7           101.0          1058            957            368           342.3             -0.69 %
+100           76.9           119.9          1057            937            385           344.6             +0.00 %
+150           115.2          150.1          1058            908            412           347.5             +0.82 %
+200           153.2          174.6          1058            883            434           349.0             +1.27 %
+300           228.1          214.2          1057            843            470           349.9             +1.53 %
+400           301.8          247.1          1059            812            501           349.4             +1.38 %
+500           374.2          276.0          1059            783            527           348.1             +1.01 %
+600           445.3          302.2          1058            756            551           346.6             +0.56 %
+700           515.1          326.4          1058            732            574           346.5             +0.53 %
+750           549.6          337.9          1059            721            586           347.7             +0.89 %
+800           583.8          349.0          1060            711            597           347.3             +0.78 %
+825           600.8          354.5          1060            706            603           345.6             +0.27 %
+850           617.7          359.9          1061            701            608           337.5             -2.08 %
+875           634.5          365.2          1061            695            613           325.5             -5.55 %
+900           651.3          370.5          1060            689            618           322.6             -6.41 %
+950           684.6          380.8          1059            678            628           298.0             -13.55 %
+1000          717.6          390.9          1058            667            638           274.4             -20.37 %
+============  =============  =============  ==============  =============  ============  ================  ==============
+
+The 400 fC peak stays within 2 % of its value at 100 nA (the specification's nonlinearity limit)
+from 45 nA to 849 nA of leakage, interpolated between the points on either side of each crossing
+(the bench's fit_low_na and fit_high_na). The largest leakage at which the 400 fC pulse still
+fits is therefore about 850 nA, at tt, 800 ns and code 3.
+
+The output's swing sets that limit, not the CSA. The output idles 0.72 mV to 0.77 mV higher for
+each nA of leakage, because the pole-zero copies return the leakage through Rd and the gain of 2.5
+and the buffer's gain of 2 follow, and out rises little beyond 0.95 V to 1 V above vref (about
+2.3 V). At 850 nA the pulse tops out at 955 mV above vref, and at 1 uA at 992 mV, having lost 20 %
+of its height.
+The CSA keeps at least 667 mV of headroom over the whole sweep (at 1 uA), and the top of its
+400 fC step stays more than 400 mV below its linear limit, which sits near 1.06 V above vref at
+every leakage. Mf carries 1 uA with 391 mV across it.
+
+Below 45 nA the peak falls short by more than 2 %, by 6.1 % with no leakage, while the peaking
+time stays at 801 ns. The CSA's own step grows as the leakage falls (275 mV above its idle level
+with none against 265 mV at 100 nA), so the loss does not come from the CSA's step. The pole-zero
+stage, whose copies of Mf work at their own current and drain voltage, is the likely place, but
+the cause has not been traced further.

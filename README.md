@@ -151,7 +151,7 @@ While designing, `make sim BENCH=pulse CORNER=tt` runs one bench at one corner, 
 `make powerup-mismatch` runs the power-up bench at ten mismatch samples and `make crossings`
 runs each block's shortest bench at three corner crossings, both outside CI (doc/powerup.rst,
 doc/crossings.rst). `make curves`, also outside CI, runs the benches of the datasheet's curves at
-tt and the detector leakage sweep, and draws the plots of doc/curves.rst.
+tt and the detector leakage sweep, and draws the plots that Datasheet curves describes.
 
 ## Layout of the repository
 
