@@ -72,7 +72,7 @@ def transistor_ac(where: run.Corner, range_: int, cdets=(270e-12, 0.0)) -> tuple
         params = dict(cdet=f"{cdet:g}", range=range_, code=CODE, qin=0, tq="0.5u")
         control = (f"op\n{run.START_CHECK}\nlet vin0 = v(in)\nlet vout0 = v(out)\nprint vin0\nprint vout0\n"
                    f"ac {AC_SWEEP}\nwrdata {name}.txt {nets}")
-        log = run.simulate(where, name, params, control, elements=["iac det 0 dc 0 ac 1"])
+        log = run.simulate(where, name, params, control, circuit=(*run.CHANNEL, "iac det 0 dc 0 ac 1"))
         freq, out[cdet] = _read_ac(where.folder / f"{name}.txt")
         levels = spice.figures(log)
         if "vin0" not in levels or "vout0" not in levels:

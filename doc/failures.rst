@@ -300,3 +300,14 @@ Rate-scan records with repeated time points
 The first rate scan stopped with "time is not strictly increasing": at the corners of the train's
 current source ngspice takes steps shorter than the ten digits that wrdata printed of a 0.02 s
 time. The record decks print fifteen digits.
+
+Pulse height at low detector leakage
+------------------------------------
+
+The leakage sweep of the datasheet (leakage bench, tt, 800 ns, code 3, extracted core) found the
+400 fC peak 6.1 % lower with no leakage than with the bench detector's 100 nA, and more than 2 %
+lower below 45 nA, with the peaking time unchanged. The CSA's own step is larger there (275 mV
+against 265 mV), so the loss comes after the CSA, most likely from the pole-zero copies, which
+carry the leakage into Rd at a drain voltage of their own and so track Mf only at one current.
+Not mended yet. Datasheet curves (Leakage tolerance) gives the range over which the peak holds
+within 2 %, 45 nA to 849 nA.
