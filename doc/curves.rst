@@ -91,7 +91,7 @@ it, so that every other bench sees the detector unchanged. For each point the ta
 output's and the CSA output's idle levels above vref, the CSA's linear limit and its headroom,
 and the 400 fC peak against its value at the bench detector's 100 nA.
 
-We define the CSA's linear limit from its loop gain at 10 Hz. The bench opens the CSA loop at
+The CSA's linear limit is defined from its loop gain at 10 Hz. The bench opens the CSA loop at
 the same break as csa_loop and puts a DC voltage in the break, which lifts the amplifier's output
 while Mf and the leakage hold the feedback side where they are. The limit is the output level at
 which the loop gain has fallen to half (6 dB below) its value at the idle level, interpolated in

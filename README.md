@@ -77,7 +77,8 @@ corner, the pins with their levels, the model's agreement and the curves.
 
 The output baseline over the 30 mismatch samples at tt (800 ns range, code 3) has a mean of
 77.1 mV above vref and a sigma of 3.87 mV. At 100 fC and tt the output peaks 84.8 mV above its
-idle level after 815 ns, and 54 mV after 200 ns in the fast range. At 270 pF the CSA's output
+idle level after 815 ns, and 51.8 mV after 201 ns in the fast range (pulse bench, and the
+pulses bench of `make curves`, code 3). At 270 pF the CSA's output
 rises from 10 % to 90 % of its peak in 79 ns at 200 ns (69 ns at ff_cold to 89 ns at ss_hot),
 and about a quarter of the output noise power comes from the stages after the CSA (enc200 and
 enc800 logs). The Mf gate pin idles between 0.16 V (ss_cold) and 0.41 V (ff_hot), and Mf carries
