@@ -1,8 +1,8 @@
 """The channel model fitted at the corner that signoff hands over, and decks that run it.
 
-The transistor channel is simulated once for the AC response of each block in place (each block
-loaded by its real neighbour: the probes sit on the nets between the blocks), once for its
-output noise, and once for a 100 fC pulse. meas.modelfit turns these into the parameters of
+The transistor channel is simulated for the AC response of each block in place at 270 pF and at
+0 pF (each block loaded by its real neighbour: the probes sit on the nets between the blocks),
+for its output noise at the same two capacitances, and for a 100 fC pulse at 270 pF. meas.modelfit turns these into the parameters of
 model/ledrion.va, which build/model/ledrion.osdi holds compiled; signoff's [spice] osdi entry
 loads it into every ngspice run.
 """

@@ -97,14 +97,15 @@ stated; "chip" is what the multichannel chip must provide.
      - 1.3 V
      - 1.3 V
      - CSA reference and the vgf replica's source, from the chip's reference DAC with a 100 nF
-       bypass (1 kohm source in the benches). Each channel draws the replica's 0.5 uA from it.
+       bypass (1 kohm source in the benches). Each channel draws the replica's 0.5 uA from it
+       (xtalk bench, every corner).
    * - vrefs
      - 1.3 V
      - 1.3 V
      - 1.3 V
      - Shaper reference, a second DAC output with its own 100 nF bypass. It drives only the gate of
-       each channel's reference follower and carries no DC current; the follower returns about
-       11 uA of the shaper's current at 800 ns with 100 nA of leakage from the supply.
+       each channel's reference follower, which takes the shaper's DC return currents from the
+       supply: each channel's vrefs pin carries 0.6 pA to 3.9 pA over the corners (xtalk bench).
    * - vgf
      - 0.165 V (ss_cold)
      - 0.289 V
@@ -350,7 +351,54 @@ curvature, which a linear model cannot carry: at 800 ns and tt a linear response
 transistors' own AC data peaks 2.0 % under their 100 fC transient, and in that transient the CSA
 output's peak per fC is 0.9 % lower at 100 fC than at 10 fC while the CR stage's is 1.4 % higher
 (the feedback MOS resistor and its pole-zero copies). The block fits themselves put the model
-0.4 % over that linear response. The model's ENC is within 1.5 % of the transistors' at 270 pF; against
+0.4 % over that linear response.
+
+The fitted parameters at tt (model_r1.json and model_r0.json in the model bench's run folder of
+the sign-off run), by their names in model/ledrion.va:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Parameter
+     - 800 ns range
+     - 200 ns range
+   * - CSA: a0, tau1, tau2
+     - 1690, 344 ns, 0.56 ns
+     - 1488, 332 ns, 1 ps
+   * - CSA: cin, cf, rf
+     - 11.3 pF, 1.12 pF, 704 kohm
+     - 11.8 pF, 1.12 pF, 719 kohm
+   * - CR and gain stage: k_cr, tau_z, tau_p, tau_g
+     - 0.550, 672 ns, 234 ns, 13.2 ns
+     - 0.071, 711 ns, 21.3 ns, 21.3 ns
+   * - Sallen-Key 1: k, tau, q
+     - 1.000, 120 ns, 0.518
+     - 0.990, 27.0 ns, 0.632
+   * - Sallen-Key 2: k, tau, q
+     - 1.000, 120 ns, 0.517
+     - 0.992, 26.0 ns, 0.602
+   * - R5 C5: k_5, tau_5; buffer: k_buf, tau_buf
+     - 1.007, 119 ns; 2.03, 52.1 ns
+     - 1.007, 20.1 ns; 2.05, 12.7 ns
+   * - Series noise: en_white, en_flicker
+     - 0.97e-18 V2/Hz, 6.6e-15 V2
+     - 0.92e-18 V2/Hz, 0
+   * - Parallel noise: ileak (2qI), in_white
+     - 100 nA, 3.2e-26 A2/Hz
+     - 100 nA, 0
+   * - Shaper noise: icr_white, eg_white
+     - 0, 8.4e-15 V2/Hz
+     - 0, 2.6e-15 V2/Hz
+   * - vin0, vout0
+     - 1.300 V, 1.376 V
+     - 1.300 V, 1.310 V
+
+At 200 ns the CSA's second pole sits at the fit's lower bound of 1 ps and the CR pole and the
+gain stage's pole come out equal: the response in place needs no more there. The series 1/f
+term comes out at zero at 200 ns, where the shaping leaves it too little weight to be told from
+the white noise; at 800 ns its corner is near 7 kHz. in_white at 800 ns is about one more 2qI of
+the leakage's current, which Mf carries. The model's ENC is within 1.5 % of the transistors' at 270 pF; against
 detector capacitance see the ENC curve below.
 
 

@@ -1,10 +1,11 @@
 // Ledrion channel: behavioural model of the CSA and the CR-RC^5 shaper, for OpenVAF.
 //
-// Every node inside is a deviation from the channel's operating point; the input idles at vin0
-// and the output at vout0. Each pole is one ddt() state on a private node of unit conductance,
-// so that each line reads as the block's equation. The parameters come from block simulations
-// of the transistor channel at the same corner (benches/model.py); the defaults are round
-// figures of the 800 ns range at tt and stand in for nothing.
+// Every state node inside is a deviation from the channel's operating point; the input idles at
+// vin0, the CSA output c at vin0 plus its state, and the output at vout0. Each pole is one ddt()
+// state on a private node of unit conductance, so that each line reads as the block's equation.
+// The parameters come from block simulations of the transistor channel at the same corner
+// (benches/channel_model.py); the defaults are round figures of the 800 ns range at tt and stand
+// in for nothing.
 //
 // Continuous-time constructs only: OpenVAF gives wrong results for cross, timer, transition,
 // idtmod and absdelay.
