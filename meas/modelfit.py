@@ -237,53 +237,53 @@ def _phase_crossing(freq, h, degrees):
     return freq[below[0]]
 
 
-def fit_first_order(freq, h, weight=None) -> FirstOrder:
+def _fit_signed(freq, h, weight, response, starts, kinds):
+    """Fit response(gain, *time constants ...) to h, the gain's sign taken from h at its lowest
+    frequency and every parameter's magnitude fitted in log. starts(k, freq, h) gives the starting
+    points from the measured DC gain k. Returns the signed gain and the other parameters."""
     freq, (h,) = _check(freq, h)
     w = _weights(freq, weight)
     k = h[0].real
     sign = np.sign(k)
 
     def residual(x):
-        return _log_error(first_order(freq, FirstOrder(sign * np.exp(x[0]), np.exp(x[1]))), h, w)
+        return _log_error(response(freq, sign * np.exp(x[0]), *np.exp(x[1:])), h, w)
 
-    tau0 = 1 / (2 * np.pi * _phase_crossing(freq, h, 45))
-    best = _best(residual, [(abs(k), tau0 * m) for m in (0.5, 1, 2)], ("gain", "tau"))
-    return FirstOrder(sign * np.exp(best.x[0]), np.exp(best.x[1]))
+    best = _best(residual, starts(abs(k), freq, h), kinds)
+    return sign * np.exp(best.x[0]), *np.exp(best.x[1:])
+
+
+def fit_first_order(freq, h, weight=None) -> FirstOrder:
+    def starts(k, freq, h):
+        tau0 = 1 / (2 * np.pi * _phase_crossing(freq, h, 45))
+        return [(k, tau0 * m) for m in (0.5, 1, 2)]
+
+    return FirstOrder(*_fit_signed(freq, h, weight, lambda f, *p: first_order(f, FirstOrder(*p)),
+                                   starts, ("gain", "tau")))
 
 
 def fit_second_order(freq, h, weight=None) -> SecondOrder:
-    freq, (h,) = _check(freq, h)
-    w = _weights(freq, weight)
-    k = h[0].real
-    sign = np.sign(k)
+    def starts(k, freq, h):
+        tau0 = 1 / (2 * np.pi * _phase_crossing(freq, h, 90))
+        return [(k, tau0 * m, q) for m in (0.7, 1, 1.4) for q in (0.35, 0.5, 0.8)]
 
-    def residual(x):
-        return _log_error(second_order(freq, SecondOrder(sign * np.exp(x[0]), np.exp(x[1]), np.exp(x[2]))), h, w)
-
-    tau0 = 1 / (2 * np.pi * _phase_crossing(freq, h, 90))
-    best = _best(residual, [(abs(k), tau0 * m, q) for m in (0.7, 1, 1.4) for q in (0.35, 0.5, 0.8)],
-                 ("gain", "tau", "q"))
-    return SecondOrder(sign * np.exp(best.x[0]), np.exp(best.x[1]), np.exp(best.x[2]))
+    return SecondOrder(*_fit_signed(freq, h, weight, lambda f, *p: second_order(f, SecondOrder(*p)),
+                                    starts, ("gain", "tau", "q")))
 
 
 def fit_cr(freq, h, tau_z_guess, weight=None) -> Cr:
     """CR stage and gain stage: k (1 + s tau_z) / ((1 + s tau_p)(1 + s tau_g)), with tau_p the
     slower pole."""
-    freq, (h,) = _check(freq, h)
-    w = _weights(freq, weight)
-    k = h[0].real
-    sign = np.sign(k)
+    def starts(k, freq, h):
+        high = np.max(np.abs(h))
+        points = []
+        for tz in (tau_z_guess * 0.5, tau_z_guess, tau_z_guess * 2):
+            tp = tz * k / high
+            points += [(k, tz, tp, tg) for tg in (tp / 10, tp / 3, tp)]
+        return points
 
-    def residual(x):
-        return _log_error(cr_response(freq, Cr(sign * np.exp(x[0]), *np.exp(x[1:]))), h, w)
-
-    high = np.max(np.abs(h))
-    starts = []
-    for tz in (tau_z_guess * 0.5, tau_z_guess, tau_z_guess * 2):
-        tp = tz * abs(k) / high
-        starts += [(abs(k), tz, tp, tg) for tg in (tp / 10, tp / 3, tp)]
-    best = _best(residual, starts, ("gain", "tau", "tau", "tau"))
-    k_cr, tau_z, tau_a, tau_b = sign * np.exp(best.x[0]), *np.exp(best.x[1:])
+    k_cr, tau_z, tau_a, tau_b = _fit_signed(freq, h, weight, lambda f, *p: cr_response(f, Cr(*p)),
+                                            starts, ("gain", "tau", "tau", "tau"))
     # the two poles are interchangeable in the response: the gain stage is the faster one
     return Cr(k_cr, tau_z, max(tau_a, tau_b), min(tau_a, tau_b))
 
