@@ -48,7 +48,8 @@ class Transistors:
 
 
 def stop_for(range_: int) -> float:
-    return run.stop_for(range_)
+    """A pulse record long enough for the tail 3 us (800 ns) or 1 us (200 ns) after the peak."""
+    return run.stop_for(range_) + (2e-6 if range_ else 1e-6)
 
 
 def tail_after(range_: int) -> float:
@@ -99,7 +100,7 @@ def fit_blocks(freq, ac: dict) -> modelfit.Channel:
 
 def transistor_figures(where: run.Corner, range_: int, noise_where: run.Corner) -> Transistors:
     """The 100 fC pulse (less a run without charge) and the output noise, at code 3."""
-    stop = stop_for(range_) + (2e-6 if range_ else 1e-6)
+    stop = stop_for(range_)
     shot = run.shot(where, f"tr_r{range_}", range_, CODE, CHARGE, stop)
     tail = tail_share(shot.time, shot.signal, shot.pulse, tail_after(range_))
     spectra = {}
@@ -170,7 +171,7 @@ def run_model(where: run.Corner, name: str, deck: str) -> str:
 
 def model_pulse(where: run.Corner, name: str, channel: modelfit.Channel, range_: int,
                 cdet=DETECTOR.cdet, charge=CHARGE) -> tuple[np.ndarray, np.ndarray, pulse.Pulse]:
-    stop = stop_for(range_) + (2e-6 if range_ else 1e-6)
+    stop = stop_for(range_)
     analysis = f"tran 1n {stop:g} 0 1n\nwrdata {name}.txt v(out) v(qamp)*v(qshape)"
     run_model(where, name, _model_deck(channel, cdet, analysis, charge))
     data = spice.read_wrdata(where.folder / f"{name}.txt", 3)
@@ -226,10 +227,11 @@ def save(where: run.Corner, range_: int, channel: modelfit.Channel) -> None:
 
 def each_range():
     """For the corner that signoff hands over, the model fitted in each range (800 ns, then 200 ns),
-    its parameters saved in the run folder: (corner, range, label, model, transistor figures)."""
+    its parameters saved in the run folder: (corner, corner with the pair's gate resistance, range,
+    label, model, transistor figures)."""
     where = run.corner()
     noise_where, _ = run.with_gate_resistance(where)
     for range_, label in ((1, "800"), (0, "200")):
         channel, trans = fit(where, range_, noise_where)
         save(where, range_, channel)
-        yield where, range_, label, channel, trans
+        yield where, noise_where, range_, label, channel, trans

@@ -4,7 +4,7 @@ and the ENC at 270 pF, from a model fitted at this corner to the transistor chan
 from benches import channel_model as cm
 from meas import enc, modelfit
 
-for where, range_, label, channel, trans in cm.each_range():
+for where, _, range_, label, channel, trans in cm.each_range():
     for key, value in channel.instance_parameters().items():
         print(f"# {label} ns model {key} = {value:.5g}")
 

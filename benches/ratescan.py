@@ -19,7 +19,7 @@ TRAINS = {"fixed": 100e-15, "spread": pileup.log_uniform(4e-15, 400e-15)}
 
 rows = ["range_ns,train,rate_hz,events,baseline_mv,start_mv,peak_loss_pct,ratio_p05,piled_pct"]
 
-for where, range_, label, channel, _ in cm.each_range():
+for where, _, range_, label, channel, _ in cm.each_range():
 
     # the isolated pulse, with the same solver settings as the trains
     lone = pileup.Train(np.array([START]), np.array([100e-15]))
