@@ -63,6 +63,6 @@ rclkb clkb_drv clk_b 100
 * idle levels at tt, as nodesets that steer the channel's hard DC point; each deck adds one on
 * its CSA output with csa_idle, under the name that its channel gives that node, and the
 * start-state check reads the range from start_range
-.param vref_idle=1.2995 vrefs_idle=1.3062 in_idle=1.2996 csa_idle=1.4194 out_idle=1.3596 vgf_idle=0.2891
+.param vref_idle=1.2995 vrefs_idle=1.3062 in_idle=1.2996 csa_idle=1.5893 out_idle=1.3596 vgf_idle=0.4642
 .csparam start_range={range}
 .nodeset v(vref)={vref_idle} v(vrefs)={vrefs_idle} v(in)={in_idle} v(out)={out_idle} v(vgf)={vgf_idle}

@@ -12,6 +12,8 @@ from meas.errors import MeasurementError, SimulationError
 ROOT = Path(__file__).resolve().parents[1]
 TRIM_TEMP = 27
 START_CHECK = f".include {ROOT / 'benches' / 'start_check.ctl'}"
+# the same for a deck that moves the detector's leakage, which moves the idle levels
+START_CHECK_LEAKAGE = f".include {ROOT / 'benches' / 'start_check_leakage.ctl'}"
 
 
 @dataclass(frozen=True)

@@ -25,10 +25,10 @@ if start_range lt 0.5
   let start_out_high = 60
 end
 
-let start_ok = (start_vref gt 1.25) and (start_vref lt 1.35) and (start_csa_mv gt 60) and (start_csa_mv lt 190) and (start_out_mv gt start_out_low) and (start_out_mv lt start_out_high)
+let start_ok = (start_vref gt 1.25) and (start_vref lt 1.35) and (start_csa_mv gt 100) and (start_csa_mv lt 450) and (start_out_mv gt start_out_low) and (start_out_mv lt start_out_high)
 if start_ok
   echo "start state within its windows"
 else
-  echo "Error: false start state (windows: vref 1.25 to 1.35 V, CSA output 60 to 190 mV and out $&start_out_low to $&start_out_high mV above vref)"
+  echo "Error: false start state (windows: vref 1.25 to 1.35 V, CSA output 100 to 450 mV and out $&start_out_low to $&start_out_high mV above vref)"
   quit 1
 end

@@ -7,12 +7,15 @@ E {}
 T {copy of Mf, own well on the CSA output: Rf / 2 cancels the CSA pole} -30 0 0 0 0.2 0.2 {}
 T {Cd = 2 Cf, unit as Cf, bottom plate on the CSA output:
 a lighter CSA load for a faster rise} 420 -5 0 0 0.2 0.2 {}
-T {200 ns range: 10.1 kohm with Rd} 262 262 0 0 0.2 0.2 {}
+T {200 ns range: 7.9 kohm with Rd} 262 262 0 0 0.2 0.2 {}
 T {range switch at the vref end, ron under 1 % of Rdx} -200 490 0 0 0.2 0.2 {}
 T {pfet half of the switch} 280 490 0 0 0.2 0.2 {}
 T {Rd 81 kohm: the chain peaks
 at 800 ns at code 3} 580 315 0 0 0.2 0.2 {}
 T {vd node, 150 um met2} 820 245 0 0 0.2 0.2 {}
+T {Cd trim: with it the CR network's admittance is
+twice the CSA's effective feedback (Cf, its wiring
+and Ctot/A), 10 nA to 300 nA} 640 -45 0 0 0.2 0.2 {}
 T {input pair: wide and long for white and 1/f noise} 790 165 0 0 0.2 0.2 {}
 T {matches M1} 1470 215 0 0 0.2 0.2 {}
 T {mirror load, long for low gm} 1450 -70 0 0 0.2 0.2 {}
@@ -39,6 +42,9 @@ N 20 60 20 100 {lab=in}
 N 220 60 220 100 {lab=in}
 N 420 60 420 100 {lab=in}
 N 600 60 600 100 {lab=in}
+N 600 60 700 60 {lab=in}
+N 700 60 700 100 {lab=in}
+N 700 160 700 200 {lab=vd}
 N 20 160 20 200 {lab=vd}
 N 220 160 220 200 {lab=vd}
 N 420 160 420 200 {lab=vd}
@@ -139,6 +145,7 @@ C {devices/iopin.sym} -200 -120 0 1 {name=p9 lab=vdda}
 C {devices/iopin.sym} -200 660 0 1 {name=p10 lab=vssa}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 420 130 2 1 {name=Cd1 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 130 2 1 {name=Cd2 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 130 2 1 {name=Cdt model=cap_mim_m3_1 W=17.6 L=17.6 MF=1 spiceprefix=X}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 130 0 0 {name=Mz1 W=8 L=20 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -148,7 +155,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {sky130_fd_pr/res_high_po.sym} 560 270 0 0 {name=Rd W=1 L=248.69 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 160 270 0 0 {name=Rdx W=1 L=34.84 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 160 270 0 0 {name=Rdx W=1 L=26.4 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 400 0 0 {name=Msn W=20 L=0.5 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -11,7 +11,8 @@ T {gate line along the tail, 300 um met2} 480 300 0 0 0.2 0.2 {}
 T {tail 8 x 0.45 mA} 700 80 0 0 0.2 0.2 {}
 T {mirror gate line, 200 um met2} 260 610 0 0 0.2 0.2 {}
 T {folded branch 0.55 mA: narrow, so the mirror node stays light for csa_pm, Rp sets the noise} 480 675 0 0 0.2 0.2 {}
-T {730 ohm, 0.4 V: low source noise} 760 435 0 0 0.2 0.2 {}
+T {480 ohm, 0.26 V: low source noise, and room for
+the folding cascode M4 at ss and -20 C} 760 435 0 0 0.2 0.2 {}
 T {matches Rp1} 1300 435 0 0 0.2 0.2 {}
 T {80 kohm: 0.8 V below vdda} 300 830 0 0 0.2 0.2 {}
 T {M5 replica at 10 uA} -30 920 0 0 0.2 0.2 {}
@@ -276,7 +277,7 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} 820 560 0 1 {name=Mp1b W=200 L=1 nf=10 mult=
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/res_high_po.sym} 660 450 0 0 {name=Rp1 W=8 L=17 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 660 450 0 0 {name=Rp1 W=8 L=11.2 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1040 560 0 0 {name=Mp2a W=200 L=1 nf=10 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -285,7 +286,7 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1360 560 0 1 {name=Mp2b W=200 L=1 nf=10 mult
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/res_high_po.sym} 1200 450 0 0 {name=Rp2 W=8 L=17 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1200 450 0 0 {name=Rp2 W=8 L=11.2 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 180 1270 0 0 {name=Mcn W=3.6 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

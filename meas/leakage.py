@@ -123,6 +123,17 @@ def deviation(leakage, peak, reference=100e-9) -> np.ndarray:
     return peak / _reference_peak(leakage, peak, reference) - 1
 
 
+def largest_shift(leakage, peak, low, high, reference=100e-9) -> float:
+    """Largest magnitude of a peak's deviation from its value at the reference leakage, over
+    the points from low to high leakage."""
+    leakage, peak = _sweep(leakage, peak)
+    error = np.abs(peak / _reference_peak(leakage, peak, reference) - 1)
+    inside = (leakage >= low) & (leakage <= high)
+    if not np.any(inside & ~np.isclose(leakage, reference, rtol=1e-6, atol=0)):
+        raise MeasurementError(f"no point other than the reference between {low:g} A and {high:g} A")
+    return float(np.max(error[inside]))
+
+
 def fit_range(leakage, peak, reference=100e-9, tolerance=0.02) -> FitRange:
     """Leakage on either side of reference up to which every peak is within tolerance of its own.
 

@@ -6,6 +6,7 @@ import pytest
 
 from meas import MeasurementError
 from meas.leakage import (check_open_start, check_rising, check_same_start, deviation, fit_range,
+                          largest_shift,
                           idle_state, linear_limit, read_swing)
 
 NA = 1e-9
@@ -177,3 +178,22 @@ def test_open_start_refuses_a_false_state(cases):
     shifted = SimpleNamespace(**{**sweep.__dict__, "shift": np.array([-0.1, -0.2, -0.3])})
     with pytest.raises(MeasurementError, match="not at idle"):
         check_open_start(shifted)
+
+
+# largest shift over a range of leakage
+
+def test_largest_shift_takes_the_magnitude_either_way():
+    leakage = np.array([10, 100, 300, 1000]) * NA
+    assert largest_shift(leakage, [91.6, 100.0, 104.1, 130.0], 10 * NA, 300 * NA) == pytest.approx(0.084)
+    assert largest_shift(leakage, [108.4, 100.0, 95.9, 130.0], 10 * NA, 300 * NA) == pytest.approx(0.084)
+    assert largest_shift(leakage[::-1], [130.0, 104.1, 100.0, 91.6], 10 * NA, 300 * NA) == pytest.approx(0.084)
+
+
+def test_largest_shift_leaves_out_points_beyond_the_range():
+    leakage = np.array([10, 100, 300, 1000]) * NA
+    assert largest_shift(leakage, [99.0, 100.0, 101.5, 50.0], 10 * NA, 300 * NA) == pytest.approx(0.015)
+
+
+def test_largest_shift_needs_a_point_besides_the_reference():
+    with pytest.raises(MeasurementError):
+        largest_shift(np.array([100, 1000]) * NA, [100.0, 50.0], 10 * NA, 300 * NA)
