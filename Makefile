@@ -129,7 +129,7 @@ ratescan encslope: netlist subckt model layout extracted
 
 # the datasheet's curves at tt, each bench in its own folder under build/curves, then doc/*.png;
 # too long for CI, described in doc/curves.rst
-CURVE_BENCHES := pulses inl800 inl200 csa_loop sk_loop buf_loop ref_loop powerup xtalk leakage
+CURVE_BENCHES := pulses inl800 inl200 csa_loop sk_loop buf_loop ref_loop powerup xtalk leakage overload
 
 # a run that fails is shown and makes the target fail at the end, after every other run and plot
 curves: netlist subckt model layout extracted

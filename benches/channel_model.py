@@ -2,7 +2,8 @@
 
 The transistor channel is simulated for the AC response of each block in place at 270 pF and at
 0 pF (each block loaded by its real neighbour: the probes sit on the nets between the blocks),
-for its output noise at the same two capacitances, and for a 100 fC pulse at 270 pF. meas.modelfit turns these into the parameters of
+for its output noise at the same two capacitances, for a 100 fC pulse at 270 pF and for the
+output's settled change over a step of input current. meas.modelfit turns these into the parameters of
 model/ledrion.va, which build/model/ledrion.osdi holds compiled; signoff's [spice] osdi entry
 loads it into every ngspice run.
 """
@@ -29,6 +30,8 @@ NOISE_CDETS = (270e-12, 0.0)
 # log f, H being the channel's transimpedance, and the output noise power in proportion to S(f) f:
 # the fits weigh each frequency so, down to this share of the largest
 WEIGHT_FLOOR = 1e-3
+# DC transimpedance: a step on top of the bench detector's leakage, about what 100 fC at 100 kHz adds
+DC_STEP = 10e-9
 
 
 def _weight(freq, level):
@@ -42,6 +45,7 @@ class Transistors:
     peak: float          # V, 100 fC
     peaking_time: float  # s
     tail: float          # share of the peak left 3 us after it (800 ns) or 1 us (200 ns)
+    h0: float            # ohm, settled output change per unit of a step of input current
     noise_freq: np.ndarray
     noise_density: np.ndarray  # V/rtHz, at 270 pF
     spectra: dict              # detector capacitance -> (frequencies, V/rtHz)
@@ -98,8 +102,37 @@ def fit_blocks(freq, ac: dict) -> modelfit.Channel:
     return modelfit.Channel(csa, cr, sk1, sk2, pole5, buf, vin0=vin0, vout0=vout0)
 
 
+STEP_CONTROL = """op
+{check}
+let out_idle = v(out)
+print out_idle
+alter istep dc = {step:g}
+op
+{check}
+let out_step = v(out)
+print out_step"""
+
+
+def _step_figures(log: str, name: str) -> float:
+    levels = spice.figures(log)
+    if "out_idle" not in levels or "out_step" not in levels:
+        raise MeasurementError(f"{name}: the output levels of the step were not printed")
+    return modelfit.step_transimpedance(levels["out_idle"], levels["out_step"], DC_STEP)
+
+
+def transistor_dc(where: run.Corner, range_: int) -> float:
+    """The transistors' DC transimpedance, ohm: the settled output over DC_STEP drawn from the
+    detector node on top of the bench's leakage, from two operating points, each start-checked."""
+    name = f"dc_r{range_}"
+    params = dict(cdet="270p", range=range_, code=CODE, qin=0, tq="0.5u")
+    control = STEP_CONTROL.format(check=run.START_CHECK, step=DC_STEP)
+    log = run.simulate(where, name, params, control, circuit=(*run.CHANNEL, "istep det 0 dc 0"))
+    return _step_figures(log, name)
+
+
 def transistor_figures(where: run.Corner, range_: int, noise_where: run.Corner) -> Transistors:
-    """The 100 fC pulse (less a run without charge) and the output noise, at code 3."""
+    """The 100 fC pulse (less a run without charge), the DC transimpedance and the output noise,
+    at code 3."""
     stop = stop_for(range_)
     shot = run.shot(where, f"tr_r{range_}", range_, CODE, CHARGE, stop)
     tail = tail_share(shot.time, shot.signal, shot.pulse, tail_after(range_))
@@ -108,7 +141,8 @@ def transistor_figures(where: run.Corner, range_: int, noise_where: run.Corner) 
         params = dict(cdet=f"{cdet:g}", range=range_, code=CODE, qin=0, tq="0.5u")
         spectra[cdet] = run.output_noise(noise_where, f"noise_r{range_}_c{cdet * 1e12:.0f}", params)
     freq, density = spectra[DETECTOR.cdet]
-    return Transistors(shot.pulse.amplitude, shot.pulse.peaking_time, tail, freq, density, spectra)
+    h0 = transistor_dc(where, range_)
+    return Transistors(shot.pulse.amplitude, shot.pulse.peaking_time, tail, h0, freq, density, spectra)
 
 
 def tail_share(t, v, p: pulse.Pulse, after: float) -> float:
@@ -120,11 +154,22 @@ def tail_share(t, v, p: pulse.Pulse, after: float) -> float:
 
 def fit(where: run.Corner, range_: int, noise_where: run.Corner) -> tuple[modelfit.Channel, Transistors]:
     """The model fitted to the transistor channel at this corner and range, with the transistor
-    channel's own figures. Noise comes from noise_where, which may carry the pair's gate
+    channel's own figures. The blocks' fits are moved onto the transistors' DC transimpedance and
+    tail before the noise is fitted. Noise comes from noise_where, which may carry the pair's gate
     resistance."""
     freq, ac = transistor_ac(where, range_)
-    channel = fit_blocks(freq, ac)
     trans = transistor_figures(where, range_, noise_where)
+    blocks = fit_blocks(freq, ac)
+    after = tail_after(range_)
+    channel = modelfit.match_dc_and_tail(blocks, DETECTOR, trans.h0, trans.tail, after)
+    out = ac[DETECTOR.cdet]["out"]
+    print(f"# range {range_}, transistors: {out[0].real * 1e-3:.5g} kohm at {freq[0]:g} Hz, {trans.h0 * 1e-3:.5g} kohm "
+          f"over the step; tail {trans.tail * 100:.4g} % from the 100 fC pulse, "
+          f"{modelfit.small_signal_tail(freq, out, after) * 100:.4g} % from their AC response")
+    print(f"# range {range_}, the blocks' fits alone: {modelfit.dc_transimpedance(blocks) * 1e-3:.5g} kohm, tail "
+          f"{modelfit.pulse_tail(blocks, DETECTOR, after) * 100:.4g} %; moved onto the transistors' with Rf "
+          f"{(channel.csa.rf / blocks.csa.rf - 1) * 100:+.3g} % and tau_z {(channel.cr.tau_z / blocks.cr.tau_z - 1) * 100:+.3g} %",
+          flush=True)
     spectra, weights = {}, {}
     for cdet, (f, density) in trans.spectra.items():
         if not np.array_equal(f, trans.noise_freq):
@@ -200,6 +245,13 @@ def model_train(where: run.Corner, name: str, channel: modelfit.Channel, train: 
     run_model(where, name, _model_deck(channel, cdet, analysis, source=source, options=TRAIN_OPTIONS))
     data = spice.read_wrdata(where.folder / f"{name}.txt", 2)
     return data[:, 0], data[:, 1]
+
+
+def model_dc(where: run.Corner, name: str, channel: modelfit.Channel) -> float:
+    """The compiled model's DC transimpedance, ohm, from the same step as the transistors'."""
+    analysis = STEP_CONTROL.format(check="", step=DC_STEP)
+    log = run_model(where, name, _model_deck(channel, DETECTOR.cdet, analysis, source="istep det 0 dc 0"))
+    return _step_figures(log, name)
 
 
 def model_noise(where: run.Corner, name: str, channel: modelfit.Channel, cdet=DETECTOR.cdet):

@@ -14,7 +14,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 from PIL import Image
 
-from meas import bench, crosstalk, leakage, linearity, loop, spice
+from meas import bench, crosstalk, leakage, linearity, loop, overload, spice
 from meas.errors import MeasurementError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -254,8 +254,42 @@ def leakage_plot():
     save(figure, "leakage.png")
 
 
+# recovery from 2 pC and 10 pC
+
+def overload_plot():
+    run = folder("overload")
+    figure, axes = plt.subplots(2, 2, figsize=(11, 6.6), sharex="col")
+    for column, (range_, label) in enumerate(RANGES):
+        quiet = spice.read_wrdata(run / f"overload_r{range_}_quiet.txt", 6)
+        for charge, colour in (("2", "tab:blue"), ("10", "tab:red")):
+            data = spice.read_wrdata(run / f"overload_r{range_}_{charge}pc.txt", 6)
+            t = data[:, 0]
+            idle = {name: np.interp(t, quiet[:, 0], quiet[:, index]) for name, index in (("out", 1), ("csa", 2))}
+            found = overload.recovery(t, {"out": data[:, 1], "csa": data[:, 2]}, idle, 0.5e-6, 1e-3)
+            after = (t - 0.5e-6) * 1e6
+            axes[0, column].plot(after, (data[:, 1] - data[:, 4]) * 1e3, color=colour, label=f"{charge} pC, out")
+            axes[0, column].plot(after, (data[:, 2] - data[:, 4]) * 1e3, "--", color=colour, label=f"{charge} pC, CSA output")
+            axes[1, column].plot(after, (data[:, 1] - idle["out"]) * 1e3, color=colour,
+                                 label=f"{charge} pC: within 1 mV after {found.time * 1e6:.2f} us")
+            axes[1, column].axvline(found.time * 1e6, color=colour, linestyle=":")
+        axes[0, column].plot(after, (np.interp(t, quiet[:, 0], quiet[:, 1]) - data[:, 4]) * 1e3, "k-", linewidth=0.8,
+                             label="out without charge")
+        axes[1, column].axhspan(-1, 1, color="tab:green", alpha=0.12, label="within 1 mV of the idle run")
+        axes[1, column].set_ylim(-5, 5)
+        axes[1, column].set_xlabel("time after the charge (us)")
+        axes[0, column].set_title(f"{label} range")
+        for panel in axes[:, column]:
+            panel.grid(True, alpha=0.3)
+            panel.legend(fontsize=7.5)
+    axes[0, 0].set_ylabel("level above vref (mV)")
+    axes[1, 0].set_ylabel("out less its run without charge (mV)")
+    figure.suptitle(f"Overload at 270 pF, code 3, {SOURCE}")
+    figure.tight_layout()
+    save(figure, "overload.png")
+
+
 PLOTS = {"pulses": pulses, "inl": inl, "loops": loops, "powerup": powerup, "crosstalk": crosstalk_plot,
-         "leakage": leakage_plot}
+         "leakage": leakage_plot, "overload": overload_plot}
 
 
 def main(names) -> int:

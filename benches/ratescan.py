@@ -1,6 +1,9 @@
 """Rate scan on the model: fixed-seed Poisson trains of 100 fC events, and of charges spread
-evenly in log over 4 fC to 400 fC, at 1 kHz to 100 kHz in both ranges. For each rate it prints the
-baseline shift (the output's average from the first event to the last, less the idle level), the
+evenly in log over 4 fC to 400 fC, at 1 kHz to 100 kHz in both ranges. For each record it prints
+the realised rate (events less one over the time from the first event to the last), the
+baseline shift (the output's average from the first event to the last, less the idle level) beside
+Campbell's r Q H(0) (the realised rate, the train's mean charge and the transistors' DC
+transimpedance from the model fit's current step), the
 mean level where an event starts, the peak loss (one less the median over the events of each peak
 above its starting level over the isolated pulse of the same charge, in per cent), the 5th
 percentile of that ratio, and the share of events with a neighbour within the peak window (one and
@@ -17,9 +20,10 @@ COUNT = 200
 START = 5e-6
 TRAINS = {"fixed": 100e-15, "spread": pileup.log_uniform(4e-15, 400e-15)}
 
-rows = ["range_ns,train,rate_hz,events,baseline_mv,start_mv,peak_loss_pct,ratio_p05,piled_pct"]
+rows = ["range_ns,train,rate_hz,events,realised_rate_hz,mean_charge_fc,baseline_mv,campbell_mv,start_mv,"
+        "peak_loss_pct,ratio_p05,piled_pct"]
 
-for where, _, range_, label, channel, _ in cm.each_range():
+for where, _, range_, label, channel, trans in cm.each_range():
 
     # the isolated pulse, with the same solver settings as the trains
     lone = pileup.Train(np.array([START]), np.array([100e-15]))
@@ -30,6 +34,8 @@ for where, _, range_, label, channel, _ in cm.each_range():
     gain = iso / 100e-15
     print(f"iso_peak_{label}_mv = {iso * 1e3:.5g}")
     print(f"iso_tp_{label}_ns = {peak_time * 1e9:.5g}")
+    print(f"trans_h0_{label}_kohm = {trans.h0 * 1e-3:.5g}")
+    print(f"model_h0_{label}_kohm = {cm.model_dc(where, f'model_dc_r{range_}', channel) * 1e-3:.5g}")
 
     for k, rate in enumerate(RATES):
         for j, (train_name, charges) in enumerate(TRAINS.items()):
@@ -41,17 +47,21 @@ for where, _, range_, label, channel, _ in cm.each_range():
             result = pileup.measure(t, v, channel.vout0, train, window)
             ratio = result.amplitude / (gain * train.charges)
             baseline_mv = pileup.mean_shift(t, v, channel.vout0, train.times[0], train.times[-1]) * 1e3
+            realised = pileup.realised_rate(train)
+            campbell_mv = pileup.campbell_shift(realised, train.charges, trans.h0) * 1e3
             start_mv = float(np.mean(result.baseline)) * 1e3
             loss_pct = (1 - float(np.median(ratio))) * 100
             p05 = float(np.percentile(ratio, 5))
             piled_pct = float(np.mean(result.piled)) * 100
             key = f"{label}_{train_name}_{rate / 1e3:g}k"
+            print(f"rate_{key}_hz = {realised:.5g}")
             print(f"baseline_{key}_mv = {baseline_mv:.4g}")
+            print(f"campbell_{key}_mv = {campbell_mv:.4g}")
             print(f"start_{key}_mv = {start_mv:.4g}")
             print(f"peak_loss_{key}_pct = {loss_pct:.4g}")
             print(f"ratio_p05_{key} = {p05:.4g}")
             print(f"piled_{key}_pct = {piled_pct:.4g}")
-            rows.append(f"{label},{train_name},{rate:g},{COUNT},{baseline_mv:.5g},{start_mv:.5g},{loss_pct:.5g},"
-                        f"{p05:.5g},{piled_pct:.4g}")
+            rows.append(f"{label},{train_name},{rate:g},{COUNT},{realised:.6g},{np.mean(train.charges) * 1e15:.5g},"
+                        f"{baseline_mv:.5g},{campbell_mv:.5g},{start_mv:.5g},{loss_pct:.5g},{p05:.5g},{piled_pct:.4g}")
 
 (where.folder / "ratescan.csv").write_text("\n".join(rows) + "\n")

@@ -11,6 +11,7 @@ from dataclasses import dataclass, fields
 import numpy as np
 from scipy.optimize import least_squares, nnls
 
+from . import pulse
 from .errors import MeasurementError
 
 Q_E = 1.602176634e-19
@@ -350,3 +351,118 @@ def fit_noise(freq, spectra: dict, ch: Channel, det: Detector, ileak: float, wei
     x, _ = nnls(a / scale, b)
     x = x / scale
     return Noise(en_white=x[0], en_flicker=x[1], ileak=ileak, in_white=x[2], icr_white=x[3], eg_white=x[4])
+
+
+# --- DC transimpedance and tail --------------------------------------------------------------------
+
+def step_transimpedance(idle: float, stepped: float, step: float) -> float:
+    """The output's settled change per unit of a step of current drawn from the detector, ohm.
+
+    Current drawn from the detector lifts the output as a charge does, so a fall is a swapped
+    sign and no change a dead channel: both are errors."""
+    values = [float(x) for x in (idle, stepped, step)]
+    if not all(np.isfinite(values)):
+        raise MeasurementError(f"no DC transimpedance from {idle} V, {stepped} V and a step of {step} A")
+    if values[2] == 0:
+        raise MeasurementError("the current step is zero")
+    ohms = (values[1] - values[0]) / values[2]
+    if not ohms > 0:
+        raise MeasurementError(f"the output moved {(values[1] - values[0]) * 1e3:.4g} mV for {step * 1e9:.4g} nA "
+                               "drawn from the detector: it must rise")
+    return ohms
+
+
+def dc_transimpedance(ch: Channel) -> float:
+    """The model's output per unit of steady current drawn from the detector, ohm."""
+    c = ch.csa
+    return (c.a0 / (1 + c.a0) * c.rf * ch.cr.k_cr * ch.sk1.k * ch.sk2.k * ch.pole5.k * ch.buf.k)
+
+
+# the bench's charge: a trapezoid of 2 ns edges and 18 ns of area
+CHARGE_EDGE = 2e-9
+CHARGE_AREA_TIME = 18e-9
+# record of the model's pulse: 0.5 ns steps over 65 us, which the slowest pole leaves long before
+# the record wraps round
+PULSE_STEP = 0.5e-9
+PULSE_POINTS = 2 ** 17
+PULSE_ONSET = 1e-6
+
+
+def _charge_through(response, charge: float):
+    """The output (less its idle level) for the bench's charge drawn from the detector at
+    PULSE_ONSET, through the transimpedance that response(freq) gives: time (s), volts."""
+    t = np.arange(PULSE_POINTS) * PULSE_STEP
+    level = charge / CHARGE_AREA_TIME
+    rise = np.clip((t - PULSE_ONSET) / CHARGE_EDGE, 0, 1)
+    fall = np.clip((t - PULSE_ONSET - CHARGE_AREA_TIME) / CHARGE_EDGE, 0, 1)
+    freq = np.fft.rfftfreq(PULSE_POINTS, PULSE_STEP)
+    return t, np.fft.irfft(np.fft.rfft(level * (rise - fall)) * response(freq), PULSE_POINTS)
+
+
+def _tail_of(t, v, after):
+    p = pulse.find_peak(t, v, PULSE_ONSET)
+    return (pulse.value_at(t, v, p.t_peak + after) - p.idle) / p.amplitude
+
+
+def pulse_response(ch: Channel, det: Detector, charge: float):
+    """The model's output (less its idle level) for the bench's charge at PULSE_ONSET."""
+    return _charge_through(lambda freq: transimpedance(freq, ch, det), charge)
+
+
+def pulse_tail(ch: Channel, det: Detector, after: float, charge=100e-15) -> float:
+    """The model's output after the peak, in parts of the peak."""
+    return _tail_of(*pulse_response(ch, det, charge), after)
+
+
+def small_signal_tail(freq, h, after: float) -> float:
+    """The tail of the pulse that a measured transimpedance h (ohm, at rising frequencies freq)
+    makes, held at its lowest frequency's value below it and cut off above its highest: what a
+    linear channel of that response would leave after the peak."""
+    freq, (h,) = _check(freq, h)
+    log_f = np.log(freq)
+    magnitude = np.log(np.abs(h))
+    phase = np.unwrap(np.angle(h))
+
+    def response(grid):
+        at = np.log(np.clip(grid, freq[0], None))
+        inside = np.exp(np.interp(at, log_f, magnitude) + 1j * np.interp(at, log_f, phase))
+        return np.where(grid <= freq[-1], inside, 0)
+
+    return _tail_of(*_charge_through(response, 100e-15), after)
+
+
+def match_dc_and_tail(ch: Channel, det: Detector, h0: float, tail: float, after: float) -> Channel:
+    """The channel with its DC transimpedance h0 (ohm) and its tail (parts of the peak, after
+    seconds after the peak) moved onto the transistors'.
+
+    The block fits weigh the band that makes the peak, where Rf and the pole-zero zero hardly
+    show. Rf sets the DC level and, with Cf, the CSA's slow pole; the zero tau_z sets how much of
+    that pole's decay is left after the CR stage. Both move here, Rf alone and tau_z with k_cr so
+    that the CR stage keeps its gain above the zero, so the band of the peak stays as fitted."""
+    h0 = _positive(h0, "the transistors' DC transimpedance")
+    tail = float(tail)
+    if not np.isfinite(tail) or not -0.5 < tail < 0.5:
+        raise MeasurementError(f"a tail of {tail} of the peak is not a shaped pulse's")
+
+    def moved(x):
+        rf, zero = np.exp(x)
+        return Channel(Csa(ch.csa.a0, ch.csa.tau1, ch.csa.tau2, ch.csa.cin, ch.csa.cf, ch.csa.rf * rf),
+                       Cr(ch.cr.k_cr / zero, ch.cr.tau_z * zero, ch.cr.tau_p, ch.cr.tau_g),
+                       ch.sk1, ch.sk2, ch.pole5, ch.buf, ch.vin0, ch.vout0, ch.noise)
+
+    def residual(x):
+        m = moved(x)
+        # 1 % of H(0) weighs as 0.1 % of the peak in the tail
+        return [np.log(dc_transimpedance(m) / h0) / 0.01, (pulse_tail(m, det, after) - tail) / 0.001]
+
+    limit = np.log(1.5)
+    result = least_squares(residual, [0.0, 0.0], bounds=([-limit] * 2, [limit] * 2), method="trf",
+                           x_scale=[0.01, 0.01], max_nfev=200)
+    return moved(result.x)
+
+
+def _positive(value, name) -> float:
+    value = float(value)
+    if not np.isfinite(value) or value <= 0:
+        raise MeasurementError(f"{name} is {value}, not a positive figure")
+    return value

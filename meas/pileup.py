@@ -109,3 +109,24 @@ def _vertex(t3, v3):
     if a >= 0:
         return float(np.max(v3))
     return float(c - b * b / (4 * a))
+
+
+def realised_rate(train: Train) -> float:
+    """The rate that a record's events arrived at: events less one over the time from the first to
+    the last, Hz."""
+    times = checks.vector(train.times, "arrival times")
+    times = checks.increasing(times, "arrival times")
+    if times.size < 2:
+        raise MeasurementError("a rate needs two events at least")
+    return float((times.size - 1) / (times[-1] - times[0]))
+
+
+def campbell_shift(rate: float, charges, transimpedance: float) -> float:
+    """Campbell's mean output of a linear channel fed at the rate (Hz) with the charges' mean (C),
+    from its DC transimpedance (ohm): r Q H(0), in volts."""
+    charges = checks.vector(charges, "charges")
+    rate = checks.finite(rate, "rate")
+    transimpedance = checks.finite(transimpedance, "DC transimpedance")
+    if rate <= 0 or transimpedance <= 0 or np.any(charges <= 0):
+        raise MeasurementError("Campbell's shift needs a positive rate, charges and DC transimpedance")
+    return rate * float(np.mean(charges)) * transimpedance

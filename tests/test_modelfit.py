@@ -129,3 +129,62 @@ def test_peak_error_without_a_transistor_peak_fails():
         mf.peak_error_pct(0.08, 0.0)
     with pytest.raises(MeasurementError):
         mf.peak_error_pct(float("nan"), 0.08)
+
+
+def test_step_transimpedance_is_the_settled_change_per_ampere():
+    assert mf.step_transimpedance(1.3596, 1.3596 + 7.68e-3, 10e-9) == pytest.approx(768e3)
+    assert mf.step_transimpedance(1.3596, 1.3596 + 1.02e-3, 10e-9) == pytest.approx(102e3)
+
+
+@pytest.mark.parametrize("idle, stepped, step", [(1.36, 1.35232, 10e-9), (1.36, 1.36, 10e-9),
+                                                 (1.36, float("nan"), 10e-9), (1.36, 1.368, 0.0)])
+def test_a_falling_dead_or_garbled_step_fails(idle, stepped, step):
+    with pytest.raises(MeasurementError):
+        mf.step_transimpedance(idle, stepped, step)
+
+
+def test_model_dc_transimpedance_is_its_response_at_zero_frequency():
+    ch = channel()
+    at_zero = mf.transimpedance(np.array([0.0]), ch, DET)[0]
+    close(mf.dc_transimpedance(ch), at_zero.real, 1e-9)
+    # the pulse's area is its charge times the DC transimpedance
+    t, v = mf.pulse_response(ch, DET, 100e-15)
+    close(np.trapezoid(v, t) / 100e-15, mf.dc_transimpedance(ch), 1e-3)
+
+
+def test_pulse_peaks_as_the_shaper_does():
+    t, v = mf.pulse_response(channel(), DET, 100e-15)
+    # Q / Cf through the CR stage's gain above its zero and the later gains, CR-RC^4-like shape
+    assert 0.03 < np.max(v) < 0.2
+    assert 0.3e-6 < t[np.argmax(v)] - mf.PULSE_ONSET < 1.5e-6
+    assert abs(v[-1]) < 1e-6 * np.max(v)
+
+
+@pytest.mark.parametrize("h0_scale, tail_scale", [(0.97, 0.6), (1.03, 1.5), (1.0, 0.3)])
+def test_dc_and_tail_are_moved_onto_the_targets(h0_scale, tail_scale):
+    ch = channel()
+    after = 3e-6
+    h0 = mf.dc_transimpedance(ch) * h0_scale
+    tail = mf.pulse_tail(ch, DET, after) * tail_scale
+    got = mf.match_dc_and_tail(ch, DET, h0, tail, after)
+    close(mf.dc_transimpedance(got), h0, 1e-3)
+    assert mf.pulse_tail(got, DET, after) == pytest.approx(tail, abs=1e-5)
+    # the peak's band stays as fitted: Cf and the CR stage's gain above its zero
+    assert got.csa.cf == ch.csa.cf
+    close(got.cr.k_cr * got.cr.tau_z, ch.cr.k_cr * ch.cr.tau_z, 1e-9)
+
+
+@pytest.mark.parametrize("h0, tail", [(-700e3, 0.005), (0.0, 0.005), (700e3, float("nan")), (700e3, 0.9)])
+def test_dc_and_tail_from_garbled_targets_fail(h0, tail):
+    with pytest.raises(MeasurementError):
+        mf.match_dc_and_tail(channel(), DET, h0, tail, 3e-6)
+
+
+def test_small_signal_tail_of_a_tabulated_response_is_the_models():
+    ch = channel()
+    freq = np.logspace(1, 9, 321)
+    got = mf.small_signal_tail(freq, mf.transimpedance(freq, ch, DET), 3e-6)
+    assert got == pytest.approx(mf.pulse_tail(ch, DET, 3e-6), abs=2e-5)
+    slower = mf.Channel(mf.Csa(CSA.a0, CSA.tau1, CSA.tau2, CSA.cin, CSA.cf, 1.2 * CSA.rf), CR, ch.sk1, ch.sk2,
+                        ch.pole5, ch.buf, ch.vin0, ch.vout0)
+    assert mf.small_signal_tail(freq, mf.transimpedance(freq, slower, DET), 3e-6) > got + 1e-3

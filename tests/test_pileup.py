@@ -100,3 +100,38 @@ def test_mean_shift_outside_the_record_fails():
     t = np.linspace(0, 1e-6, 100)
     with pytest.raises(MeasurementError):
         pileup.mean_shift(t, np.zeros(100), 0.0, 0.0, 2e-6)
+
+
+def test_realised_rate_counts_the_gaps_between_first_and_last():
+    train = pileup.Train(np.array([5e-6, 15e-6, 20e-6, 45e-6]), np.full(4, 100e-15))
+    assert pileup.realised_rate(train) == pytest.approx(3 / 40e-6)
+    long = pileup.poisson_train(100e3, 200, 7, 5e-6, 100e-15)
+    assert pileup.realised_rate(long) == pytest.approx(199 / (long.times[-1] - long.times[0]))
+
+
+def test_campbell_shift_is_rate_times_mean_charge_times_dc_transimpedance():
+    # 116.2 kHz of 100 fC through 768 kohm
+    assert pileup.campbell_shift(116.2e3, np.full(200, 100e-15), 768e3) == pytest.approx(8.924e-3, rel=1e-4)
+    assert pileup.campbell_shift(1e3, [50e-15, 150e-15], 1e6) == pytest.approx(100e-6)
+
+
+def test_mean_shift_of_a_train_is_campbells_at_the_realised_rate():
+    t = np.arange(0, 2e-3, 1e-9)
+    train = pileup.poisson_train(20e3, 30, 3, 5e-6, 100e-15)
+    v = shaped(t, train)
+    area = np.trapezoid(shaped(t, pileup.Train(train.times[:1], train.charges[:1])), t) / 100e-15
+    got = pileup.mean_shift(t, v, 0.0, train.times[0], train.times[-1])
+    assert got == pytest.approx(pileup.campbell_shift(pileup.realised_rate(train), train.charges, area), rel=0.02)
+
+
+@pytest.mark.parametrize("times", [[5e-6], [5e-6, 5e-6], [5e-6, np.nan]])
+def test_a_rate_from_too_few_or_garbled_events_fails(times):
+    with pytest.raises(MeasurementError):
+        pileup.realised_rate(pileup.Train(np.array(times), np.full(len(times), 100e-15)))
+
+
+@pytest.mark.parametrize("rate, charges, ohms", [(0, [1e-13], 7e5), (1e5, [1e-13], -7e5), (1e5, [], 7e5),
+                                                 (1e5, [np.nan], 7e5)])
+def test_campbell_from_garbled_figures_fails(rate, charges, ohms):
+    with pytest.raises(MeasurementError):
+        pileup.campbell_shift(rate, charges, ohms)
