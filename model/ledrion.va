@@ -4,8 +4,9 @@
 // vin0, the CSA output c at vin0 plus its state, and the output at vout0. Each pole is one ddt()
 // state on a private node of unit conductance, so that each line reads as the block's equation.
 // The parameters come from block simulations of the transistor channel at the same corner
-// (benches/channel_model.py); the defaults are round figures of the 800 ns range at tt and stand
-// in for nothing.
+// (benches/channel_model.py), with Rf and the pole-zero zero then moved so that the DC
+// transimpedance and the tail of a 100 fC pulse are the transistors'; the defaults are round
+// figures of the 800 ns range at tt and stand in for nothing.
 //
 // Continuous-time constructs only: OpenVAF gives wrong results for cross, timer, transition,
 // idtmod and absdelay.
@@ -24,10 +25,10 @@ module ledrion(in, out, gnd);
     parameter real tau2 = 2n from (0:inf);      // second pole of the open loop (folding, mirror), s
     parameter real cin = 30p from [0:inf);      // input capacitance (the pair's gates), F
     parameter real cf = 1p from (0:inf);        // feedback capacitor, F
-    parameter real rf = 700k from (0:inf);      // feedback MOS resistor at its operating point, ohm
+    parameter real rf = 700k from (0:inf);      // feedback MOS resistor over a 100 fC pulse, ohm
     // CR differentiator with its pole-zero copy, then the gain stage
     parameter real k_cr = 0.55;                 // DC gain of the CR stage and the gain stage
-    parameter real tau_z = 700n from (0:inf);   // zero: the pole-zero copies' R times Cd, s
+    parameter real tau_z = 700n from (0:inf);   // zero: the pole-zero copies' R times Cd, as rf, s
     parameter real tau_p = 150n from (0:inf);   // pole: Cd with Rd parallel to the copies, s
     parameter real tau_g = 40n from (0:inf);    // the gain stage's own pole, s
     // two Sallen-Key stages, each K / (1 + s tau0 / q + s^2 tau0^2)
