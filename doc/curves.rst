@@ -9,7 +9,7 @@ set of runs. It runs each bench once with
 ``python3 -m benches.curves``, which reads the run folders and writes the PNG files in doc/.
 benches/datasheet.toml includes the channel's configuration, so the inl, loop, power-up and
 cross-talk curves come from the sign-off benches themselves, read by the same measurement code.
-It adds two command benches of its own, pulses and leakage. The target fails at the end if any
+It adds three command benches of its own, pulses, leakage and overload. The target fails at the end if any
 run or plot failed. Every figure below comes from one run of ``make curves``.
 
 Pulse shape over the trim code
@@ -141,3 +141,33 @@ time stays at 801 ns. The CSA's own step grows as the leakage falls (275 mV abov
 with none against 265 mV at 100 nA), so the loss does not come from the CSA's step. The pole-zero
 stage, whose copies of Mf work at their own current and drain voltage, is the likely place, but
 the cause has not been traced further.
+
+Overload
+--------
+
+.. image:: overload.png
+
+The overload bench puts 2 pC and 10 pC (20 and 100 times the 100 fC of the pulse bench) into the
+270 pF detector in both ranges at code 3, and runs the same record without charge. The recovery
+time is the time after the charge from which the output stays within 1 mV of the run without
+charge. The bench also compares the CSA output and the line that holds the gates of Mf and its
+copies with the run without charge over the last fifth of the record, and fails if any of the
+three is still more than 1 mV away there, so a channel that latches or hangs on a clipped node
+fails the bench rather than reporting a long recovery.
+
+=====  ======  ====================  =============  =============================
+Range  Charge  Largest excursion     Recovery time  Left over, last fifth of the
+               of out                to 1 mV        record: out / CSA / gates
+=====  ======  ====================  =============  =============================
+800 ns 2 pC    1440 mV               4.05 us        0.04 / 0.14 / 0.13 mV
+800 ns 10 pC   1878 mV               4.57 us        0.09 / 0.47 / 0.48 mV
+200 ns 2 pC    1090 mV               1.70 us        0.00 / 0.13 / 0.14 mV
+200 ns 10 pC   1581 mV               2.27 us        0.01 / 0.45 / 0.47 mV
+=====  ======  ====================  =============  =============================
+
+Both charges drive the CSA output to the top of its swing, 1.2 V and 1.8 V above vref, far short
+of the 2 V and 10 V that Q/Cf would give, so 10 pC costs only about 0.5 us more than 2 pC. The
+output swings below its idle level for a few hundred nanoseconds right after the charge, then
+clips at the top and decays. The channel comes back to its idle state after every hit, and no
+stuck state was seen. The figures come from one run of the overload bench at tt with the CSA core
+extracted.

@@ -1,37 +1,47 @@
 ENC against detector capacitance
 ================================
 
-``make encslope`` runs ``signoff sim benches/records.toml encslope --corner tt``: it fits the
-model to the transistor channel at tt (benches/channel_model.py), sweeps the detector
-capacitance of the model from 0 pF to 300 pF in steps of 10 pF in both ranges, and simulates the
-transistors at 0, 135 and 270 pF. ENC is the integrated output noise from 1 kHz to 1 GHz over the
-peak per electron of a 100 fC pulse at the same capacitance, at trim code 3, with the bench
-detector's 100 nA of leakage; the transistor points carry the drawn pair's gate resistance, as
-the ENC benches do. The model's noise sources are fitted to the transistors' output noise at
-0 pF and 270 pF, so 135 pF is the point that checks the model between them. It writes
-doc/encslope.csv and doc/encslope.png.
+``make encslope`` runs ``signoff sim benches/records.toml encslope --corner tt``. It fits the
+model to the transistor channel at tt (benches/channel_model.py), simulates the transistors at
+0, 68, 135, 203 and 270 pF and sweeps the model from 0 pF to 300 pF in steps of 10 pF, in both
+ranges. ENC is the integrated output noise from 1 kHz to 1 GHz over the peak per electron of a
+100 fC pulse at the same capacitance, at trim code 3, with the bench detector's 100 nA of
+leakage. The transistor points carry the drawn pair's gate resistance, as the ENC benches do. The
+model's noise sources are fitted to the transistors' output noise at 0 pF and 270 pF, so 68, 135
+and 203 pF are the points that check the model between them. The target writes doc/encslope.csv
+and doc/encslope.png.
 
-Figures from the run of 2026-12-21 at tt (model and transistors, CSA core from its extracted
-layout):
+Each source gets the same two figures. The slope is the least-squares line through the five
+capacitances from 0 pF to 270 pF. The local slope at 270 pF is the slope there of the parabola
+through the three highest points, 135, 203 and 270 pF for the transistors and 260, 270 and
+280 pF for the model's sweep.
 
-===========  ============================  ==============  =================  =================
-Range        Straight line, 0 to 300 pF    Largest         Transistors,       Model,
-             (model)                       departure from  0 / 135 / 270 pF   0 / 135 / 270 pF
-                                           the line
-===========  ============================  ==============  =================  =================
-800 ns       1155 e- + 4.92 e-/pF          12.1 %          1384 / 1786 /      1313 / 1750 /
-                                                           2535 e-            2536 e-
-200 ns       1381 e- + 13.62 e-/pF         14.9 %          1780 / 3203 /      1623 / 3166 /
-                                                           5076 e-            5097 e-
-===========  ============================  ==============  =================  =================
+Figures from the run of 2026-12-21 at tt (CSA core from its extracted layout, the other leaves
+as schematics):
 
-ENC does not grow in a straight line: the series noise, which grows with the capacitance at the
-input, adds in quadrature to the parallel and shaper noise, which does not, so the curve bends
-up from 0 pF and the straight line misses it by up to 12 % (800 ns) and 15 % (200 ns). Between
-135 pF and 270 pF the transistors give 5.5 e-/pF at 800 ns and 13.9 e-/pF at 200 ns. The model
-reads 1 % under the transistors at 135 pF in both ranges, within 0.8 % at 270 pF, and 5 % to 9 %
-under them at 0 pF, where the CSA's own loop, far faster with no detector, shapes its noise in a
-way that the model's single series source does not follow.
+=======  ===========  ================================  ======================  ===================
+Range    Source       ENC at 0 / 68 / 135 / 203 /       Least-squares line,     Local slope at
+                      270 pF (e-)                       0 to 270 pF             270 pF
+=======  ===========  ================================  ======================  ===================
+800 ns   transistors  1384 / 1516 / 1786 / 2142 / 2535  1286 e- + 4.34 e-/pF    6.17 e-/pF
+800 ns   model        1318 / 1461 / 1747 / 2119 / 2527  1218 e- + 4.56 e-/pF    6.27 e-/pF
+200 ns   transistors  1780 / 2326 / 3203 / 4150 / 5076  1621 e- + 12.47 e-/pF   13.76 e-/pF
+200 ns   model        1620 / 2220 / 3132 / 4097 / 5031  1478 e- + 12.88 e-/pF   13.75 e-/pF
+=======  ===========  ================================  ======================  ===================
+
+ENC does not grow in a straight line. The series noise, which grows with the capacitance at the
+input, adds in quadrature to the parallel and shaper noise, which does not, so the curve bends up
+from 0 pF. At 800 ns the transistors' line through the five points has a slope of 4.34 e-/pF,
+but near 270 pF the curve rises at 6.2 e-/pF, so a straight line quoted as the ENC slope depends
+strongly on the range it covers. The model's line over its whole sweep, 0 pF to 300 pF, is
+1159 e- + 4.87 e-/pF at 800 ns and 1380 e- + 13.38 e-/pF at 200 ns, and the model's curve
+departs from it by up to 12.0 % and 14.8 %.
+
+The model reads 0.3 % to 2.2 % under the transistors from 135 pF to 270 pF in both ranges, and
+3.6 % to 9.0 % under them at 0 pF and 68 pF, where the CSA's own loop, far faster with a small
+detector, shapes its noise in a way that the model's single series source does not follow. Its
+line therefore starts 5 % (800 ns) and 9 % (200 ns) lower than the transistors' and rises a
+little more steeply, while its local slope at 270 pF agrees with theirs within 2 %.
 
 Code 3 is not the trimmed code of every corner, so the 270 pF points differ a little from the
 enc800 and enc200 rows of the sign-off run (which trim first and take the peak of 10 fC).

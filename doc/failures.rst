@@ -311,3 +311,20 @@ against 265 mV), so the loss comes after the CSA, most likely from the pole-zero
 carry the leakage into Rd at a drain voltage of their own and so track Mf only at one current.
 Not mended yet. Datasheet curves (Leakage tolerance) gives the range over which the peak holds
 within 2 %, 45 nA to 849 nA.
+
+Model DC transimpedance and tail above the transistors'
+-------------------------------------------------------
+
+The rate scan gave a baseline shift of 9.2 mV for 100 fC events at a nominal 100 kHz and 800 ns,
+where the transistors' DC transimpedance predicts 7.7 mV. The 200 events of the record arrive at
+116.2 kHz, and the model's DC transimpedance was 789 kohm against the transistors' 768 kohm (a
+10 nA step at the input, tt). The model's tail 3 us after the peak was 0.93 % of the peak against
+the transistors' 0.57 %. The block fits weigh each frequency by |H| f and leave every block's DC
+gain loose (the buffer's first-order fit reads 2.03 at DC where the transistors give 2.00, and the
+CSA 1.6 % high). The transistors' own small-signal response at 270 pF leaves a tail of 0.81 %, so
+most of the rest is the 100 fC pulse itself, most likely Mf and its copies driven beyond their
+small-signal range. The fit now moves Rf and the pole-zero zero (with k_cr, so that the CR stage
+keeps its gain above the zero) until the model's DC transimpedance and 100 fC tail are the
+transistors'. At tt this takes Rf 12 % down at 800 ns and 22 % down at 200 ns, so the model's Rf
+is an effective value over the pulse rather than the CSA's small-signal one. The rate scan now
+prints the realised rate of each record and Campbell's shift beside its own.
