@@ -450,9 +450,9 @@ def match_dc_and_tail(ch: Channel, det: Detector, h0: float, tail: float, after:
                        Cr(ch.cr.k_cr / zero, ch.cr.tau_z * zero, ch.cr.tau_p, ch.cr.tau_g),
                        ch.sk1, ch.sk2, ch.pole5, ch.buf, ch.vin0, ch.vout0, ch.noise)
 
-    # 1 % of H(0) weighs as 0.1 % of the peak in the tail and as a move of 1000 %: with H(0) and
-    # the band fixed, the tail moves only with the slow pole's speed, which both parameters set,
-    # and the smallest moves that meet both targets are kept
+    # 1 % of H(0) weighs as 0.1 % of the peak in the tail. With H(0) and the band held, the tail
+    # moves only with the slow pole's speed, so near-equal solutions lie along a valley; a light
+    # weight on the moves picks the smallest
     def residual(x):
         m = moved(x)
         return [np.log(dc_transimpedance(m) / h0) / 0.01, (pulse_tail(m, det, after) - tail) / 0.001, *(0.1 * x)]
