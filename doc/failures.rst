@@ -326,5 +326,8 @@ most of the rest is the 100 fC pulse itself, most likely Mf and its copies drive
 small-signal range. The fit now moves Rf and the pole-zero zero (with k_cr, so that the CR stage
 keeps its gain above the zero) until the model's DC transimpedance and 100 fC tail are the
 transistors'. At tt this takes Rf 12 % down at 800 ns and 22 % down at 200 ns, so the model's Rf
-is an effective value over the pulse rather than the CSA's small-signal one. The rate scan now
-prints the realised rate of each record and Campbell's shift beside its own.
+is an effective value over the pulse rather than the CSA's small-signal one. Over the five
+corners the model's DC transimpedance and tail now lie within 0.001 % of the transistors', and its
+100 fC peak 0.7 % (ss_cold) to 2.1 % (ff_hot) under theirs at 800 ns (model bench, extracted
+core). The rate scan now prints the realised rate of each record and Campbell's shift beside its
+own.
