@@ -31,6 +31,10 @@ if not network or not loop:
     sys.exit("pzmatch: no element between vd and in in cr_pz, or between in and fb in csa_core")
 
 
+def at(freq, values, f):
+    return complex(np.interp(np.log(f), np.log(freq), values.real), np.interp(np.log(f), np.log(freq), values.imag))
+
+
 def feedback(current, cdet):
     name = f"yf_{current * 1e9:.0f}n_{cdet}"
     params = dict(cdet=cdet, range=range_, code=3, qin=0, tq="0.5u", ileak=f"{current:g}")
@@ -45,11 +49,15 @@ print dc_csa dc_vd dc_gate dc_in
 alter iinj ac = 1
 ac {BAND}
 let yf = -1 / (v(xdut.csa) - v(in))
-wrdata {name}.txt yf
+let gain = -v(xdut.csa) / v(in)
+wrdata {name}.txt yf gain
 """
     text = run.simulate(where, name, params, control, circuit=(*run.CHANNEL, "iinj 0 in dc 0 ac 0"))
     dc = spice.figures(text)
-    data = spice.read_wrdata(where.folder / f"{name}.txt", 3)
+    data = spice.read_wrdata(where.folder / f"{name}.txt", 5)
+    gain = at(data[:, 0], data[:, 3] + 1j * data[:, 4], PROBE_HZ)
+    print(f"# {name}: the CSA's open-loop gain at {PROBE_HZ / 1e3:g} kHz, -v(csa)/v(in), is {abs(gain):.4g} "
+          f"at {np.degrees(np.angle(gain)):.1f} deg")
     return data[:, 0], data[:, 1] + 1j * data[:, 2], dc
 
 
@@ -79,10 +87,6 @@ def cr_network(current, dc):
 def feedback_network(current, dc):
     return standalone(f"yfn_{current * 1e9:.0f}n", loop,
                       {"in": "vheld", "fb": "vdrive", "out": "vdrive", "vgf": dc["dc_gate"]}, dc["dc_in"], dc["dc_csa"])
-
-
-def at(freq, values, f):
-    return complex(np.interp(np.log(f), np.log(freq), values.real), np.interp(np.log(f), np.log(freq), values.imag))
 
 
 print(f"# CR network: {', '.join(e.name for e in network)}; {COPIES} copies of Mf; range {range_}")

@@ -14,10 +14,10 @@ else
   let start_out_mv = 1e3 * (v(out) - v(vref))
 end
 echo "start state: vref $&start_vref V, in $&start_in_mv mV and out $&start_out_mv mV above vref"
-let start_ok = (start_vref gt 1.25) and (start_vref lt 1.35) and (abs(start_in_mv) lt 1) and (start_out_mv gt -40) and (start_out_mv lt 900)
+let start_ok = (start_vref gt 1.25) and (start_vref lt 1.35) and (abs(start_in_mv) lt 1) and (start_out_mv gt -40) and (start_out_mv lt 1300)
 if start_ok
   echo "start state within its windows"
 else
-  echo "Error: false start state (windows: vref 1.25 to 1.35 V, in within 1 mV of vref, out -40 to 900 mV above vref)"
+  echo "Error: false start state (windows: vref 1.25 to 1.35 V, in within 1 mV of vref, out -40 to 1300 mV above vref)"
   quit 1
 end

@@ -145,7 +145,7 @@ C {devices/iopin.sym} -200 -120 0 1 {name=p9 lab=vdda}
 C {devices/iopin.sym} -200 660 0 1 {name=p10 lab=vssa}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 420 130 2 1 {name=Cd1 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 130 2 1 {name=Cd2 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 130 2 1 {name=Cdt model=cap_mim_m3_1 W=17.6 L=17.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 130 2 1 {name=Cdt model=cap_mim_m3_1 W=20.9 L=20.9 MF=1 spiceprefix=X}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 130 0 0 {name=Mz1 W=8 L=20 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -3,7 +3,8 @@ Design review
 
 The channel plan was reviewed before any circuit existed, by reviewers who worked concrete cases
 through it with hand calculations. A second review of the plan added two cases (rows 10 and 11),
-and the review of the first channel's measurements added rows 12 to 19.
+the review of the first channel's measurements added rows 12 to 19, and the review of the
+finished channel added rows 20 to 31.
 This table keeps each case, how much it matters, what was done about it, and the bench or run that
 now covers it. A case whose covering run is not built yet says so, and stands in the pending list.
 
@@ -171,3 +172,83 @@ now covers it. A case whose covering run is not built yet says so, and stands in
      - Hides misses
      - Each block's shortest bench runs at three crossings outside CI.
      - make crossings, recorded in doc/crossings.rst
+   * - 20
+     - The 100 fC peak moves with the detector's leakage (-8.4 % at 10 nA and +4.1 % at 300 nA
+       against 100 nA, 800 ns, tt): the CSA's effective feedback capacitance (1.28 pF at 100 nA,
+       at 200 kHz) exceeds Cd/2, so the CR zero runs fast and leaves a tail with the CSA's own
+       time constant.
+     - Costs margin
+     - ROW20FIX
+     - leakshift at every corner (leakage_gain row, at most 2 % from 10 nA to 300 nA); pzmatch
+       (outside CI) for the admittances
+   * - 21
+     - At ss_cold the CSA's o2-side folding cascode M4 sits 65 mV below Vdsat at idle, and no row
+       sees it; the sinks keep 59 mV there and the load mirror 56 mV at ff_hot.
+     - Costs margin
+     - ROW21FIX
+     - margins at every corner (saturation row, at least 50 mV, both ranges, 100 nA and 300 nA)
+   * - 22
+     - The rate scan's 9.2 mV of baseline shift at "100 kHz" is a record at 116.2 kHz through a
+       model whose DC transimpedance is 2.8 % high and whose 3 us tail is 0.93 % against 0.57 %.
+     - Hides a misfit
+     - ROW22FIX
+     - model at every corner (H(0) and tails printed); make ratescan (doc/ratescan.rst)
+   * - 23
+     - The ENC slope was a line through the model's points, whose 0 pF point lies 17 % under the
+       transistors'.
+     - Misstates a figure
+     - ROW23FIX
+     - make encslope (doc/encslope.rst)
+   * - 24
+     - The CSA's loop gain was named as the lever on Ctot/A from its 83 dB at 10 Hz, which would
+       leave about 0.02 pF.
+     - Misdirects the fix
+     - ROW24FIX
+     - pzmatch at tt and ff_hot (outside CI)
+   * - 25
+     - Setting Cd to twice the measured effective capacitance counts Mf's own capacitances
+       twice, and a matching capacitor to ground moves the CR pole, not the zero.
+     - Misdirects the fix
+     - ROW25FIX
+     - pzmatch; enc200 and trim at every corner
+   * - 26
+     - A plain margins deck cannot name the devices of a drawn leaf, whose extraction renames
+       them, so fixed probes void the run and skipped names pass.
+     - Hides misses
+     - The margins bench finds each device in the netlist that signoff simulates by its cell,
+       gate and the two nets of its channel, in either order, and fails when one is missing.
+     - margins; tests/test_margins.py on a small extracted-style netlist
+   * - 27
+     - A leakage row up to 1 uA fails on output swing whatever the pole-zero does: the idle
+       level rises by about 0.77 mV per nA.
+     - Sets the row's range
+     - The row covers 10 nA to 300 nA; the shifts at 1 uA and the largest leakage at which 400 fC
+       still fits are printed.
+     - leakshift and leakfit at every corner
+   * - 28
+     - The planted circuit faults patch schematics; once cr_pz and sallen_key are drawn, the
+       channel simulates their extraction and the patches no longer reach it.
+     - Hides misses once the shaper is drawn
+     - Not built yet: the shaper's leaves are still schematics, so the faults reach what is
+       simulated. Each slip goes into both the schematic and the layout script when they are
+       drawn.
+     - the three [[fault]] entries of signoff/ledrion.toml, run in the sign-off run
+   * - 29
+     - The residual_mismatch row ran its ten samples at tt only, but ten samples at ss_hot read
+       0.52 % to 1.24 %.
+     - Misses residual
+     - ROW29FIX
+     - residual_mismatch, ten samples at tt and at ss_hot
+   * - 30
+     - Supply ripple reaches the output at -9.0 dB at 1 MHz (800 ns) and -1.5 dB at 3 MHz
+       (200 ns): the CSA's tail and every shaper amplifier carry it.
+     - Blocks a multichannel chip
+     - ROW30FIX
+     - psrr at every corner (supply row, at least 30 dB from 10 kHz to 30 MHz, both ranges)
+   * - 31
+     - The supply row as first written could pass by construction (a clean source on a new
+       supply pin) or fail for the tool's sake (a lone maximum met by a negative figure), and its
+       named cause was a symptom.
+     - Hides misses
+     - ROW31FIX
+     - psrr; power

@@ -331,3 +331,58 @@ corners the model's DC transimpedance and tail now lie within 0.001 % of the tra
 100 fC peak 0.7 % (ss_cold) to 2.1 % (ff_hot) under theirs at 800 ns (model bench, extracted
 core). The rate scan now prints the realised rate of each record and Campbell's shift beside its
 own.
+
+Gain against the detector's leakage: pole-zero on the drawn Cf
+--------------------------------------------------------------
+
+The 100 fC peak at 800 ns moved by -8.4 % at 10 nA and +4.1 % at 300 nA against its value at
+the bench's 100 nA (tt, code 3). The pole-zero bench (``pzmatch`` in benches/datasheet.toml,
+outside CI) compares the CR network's admittance into vd, with the copies at their own operating
+point, with twice the CSA's effective feedback admittance from 50 kHz to 1 MHz. At tt and
+200 kHz the feedback read 1.28 pF at 100 nA against 0.97 pF for half the CR network. Of the
+0.31 pF, 0.15 pF is Ctot/A: the CSA's gain, -v(csa)/v(in), is about 2100 up to a pole near
+320 kHz (1740 at -30 degrees at 200 kHz), because the NMOS folding cascode with its short
+channel and the fold node's 3.7 kohm hold the output resistance near 90 kohm, so the 83 dB
+loop gain at 10 Hz does not carry into the shaping band. Another 0.12 pF appears in the closed
+loop at 0 pF too, and 0.04 pF is the drawn core's wiring between in and fb. Mf's own
+capacitance moved the feedback from 1.37 pF at 10 nA to 1.27 pF at 300 nA, and each copy's
+followed it.
+
+- First attempt: 0.71 pF of MIM (Cdt) across Cd, which made the two admittances equal at
+  200 kHz from 10 nA to 300 nA. The peak then moved -3.5 % at 10 nA and -0.6 % at 300 nA at tt,
+  -5.4 % and +1.8 % at ff_hot, +0.4 % and -1.1 % at ss_cold (leakshift). At 10 nA Mf idled
+  21 mV across, in its linear region, where its current grows with its drain voltage; the
+  copies' drains follow vd, so during a pulse Mf discharged the CSA faster than the copies'
+  zero cancelled, and its capacitance still moved with the leakage.
+- Second attempt: the vgf replica made 875 times Mf's W/L (it was 32 times), so that Mf idles
+  in weak-inversion saturation from 10 nA (152 mV across at 10 nA, 290 mV at 100 nA, tt); the
+  feedback's effective capacitance is then flat within 1.4 % from 10 nA to 300 nA. With Cdt at
+  0.71 pF the peak moved -1.4 % at 10 nA and +0.2 % at 300 nA at tt, but the 800 ns gain rose by
+  19 %, since the larger Cd lengthens the CR time constant. Rd cut to 59 kohm to bring the gain
+  back read -2.3 % at 10 nA: the copies' conductance then sets less of the CR pole, and it was
+  the leakage dependence of that pole that partly made up for the CSA's. Rd went back to 81 kohm
+  in the 800 ns range; in the 200 ns range Rdx was shortened so that Rd with Rdx (7.9 kohm) keeps
+  the CR time constant, the peaking time and the gain there as they were.
+- Third attempt: Cdt over the corners. Cd is all MIM while a fifth of the feedback's effective
+  capacitance is not (Ctot/A and wiring), and the CSA's gain at 200 kHz is 16 % lower at ff_hot
+  than at tt, so a Cdt that matches at tt leaves the zero 6 % to 9 % fast at ff_hot and slow at
+  ss_cold. With 0.73 pF the worst corner was ff_hot (-3.6 % at 10 nA); with 0.95 pF it was
+  ss_cold (+3.2 % at 10 nA, -2.8 % at 300 nA) while ff_hot read -2.0 %. Cdt is now 0.875 pF,
+  which balances the two: 2.51 % at ff_hot (-2.5 % at 10 nA), 2.50 % at ss_cold (+2.5 % at
+  10 nA), 1.35 % at ss_hot, 0.87 % at tt and 0.46 % at ff_cold (leakshift at each corner on this
+  channel before the supply-rejection changes).
+  The row is met at tt and missed at the extremes; it stays in the pending list with its best
+  figure. The lever left is the CSA's gain in the shaping band (a folding cascode that holds the
+  fold node, which the drawn core does not have), which would shrink Ctot/A and its spread.
+
+Folding cascode M4 out of saturation at ss and -20 C
+----------------------------------------------------
+
+The margins bench, which finds each saturated device by its terminal nets in the simulated
+netlist, read -65 mV for M4 (o2 side) at ss_cold, as the review had measured: o2 sat 72 mV above
+f2, the load mirror's 730 ohm of degeneration taking 0.48 V and its devices 1.52 V of gate
+voltage at 3.0 V. The fold node cannot move down, because the bleeding sinks keep only 59 mV
+there. The degeneration is now 480 ohm (0.26 V), which lifts o2 and the mirror's sources by
+about 0.13 V at every corner: the least margin is then 98 mV at ss_cold (the sinks) and 73 mV at
+ff_hot (the sinks). The mirror's noise rises by about half, and it is not among the largest
+contributors of enc200 at ff_hot (enc200 log).
