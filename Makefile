@@ -10,7 +10,7 @@ PYTHON ?= python3
 
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all netlist subckt model layout extracted layout-picture schematic-pictures gate-resistance sim test signoff check demo powerup-mismatch crossings ratescan encslope curves clean
+.PHONY: all netlist subckt model layout extracted layout-picture schematic-pictures gate-resistance sim test signoff check demo powerup-mismatch pzmatch crossings ratescan encslope curves clean
 
 all: netlist
 
@@ -93,6 +93,11 @@ check: netlist subckt model layout extracted test
 
 demo: netlist model layout extracted
 	$(PYTHON) -m benches.demo
+
+# the CR network's admittance against twice the CSA's feedback admittance, 0 to 1 uA of leakage;
+# the design record of the pole-zero trim (doc/failures.rst)
+pzmatch: netlist subckt model layout extracted
+	signoff sim benches/datasheet.toml pzmatch --corner $(CORNER)
 
 # power-up at ten mismatch samples, both ranges; too long for CI, recorded in doc/powerup.rst
 powerup-mismatch: netlist model layout extracted
