@@ -5,10 +5,10 @@ V {}
 S {}
 E {}
 T {tail reference, 1/190, 19 uA} -230 80 0 0 0.2 0.2 {}
-T {tail gate filter, 500 kohm} 110 186 0 0 0.2 0.2 {}
-T {20 pF: 16 kHz corner under the shaping band} 330 100 0 0 0.2 0.2 {}
-T {gate line along the tail, 300 um met2} 480 300 0 0 0.2 0.2 {}
-T {tail 8 x 0.45 mA} 700 80 0 0 0.2 0.2 {}
+T {tail gate filter, 500 kohm, body on the vdda well} 110 186 0 0 0.2 0.2 {}
+T {40 pF to vdda: 8 kHz, and the gate follows vdda within 0.2 %} 330 100 0 0 0.2 0.2 {}
+T {gate line along the tail, 300 um met2 over its vdda well} 480 330 0 0 0.2 0.2 {}
+T {tail 8 x 0.45 mA, drains on the cascode} 700 80 0 0 0.2 0.2 {}
 T {mirror gate line, 200 um met2} 260 610 0 0 0.2 0.2 {}
 T {folded branch 0.55 mA: narrow, so the mirror node stays light for csa_pm, Rp sets the noise} 480 675 0 0 0.2 0.2 {}
 T {730 ohm, 0.4 V: low source noise} 760 435 0 0 0.2 0.2 {}
@@ -32,51 +32,46 @@ T {CSA load: tail, bleeding sinks, folded-branch sources, cascode bias} -300 -23
 N -20 -30 -20 0 {lab=vdda}
 N -20 -50 -20 -30 {lab=vdda}
 N -300 60 -20 60 {lab=itail}
-N -20 30 -20 60 {lab=itail}
 N -20 60 20 60 {lab=itail}
-N 20 0 20 60 {lab=itail}
 N 20 60 100 60 {lab=itail}
-N 100 60 100 120 {lab=itail}
 N 100 180 100 210 {lab=vbtf}
 N 300 100 300 120 {lab=vdda}
 N 300 180 300 210 {lab=vbtf}
 N 460 210 460 240 {lab=vbtf}
-N 460 300 460 320 {lab=vssa}
 N 100 210 300 210 {lab=vbtf}
 N 300 210 460 210 {lab=vbtf}
 N 460 210 560 210 {lab=vbtf}
 N 720 -30 720 0 {lab=vdda}
 N 720 -50 720 -30 {lab=vdda}
-N 720 30 720 60 {lab=tail}
+N 720 30 720 60 {lab=tc}
 N 910 -30 910 0 {lab=vdda}
 N 910 -50 910 -30 {lab=vdda}
-N 910 30 910 60 {lab=tail}
+N 910 30 910 60 {lab=tc}
 N 1100 -30 1100 0 {lab=vdda}
 N 1100 -50 1100 -30 {lab=vdda}
-N 1100 30 1100 60 {lab=tail}
+N 1100 30 1100 60 {lab=tc}
 N 1290 -30 1290 0 {lab=vdda}
 N 1290 -50 1290 -30 {lab=vdda}
-N 1290 30 1290 60 {lab=tail}
+N 1290 30 1290 60 {lab=tc}
 N 1480 -30 1480 0 {lab=vdda}
 N 1480 -50 1480 -30 {lab=vdda}
-N 1480 30 1480 60 {lab=tail}
+N 1480 30 1480 60 {lab=tc}
 N 1670 -30 1670 0 {lab=vdda}
 N 1670 -50 1670 -30 {lab=vdda}
-N 1670 30 1670 60 {lab=tail}
+N 1670 30 1670 60 {lab=tc}
 N 1860 -30 1860 0 {lab=vdda}
 N 1860 -50 1860 -30 {lab=vdda}
-N 1860 30 1860 60 {lab=tail}
+N 1860 30 1860 60 {lab=tc}
 N 2050 -30 2050 0 {lab=vdda}
 N 2050 -50 2050 -30 {lab=vdda}
-N 2050 30 2050 60 {lab=tail}
-N 720 60 910 60 {lab=tail}
-N 910 60 1100 60 {lab=tail}
-N 1100 60 1290 60 {lab=tail}
-N 1290 60 1480 60 {lab=tail}
-N 1480 60 1670 60 {lab=tail}
-N 1670 60 1860 60 {lab=tail}
-N 1860 60 2050 60 {lab=tail}
-N 2050 60 2700 60 {lab=tail}
+N 2050 30 2050 60 {lab=tc}
+N 720 60 910 60 {lab=tc}
+N 910 60 1100 60 {lab=tc}
+N 1100 60 1290 60 {lab=tc}
+N 1290 60 1480 60 {lab=tc}
+N 1480 60 1670 60 {lab=tc}
+N 1670 60 1860 60 {lab=tc}
+N 1860 60 2050 60 {lab=tc}
 N 200 560 200 590 {lab=o2}
 N 200 650 200 670 {lab=vssa}
 N 660 400 660 420 {lab=vdda}
@@ -197,44 +192,44 @@ C {devices/opin.sym} 2700 1340 0 0 {name=p11 lab=vbnc}
 C {devices/opin.sym} 2700 1130 0 0 {name=p12 lab=vbpc}
 C {devices/iopin.sym} -300 -280 0 1 {name=p13 lab=vdda}
 C {devices/iopin.sym} -300 1930 0 1 {name=p14 lab=vssa}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 700 0 0 0 {name=Mta W=500 L=1 nf=25 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 700 0 0 0 {name=Mta W=1000 L=1 nf=50 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 890 0 0 0 {name=Mtb W=500 L=1 nf=25 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 890 0 0 0 {name=Mtb W=1000 L=1 nf=50 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1080 0 0 0 {name=Mtc W=500 L=1 nf=25 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1080 0 0 0 {name=Mtc W=1000 L=1 nf=50 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1270 0 0 0 {name=Mtd W=500 L=1 nf=25 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1270 0 0 0 {name=Mtd W=1000 L=1 nf=50 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1460 0 0 0 {name=Mte W=500 L=1 nf=25 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1460 0 0 0 {name=Mte W=1000 L=1 nf=50 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1650 0 0 0 {name=Mtf W=500 L=1 nf=25 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1650 0 0 0 {name=Mtf W=1000 L=1 nf=50 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1840 0 0 0 {name=Mtg W=500 L=1 nf=25 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1840 0 0 0 {name=Mtg W=1000 L=1 nf=50 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2030 0 0 0 {name=Mth W=500 L=1 nf=25 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2030 0 0 0 {name=Mth W=1000 L=1 nf=50 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 1 {name=Mtr W=21 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 1 {name=Mtr W=42 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {sky130_fd_pr/res_high_po.sym} 100 150 0 0 {name=Rft W=1 L=1500 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 150 2 1 {name=Cft model=cap_mim_m3_1 W=25 L=25 MF=16 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 150 2 1 {name=Cft model=cap_mim_m3_1 W=25 L=25 MF=32 spiceprefix=X}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 1670 0 0 {name=Mn1a W=800 L=1 nf=40 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -303,9 +298,9 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 680 1070 2 1 {name=Ccp model=cap_mim_m3_1 W=25
 C {devices/capa.sym} 460 270 0 0 {name=Cw_vbtf value=50f m=1}
 C {devices/capa.sym} 200 620 0 0 {name=Cw_o2 value=40f m=1}
 C {devices/vdd.sym} -20 -50 0 0 {name=l1 lab=vdda global=false}
-C {devices/lab_pin.sym} 80 150 0 0 {name=l2 lab=vssa}
+C {devices/lab_pin.sym} 80 150 0 0 {name=l2 lab=vdda}
 C {devices/vdd.sym} 300 100 0 0 {name=l3 lab=vdda global=false}
-C {devices/gnd.sym} 460 320 0 0 {name=l4 lab=vssa global=false}
+C {devices/lab_pin.sym} 460 300 0 0 {name=l4 lab=vdda}
 C {devices/lab_pin.sym} 560 210 0 1 {name=l5 lab=vbtf}
 C {devices/vdd.sym} 720 -50 0 0 {name=l6 lab=vdda global=false}
 C {devices/lab_pin.sym} 680 0 0 0 {name=l7 lab=vbtf}
@@ -373,3 +368,76 @@ C {devices/gnd.sym} 2160 1870 0 0 {name=l68 lab=vssa global=false}
 C {devices/lab_wire.sym} 1940 1730 0 0 {name=l69 lab=n2}
 C {devices/vdd.sym} -260 -280 0 0 {name=l70 lab=vdda global=false}
 C {devices/gnd.sym} -260 1930 0 0 {name=l71 lab=vssa global=false}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 700 180 0 0 {name=Mqa W=1000 L=1 nf=50 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+N 720 60 720 150 {lab=tc}
+N 720 150 720 180 {lab=tc}
+N 720 210 720 240 {lab=tail}
+C {devices/lab_pin.sym} 680 180 0 0 {name=lq0 lab=itail}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 890 180 0 0 {name=Mqb W=1000 L=1 nf=50 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+N 910 60 910 150 {lab=tc}
+N 910 150 910 180 {lab=tc}
+N 910 210 910 240 {lab=tail}
+C {devices/lab_pin.sym} 870 180 0 0 {name=lq1 lab=itail}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1080 180 0 0 {name=Mqc W=1000 L=1 nf=50 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+N 1100 60 1100 150 {lab=tc}
+N 1100 150 1100 180 {lab=tc}
+N 1100 210 1100 240 {lab=tail}
+C {devices/lab_pin.sym} 1060 180 0 0 {name=lq2 lab=itail}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1270 180 0 0 {name=Mqd W=1000 L=1 nf=50 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+N 1290 60 1290 150 {lab=tc}
+N 1290 150 1290 180 {lab=tc}
+N 1290 210 1290 240 {lab=tail}
+C {devices/lab_pin.sym} 1250 180 0 0 {name=lq3 lab=itail}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1460 180 0 0 {name=Mqe W=1000 L=1 nf=50 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+N 1480 60 1480 150 {lab=tc}
+N 1480 150 1480 180 {lab=tc}
+N 1480 210 1480 240 {lab=tail}
+C {devices/lab_pin.sym} 1440 180 0 0 {name=lq4 lab=itail}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1650 180 0 0 {name=Mqf W=1000 L=1 nf=50 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+N 1670 60 1670 150 {lab=tc}
+N 1670 150 1670 180 {lab=tc}
+N 1670 210 1670 240 {lab=tail}
+C {devices/lab_pin.sym} 1630 180 0 0 {name=lq5 lab=itail}
+N 720 240 2700 240 {lab=tail}
+N 2700 60 2700 240 {lab=tail}
+T {cascode 6 x 0.6 mA, own well on tc: the tail moves under 2 mV/V to 5 MHz} 700 250 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -20 30 0 1 {name=lq6 lab=ntr}
+C {devices/lab_pin.sym} 20 0 0 0 {name=lq7 lab=nd}
+C {devices/lab_pin.sym} 100 120 0 0 {name=lq8 lab=nd}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -150 250 0 1 {name=Mqt W=32 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+N -170 220 -170 250 {lab=ntr}
+C {devices/lab_pin.sym} -170 220 0 1 {name=lq9 lab=ntr}
+C {devices/lab_pin.sym} -130 250 0 0 {name=lq10 lab=itail}
+C {devices/lab_pin.sym} -170 280 0 1 {name=lq11 lab=nd}
+T {replica of the cascode, 19 uA} -290 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} -250 380 0 0 {name=Rqr W=1 L=43 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -250 350 0 1 {name=lq12 lab=nd}
+C {devices/lab_pin.sym} -250 410 0 1 {name=lq13 lab=itail}
+C {devices/lab_pin.sym} -270 380 0 0 {name=lq14 lab=vdda}
+T {14 kohm: tail sources 0.25 V from vdda} -290 430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -60 380 2 1 {name=Cqf model=cap_mim_m3_1 W=25 L=25 MF=32 spiceprefix=X}
+C {devices/lab_pin.sym} -60 350 0 1 {name=lq15 lab=vdda}
+C {devices/lab_pin.sym} -60 410 0 1 {name=lq16 lab=itail}
+T {40 pF holds the cascode gates to vdda} -40 380 0 0 0.2 0.2 {}
+C {devices/lab_wire.sym} 820 60 0 0 {name=lq17 lab=tc}

@@ -305,7 +305,6 @@ N 3560 130 3560 440 {lab=out}
 N 3560 130 3680 130 {lab=out}
 N 3440 130 3560 130 {lab=out}
 N 2810 370 2810 440 {lab=out}
-N 2660 130 2660 190 {lab=x1}
 N 2660 0 2660 70 {lab=g6}
 N 2780 -200 2780 -170 {lab=pb}
 N 2780 -220 2780 -200 {lab=pb}
@@ -586,12 +585,14 @@ C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3420 290 0 0 {name=M5 W=480 L=1 nf=16 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {3.3 mS at 200 uA keeps the output
+T {4.1 mS at 250 uA keeps the output
 pole far above the loop crossover} 3340 370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2660 100 2 0 {name=Cab model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
-T {4 pF couples x1 to the M6 gate, so
-M6 sources extra current on fast
-rising edges (class AB)} 2740 80 0 0 0.2 0.2 {}
+T {4 pF holds the M6 gate to vdda, so
+M6 is a plain 250 uA source and vdda
+ripple stays off out; 250 uA covers
+the rising edges} 2740 80 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2660 130 0 0 {name=l200 lab=vdda}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2760 -170 0 0 {name=M19a W=1 L=19 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -599,8 +600,8 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {triode pfets, about 1 Mohm, bias the
 M6 gate from pb. Corner 24 to 44
 kHz, far above the dominant pole.
-From pb, not pbf, so Cab cannot pull
-the filtered line at power-up} 2920 -240 0 0 0.2 0.2 {}
+From pb, not pbf, so the filtered
+line stays apart from M6} 2920 -240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2760 -80 0 0 {name=M19b W=1 L=19 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -673,7 +674,7 @@ C {sky130_fd_pr/res_high_po.sym} 2280 110 0 0 {name=R4 W=2 L=13 model=res_high_p
 T {matches R1, gain of 2 from the ratio} 2390 156 0 0 0.2 0.2 {}
 C {devices/capa.sym} 2420 250 0 0 {name=Cw_x1 value=40f m=1}
 T {about 330 um of met1 at 0.12 fF/um,
-M4 drain to M5 gate, Rz, M15 and Cab} 2200 300 0 0 0.2 0.2 {}
+M4 drain to M5 gate, Rz and M15} 2200 300 0 0 0.2 0.2 {}
 C {devices/capa.sym} 2150 10 0 0 {name=Cw_inv value=20f m=1}
 T {about 170 um of met1 at 0.12 fF/um,
 divider tap to the M2 gates} 1965 60 0 0 0.2 0.2 {}
@@ -687,79 +688,79 @@ across the pair} 1050 -100 0 0 0.2 0.2 {}
 C {devices/capa.sym} 3190 610 0 0 {name=Cw_po value=0.45p m=1}
 T {bottom plate of Cx, 22500 um2 of m3
 at 0.02 fF/um2} 3180 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2540 -760 0 0 {name=M6a W=8 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2540 -760 0 0 {name=M6a W=10 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2670 -760 0 0 {name=M6b W=8 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2670 -760 0 0 {name=M6b W=10 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2800 -760 0 0 {name=M6c W=8 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2800 -760 0 0 {name=M6c W=10 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2930 -760 0 0 {name=M6d W=8 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2930 -760 0 0 {name=M6d W=10 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3060 -760 0 0 {name=M6e W=8 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3060 -760 0 0 {name=M6e W=10 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3190 -760 0 0 {name=M6f W=8 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3190 -760 0 0 {name=M6f W=10 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3320 -760 0 0 {name=M6g W=8 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3320 -760 0 0 {name=M6g W=10 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2540 -580 0 0 {name=M6h W=8 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2540 -580 0 0 {name=M6h W=10 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2670 -580 0 0 {name=M6i W=8 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2670 -580 0 0 {name=M6i W=10 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2800 -580 0 0 {name=M6j W=8 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2800 -580 0 0 {name=M6j W=10 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2930 -580 0 0 {name=M6k W=8 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2930 -580 0 0 {name=M6k W=10 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3060 -580 0 0 {name=M6l W=8 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3060 -580 0 0 {name=M6l W=10 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3190 -580 0 0 {name=M6m W=8 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3190 -580 0 0 {name=M6m W=10 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3320 -580 0 0 {name=M6n W=8 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3320 -580 0 0 {name=M6n W=10 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2540 -400 0 0 {name=M6o W=8 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2540 -400 0 0 {name=M6o W=10 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2670 -400 0 0 {name=M6p W=8 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2670 -400 0 0 {name=M6p W=10 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2800 -400 0 0 {name=M6q W=8 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2800 -400 0 0 {name=M6q W=10 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2930 -400 0 0 {name=M6r W=8 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2930 -400 0 0 {name=M6r W=10 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3060 -400 0 0 {name=M6s W=8 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3060 -400 0 0 {name=M6s W=10 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -843,7 +844,7 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1950 -400 0 0 {name=M7t W=8 L=1 nf=1 mult=1 
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {M6a to M6s: 19 units, 200 uA, each its own instance so that each draws its own mismatch} 2500 -880 0 0 0.2 0.2 {}
+T {M6a to M6s: 19 units of 1.25 pfet units, 250 uA, each its own instance so that each draws its own mismatch} 2500 -880 0 0 0.2 0.2 {}
 T {M7a to M7t: 20 units, 200 uA tail, each its own instance} 1260 -880 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -20 -480 0 0 {name=l1 lab=vssa}
 C {devices/lab_pin.sym} 220 -480 0 1 {name=l2 lab=vssa}
