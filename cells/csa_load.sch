@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {tail reference, 1/190, 19 uA} -230 80 0 0 0.2 0.2 {}
+T {tail reference, 1/184 at the tail's own Vds, 19 uA: 3.54 mA} -230 80 0 0 0.2 0.2 {}
 T {tail gate filter, 500 kohm, body on the vdda well} 110 186 0 0 0.2 0.2 {}
 T {40 pF to vdda: 8 kHz, and the gate follows vdda within 0.2 %} 330 100 0 0 0.2 0.2 {}
 T {gate line along the tail, 300 um met2 over its vdda well} 480 330 0 0 0.2 0.2 {}
@@ -224,7 +224,7 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2030 0 0 0 {name=Mth W=1000 L=1 nf=50 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 1 {name=Mtr W=42 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 1 {name=Mtr W=43.5 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -373,7 +373,6 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 N 720 60 720 150 {lab=tc}
-N 720 150 720 180 {lab=tc}
 N 720 210 720 240 {lab=tail}
 C {devices/lab_pin.sym} 680 180 0 0 {name=lq0 lab=itail}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 890 180 0 0 {name=Mqb W=1000 L=1 nf=50 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
@@ -381,7 +380,6 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 N 910 60 910 150 {lab=tc}
-N 910 150 910 180 {lab=tc}
 N 910 210 910 240 {lab=tail}
 C {devices/lab_pin.sym} 870 180 0 0 {name=lq1 lab=itail}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1080 180 0 0 {name=Mqc W=1000 L=1 nf=50 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
@@ -389,7 +387,6 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 N 1100 60 1100 150 {lab=tc}
-N 1100 150 1100 180 {lab=tc}
 N 1100 210 1100 240 {lab=tail}
 C {devices/lab_pin.sym} 1060 180 0 0 {name=lq2 lab=itail}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1270 180 0 0 {name=Mqd W=1000 L=1 nf=50 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
@@ -397,7 +394,6 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 N 1290 60 1290 150 {lab=tc}
-N 1290 150 1290 180 {lab=tc}
 N 1290 210 1290 240 {lab=tail}
 C {devices/lab_pin.sym} 1250 180 0 0 {name=lq3 lab=itail}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1460 180 0 0 {name=Mqe W=1000 L=1 nf=50 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
@@ -405,7 +401,6 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 N 1480 60 1480 150 {lab=tc}
-N 1480 150 1480 180 {lab=tc}
 N 1480 210 1480 240 {lab=tail}
 C {devices/lab_pin.sym} 1440 180 0 0 {name=lq4 lab=itail}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1650 180 0 0 {name=Mqf W=1000 L=1 nf=50 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
@@ -413,31 +408,36 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 N 1670 60 1670 150 {lab=tc}
-N 1670 150 1670 180 {lab=tc}
 N 1670 210 1670 240 {lab=tail}
 C {devices/lab_pin.sym} 1630 180 0 0 {name=lq5 lab=itail}
 N 720 240 2700 240 {lab=tail}
 N 2700 60 2700 240 {lab=tail}
-T {cascode 6 x 0.6 mA, own well on tc: the tail moves under 2 mV/V to 5 MHz} 700 250 0 0 0.2 0.2 {}
+T {cascode 6 x 0.6 mA in the vdda well: its body effect offsets its drain's pull on tc} 700 250 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -20 30 0 1 {name=lq6 lab=ntr}
 C {devices/lab_pin.sym} 20 0 0 0 {name=lq7 lab=nd}
 C {devices/lab_pin.sym} 100 120 0 0 {name=lq8 lab=nd}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} -150 250 0 1 {name=Mqt W=32 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -150 250 0 1 {name=Mqt W=33 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-N -170 220 -170 250 {lab=ntr}
 C {devices/lab_pin.sym} -170 220 0 1 {name=lq9 lab=ntr}
 C {devices/lab_pin.sym} -130 250 0 0 {name=lq10 lab=itail}
 C {devices/lab_pin.sym} -170 280 0 1 {name=lq11 lab=nd}
 T {replica of the cascode, 19 uA} -290 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} -250 380 0 0 {name=Rqr W=1 L=43 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -250 380 0 0 {name=Rqr W=1 L=54 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -250 350 0 1 {name=lq12 lab=nd}
 C {devices/lab_pin.sym} -250 410 0 1 {name=lq13 lab=itail}
 C {devices/lab_pin.sym} -270 380 0 0 {name=lq14 lab=vdda}
-T {14 kohm: tail sources 0.25 V from vdda} -290 430 0 0 0.2 0.2 {}
+T {17 kohm: tail sources 0.25 V to 0.3 V from vdda} -290 430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -60 380 2 1 {name=Cqf model=cap_mim_m3_1 W=25 L=25 MF=32 spiceprefix=X}
 C {devices/lab_pin.sym} -60 350 0 1 {name=lq15 lab=vdda}
 C {devices/lab_pin.sym} -60 410 0 1 {name=lq16 lab=itail}
 T {40 pF holds the cascode gates to vdda} -40 380 0 0 0.2 0.2 {}
 C {devices/lab_wire.sym} 820 60 0 0 {name=lq17 lab=tc}
+C {devices/lab_pin.sym} 720 180 0 1 {name=lq20 lab=vdda}
+C {devices/lab_pin.sym} 910 180 0 1 {name=lq21 lab=vdda}
+C {devices/lab_pin.sym} 1100 180 0 1 {name=lq22 lab=vdda}
+C {devices/lab_pin.sym} 1290 180 0 1 {name=lq23 lab=vdda}
+C {devices/lab_pin.sym} 1480 180 0 1 {name=lq24 lab=vdda}
+C {devices/lab_pin.sym} 1670 180 0 1 {name=lq25 lab=vdda}
+C {devices/lab_pin.sym} -170 250 0 1 {name=lq26 lab=vdda}
