@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {tail reference, 1/184 at the tail's own Vds, 19 uA: 3.54 mA} -230 80 0 0 0.2 0.2 {}
+T {tail reference, 1/188 at the tail's own Vds, 19 uA: 3.6 mA} -230 80 0 0 0.2 0.2 {}
 T {tail gate filter, 500 kohm, body on the vdda well} 110 186 0 0 0.2 0.2 {}
 T {40 pF to vdda: 8 kHz, and the gate follows vdda within 0.2 %} 330 100 0 0 0.2 0.2 {}
 T {gate line along the tail, 300 um met2 over its vdda well} 480 330 0 0 0.2 0.2 {}
@@ -224,7 +224,7 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2030 0 0 0 {name=Mth W=1000 L=1 nf=50 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 1 {name=Mtr W=43.5 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 1 {name=Mtr W=42.5 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -416,7 +416,7 @@ T {cascode 6 x 0.6 mA in the vdda well: its body effect offsets its drain's pull
 C {devices/lab_pin.sym} -20 30 0 1 {name=lq6 lab=ntr}
 C {devices/lab_pin.sym} 20 0 0 0 {name=lq7 lab=nd}
 C {devices/lab_pin.sym} 100 120 0 0 {name=lq8 lab=nd}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} -150 250 0 1 {name=Mqt W=33 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -150 250 0 1 {name=Mqt W=32 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
