@@ -311,3 +311,99 @@ against 265 mV), so the loss comes after the CSA, most likely from the pole-zero
 carry the leakage into Rd at a drain voltage of their own and so track Mf only at one current.
 Not mended yet. Datasheet curves (Leakage tolerance) gives the range over which the peak holds
 within 2 %, 45 nA to 849 nA.
+
+Supply ripple at the output
+---------------------------
+
+The first run of the psrr bench (tt, code 3, extracted core, schematic leaves) found vdda reaching
+the output at -5.9 dB at 0.63 MHz in the 800 ns range and at -1.3 dB at 3.2 MHz in the 200 ns
+range: 1 mV of ripple read as 0.60 fC and 1.66 fC. Rippling one block's supply at a time in a copy
+of that netlist gave, at the output in the 800 ns and 200 ns ranges: the CSA's tail group -4.3 dB
+and -7.4 dB, the output buffer -7.6 dB and -7.2 dB, the reference follower -20.8 dB and -11.0 dB,
+the gain stage -17.9 dB and -8.8 dB, the Sallen-Key stages -20.7 dB and -8.2 dB at worst, the
+control block -28.6 dB and -32.0 dB, the bias -34.8 dB and -51.5 dB and the CSA core's cascodes
+-49 dB. The notes below treat the tail, the buffer and the follower. After them the channel reads
+11.5 dB at 0.47 MHz (800 ns, 0.31 fC per mV) and 4.3 dB at 3.0 MHz (200 ns, 1.15 fC per mV) at
+tt, 2.6 dB to 11.5 dB over the five corners (psrr bench): the shaper OTA of the gain stage and
+the Sallen-Key stages still passes the supply at -8 dB to -25 dB, and the rest of csa_load (sinks
+and load mirror) at -20.2 dB and -18.3 dB.
+
+CSA tail source
+---------------
+
+The tail's gate line vbtf was held to vdda by Cft (20 pF) against the gate-drain overlap of the
+4 mm tail devices to the tail node, about 1.7 pF, so above the 16 kHz filter corner it followed
+vdda only within 3.7 %. With 35 mS of tail transconductance and 0.37 mS of output conductance
+that moved the tail current by about 1.5 mA/V and the tail node by 30 mV/V, and the moving tail
+puts charge on the input through the input-side pair's gate capacitance. Three attempts, each in
+a netlist copy with only the tail group rippled (tt, 800 ns):
+
+1. A cascode (4 x 500 um, L = 0.5 um, in the tail's vdda well) with its gate from a diode and a
+   resistor on a new 10 uA branch, tail devices unchanged: the tail moved 2.0 mV/V below 10 MHz
+   and 4.2 mV/V at 30 MHz, but at ss_cold the tail node sits at 2.51 V and the two devices had
+   0.49 V between them: the cascode was 30 mV inside triode.
+2. Tail devices twice as wide (8 mm) and the cascode 4 mm at L = 0.5 um for headroom: the tail
+   moved 2.3 mV/V to 2.9 mV/V. The cascode's intrinsic gain of 25 let its source move 4 % with
+   vdda, and the wider tail's output conductance (2 mS at 90 mV past Vdsat) turned that into
+   current.
+3. The cascode at L = 1 um (6 x 1 mm, in the tail's vdda well, whose body effect offsets the pull
+   of its drain on its source), its gate and the reference's cascode replica (Mqt) fed from the
+   tail reference's own current through a 17 kohm level shift, so that Mtr sees the tail devices'
+   drain voltage and no new bias branch is needed; Cft and the cascode gates' Cqf 40 pF to vdda,
+   Rft's body and the gate line over the vdda well. With only the tail group rippled the tail
+   moves 0.7 mV/V at 10 kHz, 1.7 mV/V at 0.65 MHz, 1.8 mV/V at 1.9 MHz, 2.4 mV/V at 5.3 MHz,
+   5.1 mV/V at 15 MHz and 9.9 mV/V at 30 MHz (tt). The tail group reaches the output at
+   -29.1 dB (800 ns) and -30.7 dB (200 ns) at tt, -25.5 dB to -33.7 dB over ss_cold, ss_hot and
+   ff_hot, and the CSA output at -21.8 dB, at 30 MHz.
+
+The third attempt is the design, and its best figures are those above: the aim of 2.5 mV/V holds
+to about 5 MHz only. Above it the cascodes' overlap to their held gate line and their drain
+junctions to the well take over; the shaper filters that band from the output, but the CSA output
+sees it. Every tail device keeps at least 63 mV past Vdsat over the five corners, both ranges
+and 100 nA and 300 nA of leakage (tail devices 64 mV at ff_hot, cascodes 65 mV at ss_cold,
+one-off operating points).
+
+The reference now sees the tail's drain voltage, so the tail current no longer rises with vdda.
+Against the old design it is 8 % higher at ss_cold (455 uA a device against 420 uA) and 2.5 %
+lower at ff_hot (448 uA against 460 uA). The folded branches, which carry the sinks' current less
+half the pair's, fell from 297 uA to 230 uA at ss_cold, and csa_pm fell from 61.4 to 56.2 degrees
+there (csa_loop, 0 pF, 800 ns). With a 7 % lighter tail it read 62.7 degrees, but then
+enc_200ns at ff_hot passes 6000 e- (6008 e- with a 2 % lighter tail). The reference ratio of 1/188
+holds both rows, at 5950 e- (enc200, ff_hot) and 56.2 degrees. Sinks set from a replica of the
+tail current would give both rows their old margins.
+
+Output buffer
+-------------
+
+Cab (4 pF) coupled the first stage's output x1 to the gate of the output source M6 for class AB.
+Above the 40 kHz corner of the triode pfets that bias that gate, the gate followed x1, which sits
+on vssa, so M6's 1.7 mS turned every millivolt on vdda into output current, against the 3.3 mS of
+M5 behind the Miller capacitor: -7.6 dB at 5.9 MHz (800 ns) and -7.2 dB at 21 MHz (200 ns). Cab
+now holds the M6 gate to vdda, so M6 is a plain current source, and the buffer's own path is
+-37.2 dB and -38.2 dB at tt, -35.7 dB at worst (ff_hot). Without the class-AB transconductance
+buf_pm fell to 54.9 degrees at ff_hot; M6 now carries 250 uA instead of 200 uA (M5 4.1 mS), which
+gives 59.0 degrees at ff_hot and 60.3 at tt (buf_loop). The class-A output costs about 28 e- of
+enc200 at ff_hot (5924 e- against 5895 e- with the old buffer, the rest unchanged) and moves
+inl_800ns at ff_hot from 0.60 % to 0.71 % (inl800).
+
+Reference follower
+------------------
+
+The follower drove vrefs_int with a pfet source whose Miller capacitor ties its gate to its drain
+above the loop's bandwidth, and its mirror load sat on vdda, so vrefs_int followed vdda at -5.3 dB
+and the output at -20.8 dB (800 ns) and -11.0 dB at 15 MHz (200 ns). It is now a pfet pair on a
+vdda source with an nfet mirror, an nfet output stage with the Miller capacitor and a 150 uA pfet
+source whose gate line is held to vdda by 5 pF (one more 10 uA branch inside the cell). Its own
+path is -59.7 dB and -49.7 dB at tt, -37.2 dB at worst (ff_hot, 200 ns), ref_pm reads 87.0
+degrees at tt and 80.7 at ff_hot (ref_loop), and enc200 at ff_hot read 5934 e- with the old
+follower and 5924 e- with the new one.
+
+Ripple on vssa and on the references
+------------------------------------
+
+The vssa pin is gained, not rejected: 12 dB to 13 dB at the output at every corner (psrr bench).
+Rippling one block's vssa at a time (tt, 800 ns and 200 ns) puts csa_load first (+6.9 dB and
++3.1 dB), then the output buffer (+5.9 dB and +5.8 dB), the second Sallen-Key stage
+(+4.0 dB and +4.5 dB), the first (+1.1 dB and +2.0 dB), the CSA core (-6.5 dB) and the gain stage
+(-5.8 dB); the held Mf gate line's 50 pF reaches -19.4 dB. The vref pin reaches the output at
++50 dB at 0.5 MHz (800 ns) and +46 dB at 2.5 MHz (200 ns), and vrefs at +8.4 dB. Not fixed here.
