@@ -6,7 +6,7 @@ S {}
 E {}
 T {tail reference, 1/188 at the tail's own Vds, 19 uA: 3.6 mA} -230 80 0 0 0.2 0.2 {}
 T {tail gate filter, 500 kohm, body on the vdda well} 110 186 0 0 0.2 0.2 {}
-T {40 pF to vdda: 8 kHz, and the gate follows vdda within 0.2 %} 330 100 0 0 0.2 0.2 {}
+T {40 pF to vdda: 6 kHz, and the gate follows vdda within 0.2 %} 330 100 0 0 0.2 0.2 {}
 T {gate line along the tail, 300 um met2 over its vdda well} 480 330 0 0 0.2 0.2 {}
 T {tail 8 x 0.45 mA, drains on the cascode} 700 80 0 0 0.2 0.2 {}
 T {mirror gate line, 200 um met2} 260 610 0 0 0.2 0.2 {}
@@ -428,7 +428,7 @@ C {sky130_fd_pr/res_high_po.sym} -250 380 0 0 {name=Rqr W=1 L=54 model=res_high_
 C {devices/lab_pin.sym} -250 350 0 1 {name=lq12 lab=nd}
 C {devices/lab_pin.sym} -250 410 0 1 {name=lq13 lab=itail}
 C {devices/lab_pin.sym} -270 380 0 0 {name=lq14 lab=vdda}
-T {17 kohm: tail sources 0.25 V to 0.3 V from vdda} -290 430 0 0 0.2 0.2 {}
+T {17 kohm: tc 0.22 V to 0.3 V below vdda} -290 430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -60 380 2 1 {name=Cqf model=cap_mim_m3_1 W=25 L=25 MF=32 spiceprefix=X}
 C {devices/lab_pin.sym} -60 350 0 1 {name=lq15 lab=vdda}
 C {devices/lab_pin.sym} -60 410 0 1 {name=lq16 lab=itail}
