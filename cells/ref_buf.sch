@@ -67,7 +67,7 @@ N -100 -250 -100 -230 {lab=pb}
 C {devices/lab_pin.sym} -100 -330 0 1 {name=l18 lab=vdda}
 C {devices/lab_pin.sym} -100 -230 0 1 {name=l19 lab=pb}
 T {5 pF holds pb to vdda} -260 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 280 -280 0 0 {name=Mt W=16 L=2 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 280 -280 0 0 {name=Mt W=24 L=2 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -78,7 +78,7 @@ C {devices/lab_pin.sym} 300 -330 0 1 {name=l20 lab=vdda}
 C {devices/lab_pin.sym} 300 -230 0 1 {name=l21 lab=tail}
 C {devices/lab_pin.sym} 220 -280 0 0 {name=l22 lab=pb}
 N 300 -280 300 -310 {lab=vdda}
-T {tail 40 uA from vdda} 320 -220 0 0 0.2 0.2 {}
+T {tail 60 uA from vdda} 320 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 180 -100 0 0 {name=M1 W=200 L=2 nf=20 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

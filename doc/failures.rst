@@ -324,7 +324,7 @@ the gain stage -17.9 dB and -8.8 dB, the Sallen-Key stages -20.7 dB and -8.2 dB 
 control block -28.6 dB and -32.0 dB, the bias -34.8 dB and -51.5 dB and the CSA core's cascodes
 -49 dB. The notes below treat the tail, the buffer and the follower. After them the channel reads
 11.5 dB at 0.47 MHz (800 ns, 0.31 fC per mV) and 4.3 dB at 3.0 MHz (200 ns, 1.15 fC per mV) at
-tt, 2.6 dB to 11.5 dB over the five corners (psrr bench): the shaper OTA of the gain stage and
+tt, 2.6 dB to 11.8 dB over the five corners (psrr bench): the shaper OTA of the gain stage and
 the Sallen-Key stages still passes the supply at -8 dB to -25 dB, and the rest of csa_load (sinks
 and load mirror) at -20.2 dB and -18.3 dB.
 
@@ -394,9 +394,16 @@ above the loop's bandwidth, and its mirror load sat on vdda, so vrefs_int follow
 and the output at -20.8 dB (800 ns) and -11.0 dB at 15 MHz (200 ns). It is now a pfet pair on a
 vdda source with an nfet mirror, an nfet output stage with the Miller capacitor and a 150 uA pfet
 source whose gate line is held to vdda by 5 pF (one more 10 uA branch inside the cell). Its own
-path is -59.7 dB and -49.7 dB at tt, -37.2 dB at worst (ff_hot, 200 ns), ref_pm reads 87.0
-degrees at tt and 80.7 at ff_hot (ref_loop), and enc200 at ff_hot read 5934 e- with the old
-follower and 5924 e- with the new one.
+path is -59.7 dB and -49.7 dB at tt, -37.2 dB at worst (ff_hot, 200 ns), and enc200 at ff_hot
+read 5934 e- with the old follower and 5924 e- with the new one, the rest unchanged.
+
+With a 40 uA tail the flipped follower left one operating point without a solution: the trim
+bench's run at ss_cold, 200 ns, code 0 and -20 C failed gmin and source stepping, ngspice took the
+end of its transient fallback, and the start-state check stopped the run on vref at 0.52 V. The
+same deck converges with the old follower, with the pair's body on vdda, or with a 60 uA tail.
+The tail is now 60 uA (66 uW more): trim then converges at ss_cold (751.7 ns and 186.8 ns),
+ref_pm reads 84.5 degrees at tt and 75.7 at ff_hot (ref_loop), enc200 at ff_hot 5927 e-, and
+power at tt 19.73 mW.
 
 Ripple on vssa and on the references
 ------------------------------------
