@@ -14,13 +14,7 @@ T {Rd 81 kohm: the chain peaks
 at 800 ns at code 3} 580 315 0 0 0.2 0.2 {}
 T {vd node, 150 um met2} 820 245 0 0 0.2 0.2 {}
 T {input pair: wide and long for white and 1/f noise} 790 165 0 0 0.2 0.2 {}
-T {matches M1} 1470 215 0 0 0.2 0.2 {}
-T {mirror load, long for low gm} 1450 -70 0 0 0.2 0.2 {}
-T {as M3, trimmed for offset} 970 -70 0 0 0.2 0.2 {}
-T {second stage} 2160 -70 0 0 0.2 0.2 {}
-T {second stage sink, 60 uA} 2160 280 0 0 0.2 0.2 {}
 T {bias diode, 10 uA} 930 410 0 0 0.2 0.2 {}
-T {tail 85 uA} 1300 380 0 0 0.2 0.2 {}
 T {nulling resistor} 1595 105 0 0 0.2 0.2 {}
 T {Miller capacitor, 2 x 1.42 pF} 1760 115 0 0 0.2 0.2 {}
 T {to the first Sallen-Key, 200 um met2} 2280 235 0 0 0.2 0.2 {}
@@ -29,6 +23,24 @@ and buffer noise counts 0.4} 2430 455 0 0 0.2 0.2 {}
 T {3.6 k and 2.4 k: 1.4 k parallel, 4.9 nV/rtHz,
 under the amplifier's own} 2430 355 0 0 0.2 0.2 {}
 T {CR differentiator with pole-zero cancellation and a gain-of-2.5 stage} -200 -200 0 0 0.35 0.35 {}
+T {PMOS tail from vdda, 70 to 92 uA:} 1380 -30 0 0 0.2 0.2 {}
+T {0.47 V across it at idle, ss_cold} 1380 -12 0 0 0.2 0.2 {}
+T {PMOS pair, wells on tail:} 1470 140 0 0 0.2 0.2 {}
+T {the NMOS mirror and output} 1470 158 0 0 0.2 0.2 {}
+T {stage then reference vssa,} 1470 176 0 0 0.2 0.2 {}
+T {so Cc holds out to vssa} 1470 194 0 0 0.2 0.2 {}
+T {NMOS mirror, W/L = 5:} 1540 310 0 0 0.2 0.2 {}
+T {low gm for noise} 1540 328 0 0 0.2 0.2 {}
+T {5 uA diodes from ibn:} 1500 -370 0 0 0.2 0.2 {}
+T {gates that follow vdda} 1500 -352 0 0 0.2 0.2 {}
+T {W/L = 1.3: gm of M6 low,} 1500 -95 0 0 0.2 0.2 {}
+T {so vbp6's lag into out is small} 1500 -77 0 0 0.2 0.2 {}
+T {9.8 pF to vdda: the tail's} 1790 -95 0 0 0.2 0.2 {}
+T {gate follows the supply} 1790 -77 0 0 0.2 0.2 {}
+T {output source, 90 uA, Vov 0.5 V:} 2160 -88 0 0 0.2 0.2 {}
+T {sources the divider and SK1's} 2160 -70 0 0 0.2 0.2 {}
+T {input at 400 fC} 2160 -52 0 0 0.2 0.2 {}
+T {common source to vssa} 2160 280 0 0 0.2 0.2 {}
 N 20 100 20 130 {lab=in}
 N 220 100 220 130 {lab=in}
 N -200 60 20 60 {lab=in}
@@ -69,45 +81,19 @@ N 420 200 560 200 {lab=vd}
 N 560 200 600 200 {lab=vd}
 N 600 200 760 200 {lab=vd}
 N 760 200 1100 200 {lab=vd}
-N 1140 -30 1140 0 {lab=vdda}
-N 1140 -50 1140 -30 {lab=vdda}
-N 1420 -30 1420 0 {lab=vdda}
-N 1420 -50 1420 -30 {lab=vdda}
 N 2120 -30 2120 0 {lab=vdda}
 N 2120 -50 2120 -30 {lab=vdda}
 N 2120 200 2120 230 {lab=vssa}
 N 2120 230 2120 250 {lab=vssa}
-N 1280 340 1280 370 {lab=vssa}
-N 1280 370 1280 390 {lab=vssa}
 N 1000 340 1000 370 {lab=vssa}
 N 1000 370 1000 390 {lab=vssa}
-N 1140 200 1280 200 {lab=vssa}
-N 1280 200 1420 200 {lab=vssa}
-N 1180 0 1380 0 {lab=load}
-N 1380 0 1380 60 {lab=load}
-N 1380 60 1420 60 {lab=load}
-N 1420 30 1420 60 {lab=load}
-N 1420 60 1420 170 {lab=load}
-N 1140 30 1140 130 {lab=drive}
-N 1140 130 1140 170 {lab=drive}
-N 1140 130 1500 130 {lab=drive}
-N 1500 0 1500 130 {lab=drive}
-N 1500 0 2080 0 {lab=drive}
-N 1500 130 1580 130 {lab=drive}
-N 1140 230 1140 260 {lab=tail}
-N 1140 260 1280 260 {lab=tail}
-N 1420 230 1420 260 {lab=tail}
-N 1280 260 1420 260 {lab=tail}
-N 1280 260 1280 310 {lab=tail}
 N 1040 340 1080 340 {lab=ibn}
-N 1080 340 1240 340 {lab=ibn}
 N 1000 290 1000 310 {lab=ibn}
 N 1000 290 1080 290 {lab=ibn}
 N 1080 290 1080 340 {lab=ibn}
 N -200 580 840 580 {lab=ibn}
 N 840 290 840 580 {lab=ibn}
 N 840 290 1000 290 {lab=ibn}
-N 1580 100 1580 130 {lab=drive}
 N 1580 40 1800 40 {lab=comp}
 N 1800 40 1970 40 {lab=comp}
 N 1800 100 1970 100 {lab=out}
@@ -127,6 +113,53 @@ N 2320 490 2320 540 {lab=fb}
 N 2320 540 2700 540 {lab=fb}
 N -200 -120 -160 -120 {lab=vdda}
 N -200 660 -160 660 {lab=vssa}
+N 1280 -50 1280 -30 {lab=vdda}
+N 1280 -30 1280 0 {lab=vdda}
+N 1280 30 1280 120 {lab=tail}
+N 1140 120 1280 120 {lab=tail}
+N 1280 120 1420 120 {lab=tail}
+N 1140 120 1140 170 {lab=tail}
+N 1140 170 1140 200 {lab=tail}
+N 1420 120 1420 170 {lab=tail}
+N 1420 170 1420 200 {lab=tail}
+N 1140 230 1140 260 {lab=drive}
+N 1140 260 1140 290 {lab=drive}
+N 1420 230 1420 260 {lab=load}
+N 1420 260 1420 290 {lab=load}
+N 1380 260 1420 260 {lab=load}
+N 1380 260 1380 320 {lab=load}
+N 1180 320 1380 320 {lab=load}
+N 1140 320 1140 350 {lab=vssa}
+N 1140 350 1140 390 {lab=vssa}
+N 1420 320 1420 350 {lab=vssa}
+N 1420 350 1420 390 {lab=vssa}
+N 1100 260 1140 260 {lab=drive}
+N 1100 260 1100 450 {lab=drive}
+N 1560 -310 1560 -290 {lab=vdda}
+N 1560 -290 1560 -260 {lab=vdda}
+N 1560 -230 1560 -215 {lab=vbp6}
+N 1560 -215 1560 -200 {lab=vbp6}
+N 1600 -260 1600 -215 {lab=vbp6}
+N 1560 -215 1600 -215 {lab=vbp6}
+N 1600 -260 1630 -260 {lab=vbp6}
+N 1560 -170 1560 -140 {lab=vssa}
+N 1560 -140 1560 -120 {lab=vssa}
+N 1720 -310 1720 -290 {lab=vdda}
+N 1720 -290 1720 -260 {lab=vdda}
+N 1720 -230 1720 -215 {lab=vbp}
+N 1720 -215 1720 -200 {lab=vbp}
+N 1760 -260 1760 -215 {lab=vbp}
+N 1720 -215 1760 -215 {lab=vbp}
+N 1760 -260 1790 -260 {lab=vbp}
+N 1720 -170 1720 -140 {lab=vssa}
+N 1720 -140 1720 -120 {lab=vssa}
+N 1760 -215 1830 -215 {lab=vbp}
+N 1830 -290 1830 -275 {lab=vdda}
+N 1100 450 1580 450 {lab=drive}
+N 1580 450 2040 450 {lab=drive}
+N 1580 100 1580 450 {lab=drive}
+N 2040 200 2040 450 {lab=drive}
+N 2040 200 2080 200 {lab=drive}
 C {devices/ipin.sym} -200 60 0 0 {name=p1 lab=in}
 C {devices/opin.sym} 2700 100 0 0 {name=p2 lab=out}
 C {devices/iopin.sym} 2700 540 0 0 {name=p3 lab=fb}
@@ -162,34 +195,6 @@ C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1020 340 0 1 {name=Mb W=10 L=2 nf=2 mult=1 m
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1260 340 0 0 {name=Mt W=85 L=2 nf=17 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1120 200 0 0 {name=M1 W=400 L=2 nf=40 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1440 200 0 1 {name=M2 W=400 L=2 nf=40 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 0 0 0 {name=M3 W=60 L=3 nf=6 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1160 0 0 1 {name=M4 W=60.9 L=3 nf=6 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2100 0 0 0 {name=M5 W=160 L=0.5 nf=16 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 200 0 0 {name=M6 W=60 L=2 nf=12 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {sky130_fd_pr/res_high_po.sym} 1580 70 0 0 {name=Rz W=1 L=8.5 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 70 0 0 {name=Cca model=cap_mim_m3_1 W=26.5 L=26.5 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1970 70 0 0 {name=Ccb model=cap_mim_m3_1 W=26.5 L=26.5 MF=1 spiceprefix=X}
@@ -203,14 +208,9 @@ C {devices/lab_pin.sym} 410 400 0 1 {name=l4 lab=vdda}
 C {devices/lab_pin.sym} 260 400 0 0 {name=l5 lab=sel800}
 C {devices/lab_pin.sym} 540 270 0 0 {name=l6 lab=vssa}
 C {devices/gnd.sym} 760 310 0 0 {name=l7 lab=vssa global=false}
-C {devices/vdd.sym} 1140 -50 0 0 {name=l8 lab=vdda global=false}
-C {devices/vdd.sym} 1420 -50 0 0 {name=l9 lab=vdda global=false}
 C {devices/vdd.sym} 2120 -50 0 0 {name=l10 lab=vdda global=false}
 C {devices/gnd.sym} 2120 250 0 0 {name=l11 lab=vssa global=false}
-C {devices/gnd.sym} 1280 390 0 0 {name=l12 lab=vssa global=false}
 C {devices/gnd.sym} 1000 390 0 0 {name=l13 lab=vssa global=false}
-C {devices/lab_wire.sym} 1280 200 0 0 {name=l14 lab=vssa}
-C {devices/lab_pin.sym} 2080 200 0 0 {name=l15 lab=ibn}
 C {devices/lab_pin.sym} 1560 70 0 0 {name=l16 lab=vssa}
 C {devices/gnd.sym} 2260 210 0 0 {name=l17 lab=vssa global=false}
 C {devices/lab_pin.sym} 2300 460 0 0 {name=l18 lab=vssa}
@@ -218,10 +218,69 @@ C {devices/lab_pin.sym} 2300 360 0 0 {name=l19 lab=vssa}
 C {devices/lab_pin.sym} 2320 310 0 1 {name=l20 lab=vref}
 C {devices/lab_wire.sym} 380 200 0 0 {name=l21 lab=vd}
 C {devices/lab_wire.sym} 100 330 0 0 {name=l22 lab=rdx}
-C {devices/lab_wire.sym} 1260 130 0 0 {name=l23 lab=drive}
-C {devices/lab_wire.sym} 1410 60 0 0 {name=l24 lab=load}
-C {devices/lab_wire.sym} 1220 260 0 0 {name=l25 lab=tail}
 C {devices/lab_wire.sym} 1720 410 0 0 {name=l26 lab=inm}
 C {devices/lab_wire.sym} 1710 40 0 0 {name=l27 lab=comp}
 C {devices/vdd.sym} -160 -120 0 0 {name=l28 lab=vdda global=false}
 C {devices/gnd.sym} -160 660 0 0 {name=l29 lab=vssa global=false}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1260 0 0 0 {name=Mt W=340 L=1 nf=34 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/vdd.sym} 1280 -50 0 0 {name=l30 lab=vdda global=false}
+C {devices/lab_pin.sym} 1240 0 0 0 {name=l31 lab=vbp}
+C {devices/lab_wire.sym} 1220 120 0 0 {name=l32 lab=tail}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1120 200 0 0 {name=M1 W=400 L=2 nf=40 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1440 200 0 1 {name=M2 W=400 L=2 nf=40 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1160 320 0 1 {name=M4 W=20 L=4 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 320 0 0 {name=M3 W=20 L=4 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_wire.sym} 1280 320 0 0 {name=l33 lab=load}
+C {devices/gnd.sym} 1140 390 0 0 {name=l34 lab=vssa global=false}
+C {devices/gnd.sym} 1420 390 0 0 {name=l35 lab=vssa global=false}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1580 -260 0 1 {name=Mbp6 W=4 L=3 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1540 -170 0 0 {name=Mbn6 W=5 L=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/vdd.sym} 1560 -310 0 0 {name=l36 lab=vdda global=false}
+C {devices/lab_pin.sym} 1630 -260 0 1 {name=l37 lab=vbp6}
+C {devices/lab_pin.sym} 1520 -170 0 0 {name=l38 lab=ibn}
+C {devices/gnd.sym} 1560 -120 0 0 {name=l39 lab=vssa global=false}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1740 -260 0 1 {name=Mbp W=20 L=1 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1700 -170 0 0 {name=Mbn W=5 L=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/vdd.sym} 1720 -310 0 0 {name=l40 lab=vdda global=false}
+C {devices/lab_pin.sym} 1790 -260 0 1 {name=l41 lab=vbp}
+C {devices/lab_pin.sym} 1680 -170 0 0 {name=l42 lab=ibn}
+C {devices/gnd.sym} 1720 -120 0 0 {name=l43 lab=vssa global=false}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1830 -245 0 0 {name=Cbp model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
+C {devices/vdd.sym} 1830 -290 0 0 {name=l44 lab=vdda global=false}
+C {devices/lab_wire.sym} 1800 450 0 0 {name=l45 lab=drive}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 200 0 0 {name=M5 W=60 L=0.5 nf=6 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2100 0 0 0 {name=M6 W=48 L=2 nf=6 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2080 0 0 0 {name=l46 lab=vbp6}

@@ -66,24 +66,8 @@ T {same as C2B2a} 1570 326 0 0 0.2 0.2 {}
 T {300 um met2} 1760 490 0 0 0.2 0.2 {}
 T {at 0.1 fF/um} 1760 508 0 0 0.2 0.2 {}
 T {trim bank} 1000 240 0 0 0.4 0.4 {}
-T {1.5 % wider than M3:} 2050 -340 0 0 0.2 0.2 {}
-T {cancels the offset from} 2050 -322 0 0 0.2 0.2 {}
-T {the drive-load Vds step} 2050 -304 0 0 0.2 0.2 {}
-T {mirror load, 42.5 uA} 2385 -300 0 0 0.2 0.2 {}
-T {long L, low gm: noise} 2385 -282 0 0 0.2 0.2 {}
-T {42.5 uA, 800 um2 gate:} 2040 -100 0 0 0.2 0.2 {}
-T {white and flicker noise} 2040 -82 0 0 0.2 0.2 {}
-T {W/L = 200 keeps the tail} 2040 -64 0 0 0.2 0.2 {}
-T {out of triode at 1.25 V in} 2040 -46 0 0 0.2 0.2 {}
-T {same as M1} 2655 15 0 0 0.2 0.2 {}
 T {ibn diode, 10 uA} 2035 185 0 0 0.2 0.2 {}
 T {L = 2 for matching} 2035 203 0 0 0.2 0.2 {}
-T {8.5 x MB: 85 uA tail} 2475 215 0 0 0.2 0.2 {}
-T {wide, near weak inversion:} 3560 -345 0 0 0.2 0.2 {}
-T {gm for the 0.6 kohm load} 3560 -327 0 0 0.2 0.2 {}
-T {of the 200 ns range} 3560 -309 0 0 0.2 0.2 {}
-T {6 x MB: 60 uA sink} 3560 80 0 0 0.2 0.2 {}
-T {slews the C1 bank} 3560 98 0 0 0.2 0.2 {}
 T {500 um met2} 3690 40 0 0 0.2 0.2 {}
 T {at 0.1 fF/um} 3690 58 0 0 0.2 0.2 {}
 T {4.9 kohm above 1/gm5:} 2750 -510 0 0 0.2 0.2 {}
@@ -93,12 +77,32 @@ T {in parallel at 800 ns:} 3020 -528 0 0 0.2 0.2 {}
 T {2.6 kohm there, the} 3020 -510 0 0 0.2 0.2 {}
 T {lighter load needs a} 3020 -492 0 0 0.2 0.2 {}
 T {lower zero} 3020 -474 0 0 0.2 0.2 {}
-T {on at 800 ns,} 3010 -218 0 0 0.2 0.2 {}
-T {0.3 to 0.6 kohm} 3010 -200 0 0 0.2 0.2 {}
 T {2.84 pF Miller in two:} 3110 -85 0 0 0.2 0.2 {}
-T {63 deg worst margin} 3110 -67 0 0 0.2 0.2 {}
 T {same as CCa} 3330 -85 0 0 0.2 0.2 {}
 T {shaper amplifier} 2040 -440 0 0 0.4 0.4 {}
+T {PMOS tail from vdda, 70 to 92 uA:} 2560 -230 0 0 0.2 0.2 {}
+T {0.47 V across it at idle, ss_cold} 2560 -212 0 0 0.2 0.2 {}
+T {PMOS pair, wells on tail:} 2650 -60 0 0 0.2 0.2 {}
+T {the NMOS mirror and output} 2650 -42 0 0 0.2 0.2 {}
+T {stage then reference vssa,} 2650 -24 0 0 0.2 0.2 {}
+T {so Cc holds out to vssa} 2650 -6 0 0 0.2 0.2 {}
+T {NMOS mirror, W/L = 5:} 2720 110 0 0 0.2 0.2 {}
+T {low gm for noise} 2720 128 0 0 0.2 0.2 {}
+T {5 uA diodes from ibn:} 1920 -360 0 0 0.2 0.2 {}
+T {gates that follow vdda} 1920 -342 0 0 0.2 0.2 {}
+T {W/L = 1.3: gm of M6 low,} 1920 -85 0 0 0.2 0.2 {}
+T {so vbp6's lag into out is small} 1920 -67 0 0 0.2 0.2 {}
+T {9.8 pF to vdda: the tail's} 2210 -85 0 0 0.2 0.2 {}
+T {gate follows the supply} 2210 -67 0 0 0.2 0.2 {}
+T {60 uA source, Vov 0.5 V:} 3560 -345 0 0 0.2 0.2 {}
+T {low gm, so little of the} 3560 -327 0 0 0.2 0.2 {}
+T {supply reaches out} 3560 -309 0 0 0.2 0.2 {}
+T {common source to vssa:} 3560 80 0 0 0.2 0.2 {}
+T {gm for the 0.6 kohm load} 3560 98 0 0 0.2 0.2 {}
+T {of the 200 ns range} 3560 116 0 0 0.2 0.2 {}
+T {on at 800 ns,} 3010 -218 0 0 0.2 0.2 {}
+T {drive near 0.8 V: nfet} 3010 -200 0 0 0.2 0.2 {}
+T {67 deg worst margin} 3110 -67 0 0 0.2 0.2 {}
 N 20 60 130 60 {lab=vssa}
 N 300 60 410 60 {lab=vdda}
 N 20 0 20 30 {lab=in}
@@ -224,41 +228,15 @@ N 1210 350 1410 350 {lab=plus}
 N 1410 350 1590 350 {lab=plus}
 N 1590 350 1780 350 {lab=plus}
 N 1780 350 1900 350 {lab=plus}
-N 2320 -230 2320 -200 {lab=vdda}
-N 2320 -250 2320 -230 {lab=vdda}
-N 2600 -230 2600 -200 {lab=vdda}
-N 2600 -250 2600 -230 {lab=vdda}
 N 3530 -230 3530 -200 {lab=vdda}
 N 3530 -250 3530 -230 {lab=vdda}
 N 3530 0 3530 30 {lab=vssa}
 N 3530 30 3530 50 {lab=vssa}
-N 2460 140 2460 170 {lab=vssa}
-N 2460 170 2460 190 {lab=vssa}
 N 2180 140 2180 170 {lab=vssa}
 N 2180 170 2180 190 {lab=vssa}
-N 2320 0 2460 0 {lab=vssa}
-N 2460 0 2600 0 {lab=vssa}
-N 2360 -200 2560 -200 {lab=load}
-N 2560 -200 2560 -140 {lab=load}
-N 2560 -140 2600 -140 {lab=load}
-N 2600 -170 2600 -140 {lab=load}
-N 2600 -140 2600 -30 {lab=load}
-N 2320 -170 2320 -70 {lab=drive}
-N 2320 -70 2320 -30 {lab=drive}
-N 2320 -70 2730 -70 {lab=drive}
-N 2730 -440 2730 -70 {lab=drive}
 N 2730 -440 2810 -440 {lab=drive}
 N 2810 -440 3000 -440 {lab=drive}
-N 3000 -440 3450 -440 {lab=drive}
-N 3450 -440 3450 -200 {lab=drive}
-N 3450 -200 3490 -200 {lab=drive}
-N 2320 30 2320 60 {lab=tail}
-N 2320 60 2460 60 {lab=tail}
-N 2600 30 2600 60 {lab=tail}
-N 2460 60 2600 60 {lab=tail}
-N 2460 60 2460 110 {lab=tail}
 N 2220 140 2260 140 {lab=ibn}
-N 2260 140 2420 140 {lab=ibn}
 N 2180 90 2180 110 {lab=ibn}
 N 2180 90 2260 90 {lab=ibn}
 N 2260 90 2260 140 {lab=ibn}
@@ -268,7 +246,6 @@ N 2020 90 2180 90 {lab=ibn}
 N 2810 -440 2810 -400 {lab=drive}
 N 3000 -440 3000 -400 {lab=drive}
 N 3000 -340 3000 -310 {lab=rzp}
-N 3000 -280 3110 -280 {lab=vdda}
 N 2810 -340 2810 -230 {lab=comp}
 N 3000 -250 3000 -230 {lab=comp}
 N 2810 -230 3000 -230 {lab=comp}
@@ -302,6 +279,54 @@ N 2640 0 2640 330 {lab=fb}
 N 2640 330 3950 330 {lab=fb}
 N -300 -1020 -260 -1020 {lab=vdda}
 N -300 840 -260 840 {lab=vssa}
+N 2460 -250 2460 -230 {lab=vdda}
+N 2460 -230 2460 -200 {lab=vdda}
+N 2460 -170 2460 -80 {lab=tail}
+N 2320 -80 2460 -80 {lab=tail}
+N 2460 -80 2600 -80 {lab=tail}
+N 2320 -80 2320 -30 {lab=tail}
+N 2320 -30 2320 0 {lab=tail}
+N 2600 -80 2600 -30 {lab=tail}
+N 2600 -30 2600 0 {lab=tail}
+N 2320 30 2320 60 {lab=drive}
+N 2320 60 2320 90 {lab=drive}
+N 2600 30 2600 60 {lab=load}
+N 2600 60 2600 90 {lab=load}
+N 2560 60 2600 60 {lab=load}
+N 2560 60 2560 120 {lab=load}
+N 2360 120 2560 120 {lab=load}
+N 2320 120 2320 150 {lab=vssa}
+N 2320 150 2320 190 {lab=vssa}
+N 2600 120 2600 150 {lab=vssa}
+N 2600 150 2600 190 {lab=vssa}
+N 2280 60 2320 60 {lab=drive}
+N 2280 60 2280 250 {lab=drive}
+N 1980 -300 1980 -280 {lab=vdda}
+N 1980 -280 1980 -250 {lab=vdda}
+N 1980 -220 1980 -205 {lab=vbp6}
+N 1980 -205 1980 -190 {lab=vbp6}
+N 2020 -250 2020 -205 {lab=vbp6}
+N 1980 -205 2020 -205 {lab=vbp6}
+N 2020 -250 2050 -250 {lab=vbp6}
+N 1980 -160 1980 -130 {lab=vssa}
+N 1980 -130 1980 -110 {lab=vssa}
+N 2140 -300 2140 -280 {lab=vdda}
+N 2140 -280 2140 -250 {lab=vdda}
+N 2140 -220 2140 -205 {lab=vbp}
+N 2140 -205 2140 -190 {lab=vbp}
+N 2180 -250 2180 -205 {lab=vbp}
+N 2140 -205 2180 -205 {lab=vbp}
+N 2180 -250 2210 -250 {lab=vbp}
+N 2140 -160 2140 -130 {lab=vssa}
+N 2140 -130 2140 -110 {lab=vssa}
+N 2180 -205 2250 -205 {lab=vbp}
+N 2250 -280 2250 -265 {lab=vdda}
+N 2280 250 2730 250 {lab=drive}
+N 2730 -440 2730 250 {lab=drive}
+N 2730 250 3470 250 {lab=drive}
+N 3470 0 3470 250 {lab=drive}
+N 3470 0 3490 0 {lab=drive}
+N 3000 -280 3110 -280 {lab=vssa}
 C {devices/ipin.sym} -300 0 0 0 {name=p1 lab=in}
 C {devices/opin.sym} 3950 -100 0 0 {name=p2 lab=out}
 C {devices/ipin.sym} 3950 330 0 0 {name=p3 lab=fb}
@@ -391,43 +416,11 @@ C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1390 510 0 0 {name=MC2N2 W=32 L=0.5 nf=4 mul
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2580 -200 0 0 {name=M3 W=60 L=3 nf=6 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2340 -200 0 1 {name=M4 W=60.9 L=3 nf=6 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3510 -200 0 0 {name=M5 W=160 L=0.5 nf=16 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2620 0 0 1 {name=M2 W=400 L=2 nf=40 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2300 0 0 0 {name=M1 W=400 L=2 nf=40 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {sky130_fd_pr/res_high_po.sym} 2810 -370 0 0 {name=RZ W=1 L=14 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po.sym} 3000 -370 0 0 {name=RZP W=1 L=14 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2980 -280 0 0 {name=MRZ W=40 L=0.5 nf=4 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3150 -170 0 0 {name=CCa model=cap_mim_m3_1 W=26.5 L=26.5 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3320 -170 0 0 {name=CCb model=cap_mim_m3_1 W=26.5 L=26.5 MF=1 spiceprefix=X}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2200 140 0 1 {name=MB W=10 L=2 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2440 140 0 0 {name=MT W=85 L=2 nf=17 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3510 0 0 0 {name=M6 W=60 L=2 nf=12 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -474,25 +467,83 @@ C {devices/gnd.sym} 1410 560 0 0 {name=l40 lab=vssa global=false}
 C {devices/lab_pin.sym} 1370 510 0 0 {name=l41 lab=t2}
 C {devices/lab_wire.sym} 1410 465 0 0 {name=l42 lab=c2_2}
 C {devices/gnd.sym} 1780 470 0 0 {name=l43 lab=vssa global=false}
-C {devices/vdd.sym} 2320 -250 0 0 {name=l44 lab=vdda global=false}
-C {devices/vdd.sym} 2600 -250 0 0 {name=l45 lab=vdda global=false}
 C {devices/vdd.sym} 3530 -250 0 0 {name=l46 lab=vdda global=false}
 C {devices/gnd.sym} 3530 50 0 0 {name=l47 lab=vssa global=false}
-C {devices/gnd.sym} 2460 190 0 0 {name=l48 lab=vssa global=false}
 C {devices/gnd.sym} 2180 190 0 0 {name=l49 lab=vssa global=false}
-C {devices/lab_wire.sym} 2460 0 0 0 {name=l50 lab=vssa}
-C {devices/lab_pin.sym} 3490 0 0 0 {name=l51 lab=ibn}
 C {devices/lab_pin.sym} 2790 -370 0 0 {name=l52 lab=vssa}
 C {devices/lab_pin.sym} 2980 -370 0 0 {name=l53 lab=vssa}
-C {devices/lab_pin.sym} 3110 -280 0 1 {name=l54 lab=vdda}
-C {devices/lab_pin.sym} 2960 -280 0 0 {name=l55 lab=sel800_b}
+C {devices/lab_pin.sym} 3110 -280 0 1 {name=l54 lab=vssa}
+C {devices/lab_pin.sym} 2960 -280 0 0 {name=l55 lab=sel800}
 C {devices/gnd.sym} 3670 10 0 0 {name=l56 lab=vssa global=false}
-C {devices/lab_wire.sym} 2440 -70 0 0 {name=l57 lab=drive}
-C {devices/lab_wire.sym} 2590 -140 0 0 {name=l58 lab=load}
-C {devices/lab_wire.sym} 2400 60 0 0 {name=l59 lab=tail}
 C {devices/lab_wire.sym} 2930 -230 0 0 {name=l60 lab=comp}
 C {devices/lab_wire.sym} 3000 -320 0 0 {name=l61 lab=rzp}
 C {devices/lab_wire.sym} 1200 0 0 0 {name=l62 lab=mid}
 C {devices/lab_wire.sym} 2100 0 0 0 {name=l63 lab=plus}
 C {devices/vdd.sym} -260 -1020 0 0 {name=l64 lab=vdda global=false}
 C {devices/gnd.sym} -260 840 0 0 {name=l65 lab=vssa global=false}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2440 -200 0 0 {name=MT W=340 L=1 nf=34 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/vdd.sym} 2460 -250 0 0 {name=l66 lab=vdda global=false}
+C {devices/lab_pin.sym} 2420 -200 0 0 {name=l67 lab=vbp}
+C {devices/lab_wire.sym} 2400 -80 0 0 {name=l68 lab=tail}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2300 0 0 0 {name=M1 W=400 L=2 nf=40 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2620 0 0 1 {name=M2 W=400 L=2 nf=40 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2340 120 0 1 {name=M4 W=20 L=4 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2580 120 0 0 {name=M3 W=20 L=4 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_wire.sym} 2460 120 0 0 {name=l69 lab=load}
+C {devices/gnd.sym} 2320 190 0 0 {name=l70 lab=vssa global=false}
+C {devices/gnd.sym} 2600 190 0 0 {name=l71 lab=vssa global=false}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2000 -250 0 1 {name=MBP6 W=4 L=3 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1960 -160 0 0 {name=MBN6 W=5 L=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/vdd.sym} 1980 -300 0 0 {name=l72 lab=vdda global=false}
+C {devices/lab_pin.sym} 2050 -250 0 1 {name=l73 lab=vbp6}
+C {devices/lab_pin.sym} 1940 -160 0 0 {name=l74 lab=ibn}
+C {devices/gnd.sym} 1980 -110 0 0 {name=l75 lab=vssa global=false}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2160 -250 0 1 {name=MBP W=20 L=1 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2120 -160 0 0 {name=MBN W=5 L=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/vdd.sym} 2140 -300 0 0 {name=l76 lab=vdda global=false}
+C {devices/lab_pin.sym} 2210 -250 0 1 {name=l77 lab=vbp}
+C {devices/lab_pin.sym} 2100 -160 0 0 {name=l78 lab=ibn}
+C {devices/gnd.sym} 2140 -110 0 0 {name=l79 lab=vssa global=false}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2250 -235 0 0 {name=CBP model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
+C {devices/vdd.sym} 2250 -280 0 0 {name=l80 lab=vdda global=false}
+C {devices/lab_wire.sym} 3100 250 0 0 {name=l81 lab=drive}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3510 0 0 0 {name=M5 W=60 L=0.5 nf=6 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3510 -200 0 0 {name=M6 W=32 L=2 nf=4 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3490 -200 0 0 {name=l82 lab=vbp6}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2980 -280 0 0 {name=MRZ W=20 L=0.5 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

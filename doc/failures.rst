@@ -311,3 +311,62 @@ against 265 mV), so the loss comes after the CSA, most likely from the pole-zero
 carry the leakage into Rd at a drain voltage of their own and so track Mf only at one current.
 Not mended yet. Datasheet curves (Leakage tolerance) gives the range over which the peak holds
 within 2 %, 45 nA to 849 nA.
+
+Supply ripple through the shaper amplifiers
+-------------------------------------------
+
+An AC source on the bench's supply reached the output at -9.0 dB at 1 MHz in the 800 ns range
+and at -1.5 dB at 3 MHz in the 200 ns range (tt, code 3, extracted core, the sampling clock held
+at its DC levels). With the vdda pin of one block at a time fed from the ripple source and every
+other block on a quiet supply, the gain stage passed -8.8 dB at 3.7 MHz and the second
+Sallen-Key stage -8.2 dB at 7.5 MHz in the 200 ns range, and -6.9 dB and -6.2 dB at ff_hot
+(scratch split deck, not in the repository). The shaper amplifier had an NMOS pair, a PMOS mirror on vdda and a
+PMOS common-source output from vdda with its Miller capacitor to the output. Above the dominant
+pole the capacitor ties the output device's gate to its drain, so the output follows vdda and
+only the loop gain rejects it.
+
+The amplifier is now its mirror image: a PMOS pair on a PMOS tail, an NMOS mirror and an NMOS
+common-source output, so the Miller capacitor holds the output to vssa, and vdda enters only
+through the tail and the output's PMOS source. Three cuts were measured with the split deck, with
+the range and trim switches' wells moved to the quiet supply so that only the amplifier counts:
+
+- Tail and output source on one 5 uA diode with 1 pF to vdda: the gain stage still passed
+  -28.7 dB at 4.2 MHz and the second Sallen-Key stage -34.1 dB at 6.6 MHz (tt, 200 ns). The
+  diode's gate line lags vdda by -28 dB at 5 MHz, and the output source's gm carries the lag into
+  the output, which the loop must then cancel.
+- The output source on its own diode at 0.5 V of overdrive (a third of the gm): -36.1 dB and
+  -45.1 dB. The rest is mostly the tail: its current ripple moves the tail node, which reaches
+  the high-impedance CR node through the pair's gate capacitance (a pair of a quarter the width
+  gave 7 dB less in the 800 ns range).
+- 9.8 pF from the tail's gate line to vdda: the gain stage -41.8 dB at 3.7 MHz at tt and -38.2 dB
+  at 4.7 MHz at ff_hot, the Sallen-Key stages -47.4 dB or less at every corner.
+
+The third cut is kept. A tail cascode in the gain stage alone gained 15 dB at 100 kHz but only
+2 dB to 3 dB at the worst frequencies and needs headroom that the Sallen-Key inputs do not have
+at 400 fC, so it was dropped. With the switches' wells back on the block's pin, the range and
+trim switches (pfets whose drains sit in n-wells on vdda) set each block's figure in the 800 ns
+range: -42 dB through the gain stage's Rdx switch and -33.5 dB through the second Sallen-Key
+stage's range switches at tt with the amplifier itself on the quiet supply.
+
+The new amplifier also changes the loops. sk_loop reads 67.4 degrees worst, in the first
+Sallen-Key loop (ff_hot, 200 ns, code 0), and 72.6 degrees in the gain stage's loop, against
+59.6 degrees before. Their DC loop gain fell from about 60 dB to 49 dB to 53 dB in the gain stage
+and from 86 dB to 70 dB to 75 dB in the Sallen-Key stages (sk_loop, five corners, extracted
+core). The nulling switch is now an nfet on sel800, because the compensation node idles near
+0.8 V. With the switch on the wrong phase, sk_loop reads 48.5 degrees at ff_hot (200 ns, code 0),
+49.2 degrees at ss_cold and 53.4 degrees at tt (scratch run of the bench on the same netlist).
+
+Gain stage starved at 400 fC with a class-A source
+--------------------------------------------------
+
+With the mirrored amplifier, inl800 read 4.2 % at tt and 4.0 % at ff_hot (extracted core): the
+400 fC peak came out at 347 mV at tt, against 382 mV once the stage was mended. A positive pulse
+needs the gain stage to source current into its divider (6 kohm to vrefs_int) and into the first
+Sallen-Key stage's input, and the NMOS output device's current fell to 0.04 uA at ff_hot in the
+800 ns range (scratch 400 fC transient), where the old PMOS common-source output could source at
+will. The Sallen-Key stages kept at least 22 uA of their 60 uA. The gain stage's output source
+is now 90 uA (M6, 48/2). inl800 reads 0.11 % at tt and 0.41 % at ff_hot, and inl200 0.75 % at
+tt and 0.65 % at ss_hot (inl benches, extracted core), against 0.43 % worst for inl200 before.
+The stage's supply contribution moved from -38.2 dB to -37.6 dB at ff_hot (scratch split deck).
+The bias diodes add 10 uA a stage and the larger source 30 uA, and the supply power at tt is
+19.65 mW against 19.44 mW (power bench, extracted core).
