@@ -370,3 +370,13 @@ tt and 0.65 % at ss_hot (inl benches, extracted core), against 0.43 % worst for 
 The stage's supply contribution moved from -38.2 dB to -37.6 dB at ff_hot (scratch split deck).
 The bias diodes add 10 uA a stage and the larger source 30 uA, and the supply power at tt is
 19.65 mW against 19.44 mW (power bench, extracted core).
+
+Residual under mismatch at ss_hot
+---------------------------------
+
+Over 10 mismatch samples at ss_hot the residual 3 us after a 400 fC peak reads 0.45 % to 1.12 %,
+with sample 4 above the specification's 1 % (residual bench, extracted core, mirrored shaper
+amplifier). The same bench with the earlier amplifier put two of its first six samples above
+it, 1.20 % and 1.28 % (scratch run of the bench with the same seeds, whose draws fall on other
+devices), so the excess is not the amplifier's. The nominal residual there is 0.59 %. Not mended
+yet.
