@@ -15,10 +15,11 @@ CODE = 3
 # the leaves' instances sit in ledrion_loops, which the closed channel xdut holds as xloops
 PREFIX = "xdut.xloops"
 
+# the shaper amplifiers: PMOS pair on a PMOS tail, NMOS mirror; inputs and the tail's gate line
 AMPLIFIER = {
-    "cr_pz": ("vd", "inm"),
-    "sallen_key": ("plus", "fb"),
-    "ref_buf": ("in", "fb"),
+    "cr_pz": ("vd", "inm", "vbp"),
+    "sallen_key": ("plus", "fb", "vbp"),
+    "ref_buf": ("in", "fb", "pb"),
 }
 
 DEVICES = [
@@ -28,7 +29,8 @@ DEVICES = [
     Device("csa_core", "folding cascode M4", "nfet", "vbnc", ("o2", "f2")),
     Device("csa_core", "load cascode M5", "pfet", "vbpc", ("out", "p1")),
     Device("csa_core", "load cascode M6", "pfet", "vbpc", ("o2", "p2")),
-    Device("csa_load", "tail source", "pfet", "vbtf", ("tail", "vdda")),
+    Device("csa_load", "tail source", "pfet", "vbtf", ("tc", "vdda")),
+    Device("csa_load", "tail cascode", "pfet", "itail", ("tail", "tc")),
     Device("csa_load", "bleeding sink Mn1", "nfet", "vbnf", ("f1", "n1")),
     Device("csa_load", "bleeding sink Mn2", "nfet", "vbnf", ("f2", "n2")),
     Device("csa_load", "load mirror Mp1", "pfet", "o2", ("p1", "s1")),
@@ -41,13 +43,13 @@ DEVICES = [
     Device("out_buf", "load", "nfet", "xd", ("x1", "s4")),
     Device("out_buf", "tail", "pfet", "pbf", ("tail", "vdda")),
 ]
-for cell, (plus, minus) in AMPLIFIER.items():
+for cell, (plus, minus, bias) in AMPLIFIER.items():
     DEVICES += [
-        Device(cell, "amplifier pair, input side", "nfet", plus, ("drive", "tail")),
-        Device(cell, "amplifier pair, feedback side", "nfet", minus, ("load", "tail")),
-        Device(cell, "amplifier load diode", "pfet", "load", ("load", "vdda")),
-        Device(cell, "amplifier load", "pfet", "load", ("drive", "vdda")),
-        Device(cell, "amplifier tail", "nfet", "ibn", ("tail", "vssa")),
+        Device(cell, "amplifier pair, input side", "pfet", plus, ("drive", "tail")),
+        Device(cell, "amplifier pair, feedback side", "pfet", minus, ("load", "tail")),
+        Device(cell, "amplifier load diode", "nfet", "load", ("load", "vssa")),
+        Device(cell, "amplifier load", "nfet", "load", ("drive", "vssa")),
+        Device(cell, "amplifier tail", "pfet", bias, ("tail", "vdda")),
     ]
 
 
