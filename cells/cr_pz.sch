@@ -10,9 +10,11 @@ a lighter CSA load for a faster rise} 420 -5 0 0 0.2 0.2 {}
 T {200 ns range: 7.9 kohm with Rd} 262 262 0 0 0.2 0.2 {}
 T {range switch at the vref end, ron under 1 % of Rdx} -200 490 0 0 0.2 0.2 {}
 T {pfet half of the switch} 280 490 0 0 0.2 0.2 {}
-T {Rd 81 kohm: the chain peaks
+T {Rd 71 kohm: the chain peaks
 at 800 ns at code 3} 580 315 0 0 0.2 0.2 {}
 T {vd node, 150 um met2} 820 245 0 0 0.2 0.2 {}
+T {800 ns range: 1.2 pF to vssa at vd, a divider with Cd
+that sets the 800 ns gain, switched off at 200 ns} 580 425 0 0 0.2 0.2 {}
 T {Cd trim: with it the CR network's admittance is
 twice the CSA's effective feedback (Cf, its wiring
 and Ctot/A), 10 nA to 300 nA} 640 -45 0 0 0.2 0.2 {}
@@ -87,6 +89,10 @@ N 420 200 560 200 {lab=vd}
 N 560 200 600 200 {lab=vd}
 N 600 200 760 200 {lab=vd}
 N 760 200 1100 200 {lab=vd}
+N 660 200 660 230 {lab=vd}
+N 660 290 660 320 {lab=cg}
+N 660 350 720 350 {lab=vssa}
+N 660 380 660 410 {lab=vssa}
 N 2120 -30 2120 0 {lab=vdda}
 N 2120 -50 2120 -30 {lab=vdda}
 N 2120 200 2120 230 {lab=vssa}
@@ -187,8 +193,8 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 130 0 0 {name=Mz2 W=8 L=20 nf=1 mult=1 m
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/res_high_po.sym} 560 270 0 0 {name=Rd W=1 L=248.69 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 160 270 0 0 {name=Rdx W=1 L=26.4 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 560 270 0 0 {name=Rd W=1 L=218.0 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 160 270 0 0 {name=Rdx W=1 L=26.8 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 400 0 0 {name=Msn W=20 L=0.5 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -198,6 +204,14 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/capa.sym} 760 260 0 0 {name=Cw_vd value=30f m=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 660 260 0 0 {name=Cdg model=cap_mim_m3_1 W=24.3 L=24.3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 640 350 0 0 {name=Msg W=20 L=0.5 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 620 350 0 0 {name=l_cg1 lab=sel800}
+C {devices/lab_pin.sym} 720 350 0 1 {name=l_cg2 lab=vssa}
+C {devices/lab_pin.sym} 660 410 0 0 {name=l_cg3 lab=vssa}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1020 340 0 1 {name=Mb W=10 L=2 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -558,3 +558,16 @@ amplifier). The same bench with the earlier amplifier put two of its first six s
 it, 1.20 % and 1.28 % (scratch run of the bench with the same seeds, whose draws fall on other
 devices), so the excess is not the amplifier's. The nominal residual there is 0.59 %. Not mended
 yet.
+
+800 ns gain above the specification's range at ff_cold
+------------------------------------------------------
+
+With the pole-zero trim and the mirrored shaper amplifier together, the 100 fC pulse at ff_cold
+and code 3 read 1.31 mV/fC (pulse bench), above the 1.2 mV/fC of the function row. The trim
+lengthens the CR time constant, and the PMOS pair of the gain stage no longer puts the NMOS
+pair's gate capacitance on vd, which had made a divider with Cd. A switched capacitor from vd to
+vssa (Cdg, 0.7 pF, on in the 800 ns range only, its switch at the grounded plate) brought it to
+1.22 mV/fC, since it also lengthens the CR pole. Cdg is now 1.2 pF with Rd shortened to 71 kohm,
+so that the CR pole stays where it was and the divider alone sets the gain: 1.07 mV/fC at ff_cold
+and 0.86 mV/fC at ss_hot. In the 200 ns range Rdx keeps Rd with Rdx at 7.9 kohm and Cdg is off,
+so that range is unchanged.
