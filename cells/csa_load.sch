@@ -442,3 +442,15 @@ C {devices/lab_pin.sym} 1290 180 0 1 {name=lq23 lab=vdda}
 C {devices/lab_pin.sym} 1480 180 0 1 {name=lq24 lab=vdda}
 C {devices/lab_pin.sym} 1670 180 0 1 {name=lq25 lab=vdda}
 C {devices/lab_pin.sym} -170 250 0 1 {name=lq26 lab=vdda}
+N 2650 1610 2650 1900 {lab=f2}
+N 2500 1900 2680 1900 {lab=f2}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 1960 0 0 {name=Cx model=cap_mim_m3_1 W=19 L=19 MF=1 spiceprefix=X}
+N 2500 1900 2500 1930 {lab=f2}
+C {devices/lab_pin.sym} 2500 1990 0 0 {name=lx0 lab=vdda}
+C {sky130_fd_pr/res_high_po.sym} 2680 1960 0 0 {name=Rx W=1 L=410 model=res_high_po spiceprefix=X mult=1}
+N 2680 1900 2680 1930 {lab=f2}
+C {devices/lab_pin.sym} 2680 1990 0 1 {name=lx1 lab=vdda}
+C {devices/lab_pin.sym} 2660 1960 0 0 {name=lx2 lab=vdda}
+T {o2 follows vdda and M4 (gain 24) passes it through f2's
+admittance into the mirror: 1/24 of that admittance from vdda
+cancels it (0.75 pF, 130 kohm, 18 uA taken from the mirror)} 2250 2030 0 0 0.2 0.2 {}
