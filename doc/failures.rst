@@ -518,6 +518,9 @@ ff_hot 200 ns  2.76            3.45            15.27            19.16
 ff_hot 800 ns  10.80           13.41           15.20            18.93
 ====== ======= =============== =============== ================ ================
 
+At ss_cold the bench reads 7.40 dB (200 ns) and 16.33 dB (800 ns) after the change, psrr_csa
+17.2 dB and 17.1 dB, and the mirror's path alone -38.8 dB at the output and -34.3 dB at the CSA
+output (netlist copy, 200 ns); no figure before the change was taken there.
 The shaper OTA still sets the row; the CSA output is now held by the tail group's path above
 5 MHz. csa_pm at ss_cold reads 58.2 degrees against 58.8 before (csa_loop, 0 pF, 800 ns),
 enc_200ns at ff_hot 5787 e- (enc200), power at tt 19.73 mW (power). The saturation margins move up
