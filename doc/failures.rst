@@ -498,14 +498,14 @@ Mcp) in a copy of the psrr netlist (tt, 200 ns, extracted core) gave -18.5 dB at
 -18.6 dB at the CSA output. The mirror's gate o2 follows vdda (0.997) as it must, but o2 is the
 drain of the folding cascode M4, whose intrinsic gain is only 24 (L = 0.5 um, 0.27 mA a half). Its
 current then moves by the fold node f2's admittance over that gain, and the mirror copies the change
-into the CSA output, where M3's drain stays put: 7 uA/V below 1 MHz (f2's resistance) rising to
-43 uA/V at 10 MHz (f2's capacitance, some 10 pF by estimate). Neither the bias lines' filters (Ccp alone
--30 dB, the vbpc reference -72 dB), nor the capacitance on o2 (Cw_o2 moved to vdda: 0.4 dB) made
-it. Cx (0.74 pF) and Rx (130 kohm) from vdda to f2 are a copy of f2's admittance to ground scaled
-by 1/24, and push the opposite current into M4's source. Rx's 18 uA comes out of the mirror's two
-sides, since the sinks set the total, and the pair holds it as an offset of about 0.7 mV. In the netlist copy
-the path fell to -41.0 dB at the output and -33.3 dB at the CSA output at tt (-40.9 dB and
--33.1 dB at ff_hot with 120 kohm).
+into the CSA output, where M3's drain stays put: 7 uA/V below 1 MHz (f2's resistance) rising to 43
+uA/V at 10 MHz (f2's capacitance, some 10 pF by estimate). Neither the bias lines' filters (Ccp
+alone -30 dB, the vbpc reference -72 dB), nor the capacitance on o2 (Cw_o2 moved to vdda: 0.4 dB)
+made it. Cx (0.74 pF) and Rx (130 kohm) from vdda to f2 are a copy of f2's admittance to ground
+scaled by 1/24, and push the opposite current into M4's source. Rx's 18 uA comes out of the mirror's
+two sides, since the sinks set the total, and the pair holds it as an offset of about 0.7 mV. In the
+netlist copy the path fell to -41.0 dB at the output and -33.3 dB at the CSA output at tt (-40.9 dB
+and -33.1 dB at ff_hot with 120 kohm).
 
 On the channel (psrr bench, extracted core, schematic leaves), before and after:
 
@@ -518,14 +518,14 @@ ff_hot 200 ns  2.76            3.45            15.27            19.16
 ff_hot 800 ns  10.80           13.41           15.20            18.93
 ====== ======= =============== =============== ================ ================
 
-At ss_cold the bench reads 7.40 dB (200 ns) and 16.33 dB (800 ns) after the change, psrr_csa
-17.2 dB and 17.1 dB, and the mirror's path alone -38.8 dB at the output and -34.3 dB at the CSA
-output (netlist copy, 200 ns); no figure before the change was taken there.
-The shaper OTA still sets the row; the CSA output is now held by the tail group's path above
-5 MHz. csa_pm at ss_cold reads 58.2 degrees against 58.8 before (csa_loop, 0 pF, 800 ns),
-enc_200ns at ff_hot 5787 e- (enc200), power at tt 19.73 mW (power). The saturation margins move up
-by 1 mV to 10 mV on the sinks and the mirror (bleeding sink Mn1 67 to 69 mV at ff_hot); the
-least of the channel stays the tail group, 64.2 mV at ff_hot and 65.8 mV at ss_cold. These
-margins come from a working copy of the margins bench whose tail and reference-follower entries
-name the present devices: the committed bench still looks for the tail source between tail and
-vdda and for an nfet pair in the reference follower, and stops.
+At ss_cold the bench reads 7.40 dB (200 ns) and 16.33 dB (800 ns) after the change, psrr_csa 17.2 dB
+and 17.1 dB, and the mirror's path alone -38.8 dB at the output and -34.3 dB at the CSA output
+(netlist copy, 200 ns); no figure before the change was taken there. The shaper OTA still sets the
+row; the CSA output is now limited by the rest of the channel, the tail group's path near 30 MHz
+first. csa_pm at ss_cold reads 58.2 degrees against 58.8 before (csa_loop, 0 pF, 800 ns), enc_200ns
+at ff_hot 5787 e- (enc200), power at tt 19.73 mW (power). The saturation margins move up by 1 mV to
+10 mV on the sinks and the mirror (bleeding sink Mn1 67 to 69 mV at ff_hot); the least of the
+channel stays the tail group, 64.2 mV at ff_hot and 65.8 mV at ss_cold. These margins come from a
+working copy of the margins bench whose tail and reference-follower entries name the present
+devices: the committed bench still looks for the tail source between tail and vdda and for an nfet
+pair in the reference follower, and stops.
