@@ -178,38 +178,51 @@ now covers it. A case whose covering run is not built yet says so, and stands in
        at 200 kHz) exceeds Cd/2, so the CR zero runs fast and leaves a tail with the CSA's own
        time constant.
      - Costs margin
-     - ROW20FIX
+     - Measured with the pole-zero bench: 0.15 pF of the excess is Ctot/A, 0.12 pF appears in
+       the closed loop at 0 pF too, 0.04 pF is wiring. Cdt (0.875 pF of MIM) across Cd, and the
+       vgf replica 875 times Mf's W/L so that Mf idles in saturation from 10 nA. The shift is
+       0.5 % to 1.4 % at tt, ss_hot and ff_cold but 2.5 % at ss_cold and ff_hot, where the
+       MIM-only Cd and the CSA's gain in the band move against each other; the row stands
+       pending after three recorded attempts (see the failure notes).
      - leakshift at every corner (leakage_gain row, at most 2 % from 10 nA to 300 nA); pzmatch
        (outside CI) for the admittances
    * - 21
      - At ss_cold the CSA's o2-side folding cascode M4 sits 65 mV below Vdsat at idle, and no row
        sees it; the sinks keep 59 mV there and the load mirror 56 mV at ff_hot.
      - Costs margin
-     - ROW21FIX
+     - The load mirror's degeneration is 480 ohm instead of 730 ohm, which lifts o2; the CSA's
+       new cascoded tail and the shaper amplifiers were sized against the same bench.
      - margins at every corner (saturation row, at least 50 mV, both ranges, 100 nA and 300 nA)
    * - 22
      - The rate scan's 9.2 mV of baseline shift at "100 kHz" is a record at 116.2 kHz through a
        model whose DC transimpedance is 2.8 % high and whose 3 us tail is 0.93 % against 0.57 %.
      - Hides a misfit
-     - ROW22FIX
+     - The model fit matches the transistors' DC transimpedance (from a +10 nA step) and their
+       tail 3 us (800 ns) or 1 us (200 ns) after the peak; the rate scan prints each record's
+       realised rate and Campbell's shift beside its own.
      - model at every corner (H(0) and tails printed); make ratescan (doc/ratescan.rst)
    * - 23
      - The ENC slope was a line through the model's points, whose 0 pF point lies 17 % under the
        transistors'.
      - Misstates a figure
-     - ROW23FIX
+     - Five transistor points in each range (0, 68, 135, 203 and 270 pF), their least-squares
+       slope and the local slope at 270 pF, with the model's beside them.
      - make encslope (doc/encslope.rst)
    * - 24
      - The CSA's loop gain was named as the lever on Ctot/A from its 83 dB at 10 Hz, which would
        leave about 0.02 pF.
      - Misdirects the fix
-     - ROW24FIX
+     - Ctot/A measured: 0.15 pF at tt (the CSA's gain is about 2100 up to a pole near 320 kHz,
+       1740 at 200 kHz), so it is a lever; raising it needs a folding cascode that holds the fold
+       node, which the drawn core does not have.
      - pzmatch at tt and ff_hot (outside CI)
    * - 25
      - Setting Cd to twice the measured effective capacitance counts Mf's own capacitances
        twice, and a matching capacitor to ground moves the CR pole, not the zero.
      - Misdirects the fix
-     - ROW25FIX
+     - The CR network's transfer admittance into vd, with the copies at their own operating
+       point, is compared with twice the CSA's effective feedback admittance; the trim Cdt sits
+       across Cd and is not a whole unit of Cf.
      - pzmatch; enc200 and trim at every corner
    * - 26
      - A plain margins deck cannot name the devices of a drawn leaf, whose extraction renames
@@ -237,18 +250,26 @@ now covers it. A case whose covering run is not built yet says so, and stands in
      - The residual_mismatch row ran its ten samples at tt only, but ten samples at ss_hot read
        0.52 % to 1.24 %.
      - Misses residual
-     - ROW29FIX
+     - The pole-zero repair of row 20; the copied lock runs the row at tt and ss_hot.
      - residual_mismatch, ten samples at tt and at ss_hot
    * - 30
      - Supply ripple reaches the output at -9.0 dB at 1 MHz (800 ns) and -1.5 dB at 3 MHz
        (200 ns): the CSA's tail and every shaper amplifier carry it.
      - Blocks a multichannel chip
-     - ROW30FIX
+     - The CSA's tail cascoded in its own vdda well with its reference at the tail's drain
+       voltage and its gate lines held to vdda (under 2.5 mV/V up to about 5 MHz); the shaper
+       amplifiers mirrored (PMOS pair, NMOS mirror and output, Miller capacitors to vssa); the
+       output buffer's output source held to vdda; the reference follower flipped. Each block's
+       own path is now -29 dB to -62 dB, but the channel reads ROW30FIG, limited at the CSA
+       output by the load mirror and sinks; the row stands pending after three recorded attempts
+       on the tail (see the failure notes).
      - psrr at every corner (supply row, at least 30 dB from 10 kHz to 30 MHz, both ranges)
    * - 31
      - The supply row as first written could pass by construction (a clean source on a new
        supply pin) or fail for the tool's sake (a lone maximum met by a negative figure), and its
        named cause was a symptom.
      - Hides misses
-     - ROW31FIX
+     - The supply row is a positive rejection from an .ac run with the clock held, every supply
+       pin on the fixture's vdda; vssa, vref and vrefs are printed with the rejection that the
+       chip's reference DAC needs; the tail's movement is printed.
      - psrr; power

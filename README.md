@@ -19,25 +19,35 @@ multichannel chip. Its main figure is the equivalent noise charge (ENC) with a 2
 ```
 
 The detector's electrons are integrated on a 1 pF MIM capacitor. A PMOS MOS resistor (Mf) in its
-own n-well on the CSA output discharges it with a time constant of 0.5 us to 1 us, and two
-identical copies of Mf across Cd = 2 pF in the CR stage cancel that pole, all on one gate voltage
-set by an on-chip replica from the vgf pin. The three gates sit on a line of their own in each
-channel, fed from the vgf pin through 800 kohm and held by 50 pF, so that the charge a hit puts on
-them stays off the pin that a chip shares between its channels.
+own n-well on the CSA output discharges it, and two identical copies of Mf across Cd in the CR
+stage cancel that pole, all on one gate voltage set by an on-chip replica from the vgf pin. The
+replica is 875 times Mf's W/L, so Mf carries the detector's leakage in weak-inversion saturation
+from 10 nA up (its time constant is about 0.9 us at 100 nA), where its conductance and capacitance
+track the copies'. Cd is two units of Cf's size plus a 0.875 pF trim (Cdt): the pole-zero cancels
+when the CR network's admittance into vd is twice the CSA's effective feedback admittance, and the
+latter holds Cf, its drawn wiring and Ctot/A, the detector's capacitance over the CSA's gain in the
+shaping band, about 0.2 pF in all. The three gates sit on a line of their own in each channel, fed
+from the vgf pin through 800 kohm and held by 50 pF, so that the charge a hit puts on them stays
+off the pin that a chip shares between its channels.
 
-The CSA is a folded cascode with a PMOS input pair of 8 mm a side at 1.8 mA each. Degenerated
-bleeding sinks of 2.35 mA take the pair's current at the folding nodes, so the folded branches run
-at only 0.55 mA, and the output resistance and with it the open-loop gain stay high. Its load
-mirror is kept small (two 200 um devices a side behind 730 ohm of degeneration) so that the mirror pole stays
-well above the 0 pF crossover, which lets a 2 pF compensation capacitor hold the phase margin and
-keeps the CSA's rise at 270 pF to about 80 ns.
+The CSA is a folded cascode with a PMOS input pair of 8 mm a side at 1.8 mA each. Its tail source
+is cascoded in its own vdda well, with its reference at the tail's own drain voltage and both gate
+lines held to vdda, so that supply ripple hardly moves the tail node: a moving tail puts charge on
+the input through the pair's gate capacitance. Degenerated bleeding sinks of 2.35 mA take the
+pair's current at the folding nodes, so the folded branches run light, and the output resistance
+and with it the open-loop gain stay high. Its load mirror is kept small (two 200 um devices a side
+behind 480 ohm of degeneration) so that the mirror pole stays well above the 0 pF crossover, which
+lets a 2 pF compensation capacitor hold the phase margin.
 
 After the CR node a gain-of-2.5 stage drives the two Sallen-Key stages, and the output buffer has
 a gain of 2, so the noise of the later stages counts 0.4 of what it would at the CSA's own gain.
-Rd and the dividers of both gain stages return their current to vrefs_int, the output of a per-channel follower of the vrefs pin, so that
-neither the CSA's reference vref nor the shared vrefs pin carries signal current. Range (200 ns or
-800 ns) switches the resistor banks, and a 3-bit trim code scales every integrator capacitor by
-0.72 + 0.1 code.
+The shaper amplifiers (the gain stage, both Sallen-Key stages and the reference follower) have a
+PMOS pair, an NMOS mirror and an NMOS output stage, so that their Miller capacitors hold the
+outputs to vssa and not to vdda; the output buffer's output source is a plain current source held
+to vdda. Rd and the dividers of both gain stages return their current to vrefs_int, the output of
+a per-channel follower of the vrefs pin, so that neither the CSA's reference vref nor the shared
+vrefs pin carries signal current. Range (200 ns or 800 ns) switches the resistor banks, and a
+3-bit trim code scales every integrator capacitor by 0.72 + 0.1 code.
 
 ## Results
 
@@ -214,6 +224,12 @@ windows before any charge and quits with an error on a false state (doc/powerup.
 | baseline | idle output above vref, for the mismatch row |
 | powerup | supply, references and bias currents ramped from zero in 10 us; the baseline's distance from the DC point after 1.5 ms and its settling time, in both ranges |
 | xtalk | two channels on one vref, vrefs and vgf (one 1 uA sink), each with its own detector and load; 400 fC into one at 800 ns, code 3; the other's largest output excursion after subtracting a quiet run, of the hit peak; the DC current each channel returns into vref, vrefs and vgf |
-| model | fits the model at the corner to the transistor channel (AC of each block in place at 0 and 270 pF, output noise at 0 and 270 pF, code 3), then compares the compiled model's 100 fC peak with the transistors' at 800 ns (the row) and 200 ns, and both ENCs at 270 pF |
+| model | fits the model at the corner to the transistor channel (AC of each block in place at 0 and 270 pF, output noise at 0 and 270 pF, code 3, then the DC transimpedance from a +10 nA step and the tail after the peak), then compares the compiled model's 100 fC peak with the transistors' at 800 ns (the row) and 200 ns, both ENCs at 270 pF, and both DC transimpedances and tails |
+| leakshift | the 100 fC peak at 10 nA, 300 nA and 1 uA of detector leakage against its value at 100 nA in both ranges (code 3), the output's idle level at each leakage, and the residual 3 us after a 400 fC peak at 10 nA and 300 nA |
+| leakfit | the largest leakage at which a 400 fC pulse keeps its peak within 2 % of its value at 100 nA (800 ns, bisected) |
+| margins | \|Vds\| - \|Vdsat\| of every device meant to be saturated (the CSA's pair, tail, cascodes, sinks and load mirror, and each amplifier's pair, load and tail), found by its terminal nets in the simulated netlist, at idle in both ranges at 100 nA and 300 nA |
+| psrr | an .ac run with the sampling clock held: the rejection of vdda at the output from 10 kHz to 30 MHz in both ranges, its worst frequency and its charge in fC per mV, the rejection at the CSA output and the tail node's movement, and the gain from the vssa, vref and vrefs pins |
 | pulses | outside CI (benches/datasheet.toml): 100 fC at every trim code in both ranges, peak and peaking time |
+| overload | outside CI (benches/datasheet.toml): 2 pC and 10 pC in both ranges, recovery to within 1 mV of the idle output, and a check that the channel comes back to its idle state |
+| pzmatch | outside CI (`make pzmatch`): the CR network's admittance into vd against twice the CSA's effective feedback admittance, 50 kHz to 1 MHz, 0 to 1 uA of leakage, with the CSA's gain and Ctot/A |
 | leakage | outside CI (benches/datasheet.toml): detector leakage from 0 to 1 uA at 800 ns, the idle levels, the CSA's linear limit and the 400 fC peak |
