@@ -13,12 +13,13 @@ else
 end
 echo "start state: vref $&start_vref V, CSA output $&start_csa_mv mV and out $&start_out_mv mV above vref"
 
-* out idles near 8 mV above vref in the 200 ns range and near 60 mV in the 800 ns range
+* out idles near 10 mV above vref in the 200 ns range and 10 mV to 90 mV in the 800 ns range; the
+* false states met so far put it hundreds of mV under vref
 let start_out_low = 1
 let start_out_high = -1
 if start_range gt 0.5
-  let start_out_low = 10
-  let start_out_high = 120
+  let start_out_low = -40
+  let start_out_high = 150
 end
 if start_range lt 0.5
   let start_out_low = -40
