@@ -16,68 +16,69 @@ last. The figures, each from the model (trim code 3, bench leakage):
 - baseline shift: the output's average from the first event to the last, less the idle level;
 - Campbell's shift r Q H(0): the realised rate times the train's mean charge times the
   transistors' DC transimpedance, which the model fit takes from a 10 nA step at the input
-  (767.9 kohm at 800 ns and 101.8 kohm at 200 ns, tt);
+  (699.6 kohm at 800 ns and 80.9 kohm at 200 ns, tt);
 - start level: the mean output where an event starts, less the idle level;
 - peak loss: one less the ratio of an event's peak above its start level (within one and a half
   peaking times of its start) to the isolated pulse of the same charge, for the 5 % of events
   that lose most;
 - piled: the share of events with a neighbour within one and a half peaking times.
 
-The isolated 100 fC pulse peaks at 83.6 mV in the 800 ns range and 51.6 mV in the 200 ns range.
+The isolated 100 fC pulse peaks at 95.8 mV after 797 ns in the 800 ns range and at 58.3 mV after 201 ns in the 200 ns range.
 The model's DC transimpedance, from the same step, is the transistors' within 0.01 %. Figures
 from the run of 2026-12-21 at tt (make ratescan, CSA core from its extracted layout):
 
-======  ========  =======  =========  ========  ========  ========  ========  ==========  ======
-Range   Train     Nominal  Realised   Mean      Baseline  Campbell  Start     Peak loss,  Piled
-                  rate     rate       charge    shift     r Q H(0)  level     5 % worst
-======  ========  =======  =========  ========  ========  ========  ========  ==========  ======
-800 ns  100 fC      1 kHz    1.1 kHz  100.0 fC  0.085 mV  0.085 mV  0.410 mV     0.000 %   1.0 %
-800 ns  4-400 fC    1 kHz    1.0 kHz   93.6 fC  0.073 mV  0.073 mV  0.101 mV     0.000 %   0.0 %
-800 ns  100 fC      2 kHz    2.0 kHz  100.0 fC  0.151 mV  0.151 mV  0.120 mV     0.000 %   0.0 %
-800 ns  4-400 fC    2 kHz    1.9 kHz   85.6 fC  0.128 mV  0.128 mV  0.001 mV     0.000 %   0.0 %
-800 ns  100 fC      5 kHz    4.4 kHz  100.0 fC  0.336 mV  0.336 mV  0.016 mV     0.000 %   0.0 %
-800 ns  4-400 fC    5 kHz    5.3 kHz   78.0 fC  0.314 mV  0.315 mV  0.157 mV     0.002 %   1.0 %
-800 ns  100 fC     10 kHz   11.4 kHz  100.0 fC  0.879 mV  0.879 mV  2.108 mV     0.053 %   6.0 %
-800 ns  4-400 fC   10 kHz    9.0 kHz   85.0 fC  0.591 mV  0.588 mV  0.675 mV     0.014 %   2.0 %
-800 ns  100 fC     20 kHz   21.2 kHz  100.0 fC  1.625 mV  1.625 mV  2.062 mV     2.610 %   5.0 %
-800 ns  4-400 fC   20 kHz   18.7 kHz   81.2 fC  1.171 mV  1.166 mV  0.723 mV     1.243 %   6.0 %
-800 ns  100 fC     50 kHz   46.5 kHz  100.0 fC  3.568 mV  3.568 mV  2.323 mV     7.316 %   8.0 %
-800 ns  4-400 fC   50 kHz   46.4 kHz   88.2 fC  3.137 mV  3.142 mV  4.145 mV     2.488 %  11.0 %
-800 ns  100 fC    100 kHz  116.2 kHz  100.0 fC  8.925 mV  8.924 mV  8.412 mV    61.532 %  20.0 %
-800 ns  4-400 fC  100 kHz   95.5 kHz   85.4 fC  6.288 mV  6.259 mV  6.086 mV    63.505 %  16.5 %
-200 ns  100 fC      1 kHz    1.0 kHz  100.0 fC  0.010 mV  0.010 mV  0.000 mV     0.000 %   0.0 %
-200 ns  4-400 fC    1 kHz    1.0 kHz   82.9 fC  0.009 mV  0.009 mV  0.000 mV     0.001 %   0.0 %
-200 ns  100 fC      2 kHz    2.0 kHz  100.0 fC  0.020 mV  0.020 mV  0.002 mV     0.000 %   0.0 %
-200 ns  4-400 fC    2 kHz    1.9 kHz   99.0 fC  0.019 mV  0.019 mV  0.024 mV     0.001 %   0.0 %
-200 ns  100 fC      5 kHz    5.0 kHz  100.0 fC  0.051 mV  0.051 mV  0.085 mV     0.000 %   1.0 %
-200 ns  4-400 fC    5 kHz    5.9 kHz   75.7 fC  0.045 mV  0.045 mV  0.000 mV     0.001 %   0.0 %
-200 ns  100 fC     10 kHz   10.4 kHz  100.0 fC  0.106 mV  0.106 mV  0.012 mV     0.000 %   0.0 %
-200 ns  4-400 fC   10 kHz   11.3 kHz   86.0 fC  0.099 mV  0.099 mV  0.014 mV     0.001 %   1.0 %
-200 ns  100 fC     20 kHz   19.0 kHz  100.0 fC  0.194 mV  0.194 mV  0.008 mV     0.000 %   0.0 %
-200 ns  4-400 fC   20 kHz   20.9 kHz   83.4 fC  0.176 mV  0.178 mV  0.003 mV     0.001 %   0.0 %
-200 ns  100 fC     50 kHz   54.0 kHz  100.0 fC  0.550 mV  0.550 mV  0.122 mV     0.273 %   2.0 %
-200 ns  4-400 fC   50 kHz   58.1 kHz   92.1 fC  0.547 mV  0.545 mV  0.183 mV     0.346 %   4.0 %
-200 ns  100 fC    100 kHz   99.9 kHz  100.0 fC  1.017 mV  1.017 mV  1.353 mV     0.701 %   9.5 %
-200 ns  4-400 fC  100 kHz   83.5 kHz   83.6 fC  0.707 mV  0.711 mV  0.392 mV     1.310 %   3.0 %
-======  ========  =======  =========  ========  ========  ========  ========  ==========  ======
+======  ========  =======  =========  ========  ========  ========  =========  ==========  ======
+Range   Train     Nominal  Realised   Mean      Baseline  Campbell  Start      Peak loss,  Piled
+                  rate     rate       charge    shift     r Q H(0)  level      5 % worst
+======  ========  =======  =========  ========  ========  ========  =========  ==========  ======
+800 ns  100 fC      1 kHz    1.1 kHz  100.0 fC  0.077 mV  0.078 mV   0.473 mV     0.001 %   1.0 %
+800 ns  4-400 fC    1 kHz    1.0 kHz   93.6 fC  0.066 mV  0.067 mV   0.065 mV     0.003 %   0.0 %
+800 ns  100 fC      2 kHz    2.0 kHz  100.0 fC  0.137 mV  0.137 mV   0.014 mV     0.001 %   0.0 %
+800 ns  4-400 fC    2 kHz    1.9 kHz   85.6 fC  0.117 mV  0.116 mV  -0.001 mV     0.003 %   0.0 %
+800 ns  100 fC      5 kHz    4.4 kHz  100.0 fC  0.306 mV  0.306 mV  -0.015 mV     0.001 %   0.0 %
+800 ns  4-400 fC    5 kHz    5.3 kHz   78.0 fC  0.287 mV  0.287 mV   0.111 mV     0.003 %   1.0 %
+800 ns  100 fC     10 kHz   11.4 kHz  100.0 fC  0.801 mV  0.801 mV   2.210 mV     0.003 %   6.0 %
+800 ns  4-400 fC   10 kHz    9.0 kHz   85.0 fC  0.538 mV  0.536 mV   0.751 mV     0.003 %   2.0 %
+800 ns  100 fC     20 kHz   21.2 kHz  100.0 fC  1.480 mV  1.480 mV   1.873 mV     0.003 %   5.0 %
+800 ns  4-400 fC   20 kHz   18.7 kHz   81.2 fC  1.067 mV  1.062 mV   0.458 mV     0.004 %   5.0 %
+800 ns  100 fC     50 kHz   46.5 kHz  100.0 fC  3.251 mV  3.251 mV   1.742 mV     1.822 %   8.0 %
+800 ns  4-400 fC   50 kHz   46.4 kHz   88.2 fC  2.858 mV  2.863 mV   4.231 mV     0.003 %  10.0 %
+800 ns  100 fC    100 kHz  116.2 kHz  100.0 fC  8.131 mV  8.130 mV   7.699 mV    73.749 %  19.0 %
+800 ns  4-400 fC  100 kHz   95.5 kHz   85.4 fC  5.729 mV  5.702 mV   5.168 mV    29.720 %  16.5 %
+200 ns  100 fC      1 kHz    1.0 kHz  100.0 fC  0.008 mV  0.008 mV   0.000 mV     0.000 %   0.0 %
+200 ns  4-400 fC    1 kHz    1.0 kHz   82.9 fC  0.007 mV  0.007 mV   0.000 mV     0.000 %   0.0 %
+200 ns  100 fC      2 kHz    2.0 kHz  100.0 fC  0.016 mV  0.016 mV  -0.002 mV     0.000 %   0.0 %
+200 ns  4-400 fC    2 kHz    1.9 kHz   99.0 fC  0.015 mV  0.015 mV  -0.018 mV     0.000 %   0.0 %
+200 ns  100 fC      5 kHz    5.0 kHz  100.0 fC  0.041 mV  0.041 mV   0.042 mV     0.000 %   1.0 %
+200 ns  4-400 fC    5 kHz    5.9 kHz   75.7 fC  0.036 mV  0.036 mV   0.000 mV     0.000 %   0.0 %
+200 ns  100 fC     10 kHz   10.4 kHz  100.0 fC  0.084 mV  0.084 mV  -0.013 mV     0.000 %   0.0 %
+200 ns  4-400 fC   10 kHz   11.3 kHz   86.0 fC  0.079 mV  0.079 mV   0.004 mV     0.000 %   1.0 %
+200 ns  100 fC     20 kHz   19.0 kHz  100.0 fC  0.154 mV  0.154 mV  -0.010 mV     0.000 %   0.0 %
+200 ns  4-400 fC   20 kHz   20.9 kHz   83.4 fC  0.139 mV  0.141 mV  -0.004 mV     0.000 %   0.0 %
+200 ns  100 fC     50 kHz   54.0 kHz  100.0 fC  0.437 mV  0.437 mV  -0.032 mV     0.000 %   2.0 %
+200 ns  4-400 fC   50 kHz   58.1 kHz   92.1 fC  0.435 mV  0.433 mV   0.044 mV     0.000 %   4.0 %
+200 ns  100 fC    100 kHz   99.9 kHz  100.0 fC  0.808 mV  0.808 mV   1.194 mV     0.000 %   9.5 %
+200 ns  4-400 fC  100 kHz   83.5 kHz   83.6 fC  0.562 mV  0.565 mV   0.251 mV     0.002 %   3.0 %
+======  ========  =======  =========  ========  ========  ========  =========  ==========  ======
 
 The channel is DC-coupled from the CSA to the output and its pole-zero cancellation leaves a
 unipolar pulse, so the baseline shift is the realised rate times the mean charge times the DC
 transimpedance. The model's shifts follow Campbell's figure within 0.4 % for the 100 fC trains and
 within 1.2 % for the spread charges, where the mean over all 200 events is not exactly the mean of
-the 199 pulses that fall inside the average. With 100 fC events the baseline shifts 8.92 mV at the
-realised 116.2 kHz and 800 ns, which is 7.68 mV at an even 100 kHz, and 1.02 mV at 99.9 kHz and 200
-ns. The typical event keeps its peak within 0.01 % up to 100 kHz. What the rate costs is pile-up.
-At 116 kHz and 800 ns a fifth of the events have a neighbour within 1.2 us, and the worst 5 % of
-events lose 62 % of their peak measured from where they start. At 200 ns the piled share is 3 % to
-10 % near 100 kHz and the worst 5 % lose 0.7 % (100 fC) to 1.3 % (spread charges). For rates above
+the 199 pulses that fall inside the average. With 100 fC events the baseline shifts 8.13 mV at the
+realised 116.2 kHz and 800 ns, which is 7.00 mV at an even 100 kHz, and 0.81 mV at 99.9 kHz and
+200 ns. The typical event keeps its peak within 0.01 % up to 100 kHz. What the rate costs is
+pile-up. At 116 kHz and 800 ns a fifth of the events have a neighbour within 1.2 us, and the worst
+5 % of events lose 74 % of their peak measured from where they start. At 200 ns the piled share is
+3 % to 10 % near 100 kHz and even the worst 5 % keep their peak within 0.01 %. For rates above
 about 10 kHz the 200 ns range is the one to use.
 
 The rate scan runs on the model only, because a 0.2 s record of the transistor channel would take
 days. The model is linear, so it does not show any change of the feedback resistor's operating
 point with the mean current (100 fC at 116 kHz adds 11.6 nA to the 100 nA of leakage that Mf
-carries). The transistors' DC transimpedance from the 10 nA step agrees with their small-signal
-transimpedance at 10 Hz within 0.1 % (767.9 kohm against 768.5 kohm at 800 ns), so the step
-stands for the mean currents of this scan. The transistor channel's own shift was not simulated.
+carries). On the channel before the pole-zero and supply repairs, the transistors' DC
+transimpedance from the 10 nA step agreed with their small-signal transimpedance at 10 Hz within
+0.1 % (767.9 kohm against 768.5 kohm at 800 ns); that comparison was not repeated on the present
+channel. The transistor channel's own shift was not simulated.
 
 .. image:: ratescan.png
