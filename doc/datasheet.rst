@@ -51,9 +51,9 @@ Block diagram
 Pins
 ----
 
-Levels at the five corners from the sign-off run of 2026-12-21 (``signoff run
-signoff/ledrion.toml``, transistors: pulse bench at 800 ns and code 3 for in, out and vgf) unless
-stated; "chip" is what the multichannel chip must provide.
+Levels at the five corners from the pulse bench on the channel of the sign-off run of 2026-12-21
+(``signoff sim signoff/ledrion.toml pulse`` at each corner, transistors, 800 ns and code 3, for in,
+out and vgf) unless stated; "chip" is what the multichannel chip must provide.
 
 .. list-table::
    :header-rows: 1
@@ -66,19 +66,22 @@ stated; "chip" is what the multichannel chip must provide.
      - Function and what the chip provides
    * - vdda, vssa
      - 3.0 V
-     - 3.3 V, 5.89 mA
+     - 3.3 V, 6.04 mA
      - 3.6 V
-     - Supply. 19.43 mW at tt with the bench's bias currents (power bench).
+     - Supply. 19.93 mW at tt with the bench's bias currents (power bench). Ripple on vdda reaches
+       the output at -21.5 dB at tt and -18.0 dB at worst; ripple on vssa against the detector's
+       and references' ground is gained by about 14 dB (see Supply and references).
    * - in
-     - 1.2991 V (ss_cold)
-     - 1.2995 V
-     - 1.2997 V (ff_hot)
-     - CSA input, to the APD cathode; electrons arrive here. It idles at vref (pulse bench). The
-       detector's leakage flows out through Mf (0 to 1 uA, see Leakage).
+     - 1.2988 V (ff_cold)
+     - 1.2989 V
+     - 1.2990 V (ss_cold)
+     - CSA input, to the APD cathode; electrons arrive here. It idles 0.5 mV to 0.7 mV under vref,
+       the offset of the load mirror's cancellation branch (pulse bench). The detector's leakage
+       flows out through Mf (0 to 1 uA, see Leakage).
    * - out
-     - idle: vref + 64.7 mV (ff_cold)
-     - idle: vref + 76.9 mV
-     - idle: vref + 89.1 mV (ss_hot); at 800 ns a 400 fC pulse rises 0.30 V (ss_hot) to 0.38 V (ff_cold) above it (gain times charge)
+     - idle: vref + 33.9 mV (ff_hot)
+     - idle: vref + 49.3 mV
+     - idle: vref + 55.5 mV (ss_cold); at 800 ns and code 3 a 400 fC pulse rises 0.34 V (ss_hot) to 0.43 V (ff_cold) above it (gain times charge)
      - Shaped positive pulse. Drives 5 pF and a sampling switch (a g5v0d10v5 transmission gate
        into 1 pF in the benches).
    * - range
@@ -98,20 +101,25 @@ stated; "chip" is what the multichannel chip must provide.
      - 1.3 V
      - CSA reference and the vgf replica's source, from the chip's reference DAC with a 100 nF
        bypass (1 kohm source in the benches). Each channel draws the replica's 0.5 uA from it
-       (xtalk bench, every corner).
+       (xtalk bench, every corner). Its ripple in the shaping band reaches the output as the CSA
+       input's own: +52 dB at 800 ns and +47 dB at 200 ns at tt, about 0.4 fC per uV, so the DAC
+       with its bypass must hold it well under 0.1 uV there (psrr bench).
    * - vrefs
      - 1.3 V
      - 1.3 V
      - 1.3 V
      - Shaper reference, a second DAC output with its own 100 nF bypass. It drives only the gate of
        each channel's reference follower, which takes the shaper's DC return currents from the
-       supply: each channel's vrefs pin carries 0.6 pA to 3.9 pA over the corners (xtalk bench).
+       supply: each channel's vrefs pin carries no measurable current (xtalk bench). Its ripple
+       reaches the output at +9 dB at tt (psrr bench).
    * - vgf
-     - 0.165 V (ss_cold)
-     - 0.289 V
-     - 0.406 V (ff_hot)
+     - 0.317 V (ss_cold)
+     - 0.464 V
+     - 0.603 V (ff_hot)
      - Mf gate bias: the chip sinks 0.5 uA from the pin for each channel, and the on-chip replica
-       sets the voltage. The gates settle to it with a 40 us time constant.
+       (875 times Mf's W/L) sets the voltage, so that Mf carries the leakage in weak-inversion
+       saturation (255 mV to 324 mV across it at 100 nA). The gates settle to it with a 40 us
+       time constant.
    * - ibias
      - 1.057 V (ff_hot)
      - 1.105 V
@@ -148,7 +156,9 @@ Results
 -------
 
 All figures in this section come from one run of ``signoff run signoff/ledrion.toml`` on
-2026-12-21, which ended in SIGNOFF PASS. Every figure is from the transistors: the CSA core from
+2026-12-21. It ended in SIGNOFF FAIL for two reasons that were mended after it without moving a
+figure: the supply row was not yet in the pending list, and the planted missing-copy fault's runs
+at ff stopped on the start-state check, whose output window was then widened. Every figure is from the transistors: the CSA core from
 Magic's extraction of its drawn layout (capacitance only, parallel fingers merged, and the drawn
 pair's gate resistance in the ENC benches), the other leaves from their schematics with estimated
 wire loads; signoff labels each row "on the schematic" because of those leaves. The model rows
@@ -169,95 +179,95 @@ rows beside the specification's.
      - Status
    * - Conversion gain, 100 fC, 800 ns (mV/fC)
      - 0.3 to 1.2
-     - 0.848
-     - 0.784
-     - 0.756
-     - 0.939
-     - 0.891
+     - 0.963
+     - 0.874
+     - 0.857
+     - 1.074
+     - 1.031
      - met
    * - ENC at 270 pF, 800 ns, trimmed (e-)
      - at most 3500
-     - 2577
-     - 2310
-     - 2816
-     - 2354
-     - 2903
+     - 2571
+     - 2256
+     - 2782
+     - 2358
+     - 2921
      - met
    * - ENC at 270 pF, 200 ns, trimmed (e-)
      - at most 6000
-     - 5101
-     - 4429
-     - 5562
-     - 4619
-     - 5878
+     - 5015
+     - 4308
+     - 5427
+     - 4572
+     - 5812
      - met
    * - Peaking time, 800 ns, trimmed at 27 C (ns)
      - 720 to 880
-     - 815
-     - 756
-     - 819
-     - 781
-     - 843
+     - 800
+     - 742
+     - 800
+     - 764
+     - 826
      - met
    * - Peaking time, 200 ns, trimmed at 27 C (ns)
      - 180 to 220
-     - 199.6
-     - 189.7
-     - 214.0
-     - 187.1
-     - 211.7
+     - 200.0
+     - 187.7
+     - 212.9
+     - 186.7
+     - 211.4
      - met
    * - Peak nonlinearity, 4 fC to 400 fC, 800 ns (% of full scale)
      - at most 2
+     - 0.14
+     - 0.44
      - 0.22
-     - 0.28
-     - 0.23
-     - 0.32
-     - 0.60
+     - 0.14
+     - 0.42
      - met
    * - Peak nonlinearity, 4 fC to 400 fC, 200 ns (% of full scale)
      - at most 2
-     - 0.38
-     - 0.40
-     - 0.43
-     - 0.35
-     - 0.26
+     - 0.49
+     - 0.33
+     - 0.29
+     - 0.78
+     - 0.65
      - met
    * - Residual 3 us after a 400 fC peak, 800 ns (% of the peak)
      - at most 1
-     - 0.29
-     - 0.25
-     - 0.66
-     - 0.11
+     - 0.31
      - 0.37
+     - 0.53
+     - 0.13
+     - 0.20
      - met
    * - CSA phase margin, worst of 0 and 270 pF and both ranges (deg)
      - at least 55
-     - 62.0
-     - 61.5
-     - 61.5
-     - 63.1
-     - 65.3
+     - 62.9
+     - 58.1
+     - 60.7
+     - 65.0
+     - 67.7
      - met
-   * - Follower and Sallen-Key phase margin, worst of both ranges and codes 0 and 7 (deg)
+   * - Gain-stage and Sallen-Key phase margin, worst of both ranges and codes 0 and 7 (deg)
      - at least 55
-     - 68.3
-     - 59.6
-     - 73.3
-     - 62.6
-     - 60.2
+     - 82.6
+     - 88.6
+     - 86.8
+     - 78.4
+     - 67.4
      - met
    * - Output buffer phase margin (deg)
      - at least 55
-     - 63.9
-     - 65.3
-     - 64.8
-     - 63.2
-     - 62.8
+     - 60.3
+     - 62.1
+     - 61.0
+     - 60.0
+     - 59.1
      - met
    * - Supply power, tt (mW)
      - at most 20
-     - 19.43
+     - 19.93
      -
      -
      -
@@ -265,63 +275,88 @@ rows beside the specification's.
      - met
    * - Model peak against the transistors, 100 fC, 800 ns (%)
      - at most 3
-     - 1.67
-     - 1.01
-     - 1.63
-     - 2.13
-     - 2.47
+     - 0.56
+     - 0.01
+     - 0.51
+     - 0.61
+     - 1.16
      - met
    * - ENC at 270 pF, 800 ns, stretch (e-)
      - at most 2500
-     - 2577
-     - 2310
-     - 2816
-     - 2354
-     - 2903
+     - 2571
+     - 2256
+     - 2782
+     - 2358
+     - 2921
      - missed at tt, ss_hot and ff_hot
    * - Power-up: settled baseline against the DC point, worst range (mV, own)
      - at most 1
-     - 0.0002
+     - 0.0004
      - 0.0019
      - 0.0097
-     - 0.0015
-     - 0.040
+     - 0.0014
+     - 0.0398
      - met
    * - Power-up: time to within 1 mV, worst range (us, own)
      - at most 1000
-     - 793
-     - 798
-     - 804
-     - 777
-     - 779
+     - 787
+     - 797
+     - 801
+     - 770
+     - 770
      - met
    * - Cross-talk into a neighbour on shared references (% of the 400 fC peak, own)
      - at most 0.1
+     - 0.0035
+     - 0.0035
      - 0.0037
      - 0.0055
-     - 0.0038
-     - 0.0054
-     - 0.0075
+     - 0.0034
      - met
    * - Reference follower phase margin (deg, own)
      - at least 55
-     - 87.1
-     - 94.5
-     - 92.8
-     - 81.3
-     - 78.6
+     - 86.0
+     - 95.0
+     - 90.1
+     - 82.2
+     - 78.4
      - met
+   * - Peak shift against leakage, 10 nA to 300 nA against 100 nA, 100 fC, 800 ns, code 3 (%, own)
+     - at most 2
+     - 0.98
+     - 2.78
+     - 1.52
+     - 0.45
+     - 2.75
+     - missed at ss_cold and ff_hot (pending)
+   * - Least saturation margin, both ranges, 100 nA and 300 nA (mV, own)
+     - at least 50
+     - 101.3
+     - 65.8
+     - 90.8
+     - 88.1
+     - 64.2
+     - met
+   * - Supply rejection, 10 kHz to 30 MHz, worst range (dB, own)
+     - at least 30
+     - 21.5
+     - 22.0
+     - 20.2
+     - 18.0
+     - 19.3
+     - missed (pending)
 
-Under mismatch, at tt with the kit's statistical models and fixed seeds:
+Under mismatch, with the kit's statistical models and fixed seeds:
 
-- residual 3 us after a 400 fC peak, 10 samples: 0.24 % to 0.42 % (sample 4), at most 1 %, met;
-- untrimmed output baseline at 800 ns, 30 samples: mean 77.1 mV above vref, sigma 3.87 mV, at
-  most 10 mV (stretch row), met.
+- residual 3 us after a 400 fC peak, 10 samples at tt: 0.27 % to 0.33 %, and 10 samples at ss_hot:
+  0.46 % to 0.58 % (sample 9), at most 1 %, met;
+- untrimmed output baseline at 800 ns, 30 samples at tt: sigma 4.83 mV, at most 10 mV (stretch
+  row), met.
 
 The peaking-time rows trim the code for each process at 27 C and measure at the corner; the ENC
 rows find their code the same way, then divide the integrated output noise from 1 kHz to 1 GHz
-by the peak per electron of a 10 fC pulse. The enc_800ns stretch row stays open in the pending
-list with its best figure.
+by the peak per electron of a 10 fC pulse. The enc_800ns stretch row, the leakage row and the
+supply row stay open in the pending list with their best figures.
 
 Model agreement
 ~~~~~~~~~~~~~~~
@@ -409,39 +444,41 @@ Each plot comes from the transistors at tt (leaves' schematics, CSA core from it
 layout) unless it says the model; doc/curves.rst gives the command behind each.
 
 Pulse shapes over the trim code, both ranges (100 fC, output less a quiet run). The peaking time
-spans 651 ns to 1023 ns at 800 ns and 170 ns to 239 ns at 200 ns over codes 0 to 7; code 3 gives
-84.8 mV at 815 ns and 51.8 mV at 201 ns.
+spans 637 ns to 1001 ns at 800 ns and 168 ns to 238 ns at 200 ns over codes 0 to 7; code 3 gives
+96.3 mV at 799 ns and 59.2 mV at 200 ns.
 
 .. image:: pulses.png
    :width: 100 %
 
-ENC against detector capacitance, model from 0 pF to 300 pF and transistors at 0, 135 and 270 pF
-(trim code 3, 100 fC peak; doc/encslope.rst). Straight lines over 0 pF to 300 pF: 1155 e- +
-4.92 e-/pF at 800 ns and 1381 e- + 13.62 e-/pF at 200 ns; between 135 pF and 270 pF the
-transistors give 5.5 e-/pF and 13.9 e-/pF.
+ENC against detector capacitance, model from 0 pF to 300 pF and transistors at 0, 68, 135, 203
+and 270 pF (trim code 3, 100 fC peak; doc/encslope.rst). The transistors' least-squares line from
+0 pF to 270 pF is 1145 e- + 5.00 e-/pF at 800 ns and 1377 e- + 13.11 e-/pF at 200 ns, and the
+curve rises at 6.8 e-/pF and 13.9 e-/pF at 270 pF; the model's line through the same points is
+1073 e- + 5.19 e-/pF and 1228 e- + 13.86 e-/pF.
 
 .. image:: encslope.png
 
 Linearity residuals from 4 fC to 400 fC, of full scale (inl800 and inl200 benches, code 3): at
-most 0.22 % at 800 ns and 0.38 % at 200 ns at tt.
+most 0.14 % at 800 ns and 0.49 % at 200 ns at tt.
 
 .. image:: inl.png
 
-Rate scan on the model: baseline shift and the peak loss of the 5 % of events that lose most,
-1 kHz to 100 kHz, 200 events a rate (doc/ratescan.rst). At 100 kHz and 800 ns the baseline shifts
-9.2 mV with 100 fC events and a fifth of the events pile up; the typical event keeps its peak
-within 0.01 % at every rate.
+Rate scan on the model: baseline shift against Campbell's r Q H(0) and the peak loss of the 5 %
+of events that lose most, at the records' realised rates from 1 kHz to 116 kHz, 200 events a rate
+(doc/ratescan.rst). At 116.2 kHz and 800 ns the baseline shifts 8.13 mV with 100 fC events (7.00 mV
+at an even 100 kHz) and a fifth of the events pile up; the typical event keeps its peak within
+0.01 % at every rate.
 
 .. image:: ratescan.png
 
 Power-up from zero in both ranges (powerup bench): the baseline comes within 1 mV of the DC point
-after 793 us (800 ns) and 594 us (200 ns) at tt, and 804 us at worst (ss_hot).
+after 787 us (800 ns) and 570 us (200 ns) at tt, and 801 us at worst (ss_hot, sign-off run).
 
 .. image:: powerup.png
 
 Cross-talk into a second channel on the same vref, vrefs and vgf, 400 fC into the first at 800 ns
-(xtalk bench): 12.7 uV or 0.0037 % of the 344.5 mV peak at tt, a spike on a sampling-clock edge;
-the neighbour's smooth response is about 8 uV.
+(xtalk bench): 13.5 uV or 0.0035 % of the 382.2 mV peak at tt, the largest excursion of the
+neighbour 1.7 us after the charge.
 
 .. image:: crosstalk.png
 
@@ -483,6 +520,54 @@ tolerance), transistors:
 .. image:: leakage.png
 
 
+Supply and references
+---------------------
+
+From the psrr bench of the sign-off run (an .ac run of the closed channel at code 3 with the
+sampling clock held at its DC levels, every supply pin of the channel on the bench's vdda),
+transistors:
+
+========  =========================  ==========================
+Corner    Worst range                Other range
+========  =========================  ==========================
+tt        21.5 dB (800 ns, 0.8 MHz)  21.9 dB (200 ns, 4.5 MHz)
+ss_cold   22.0 dB                    22.5 dB
+ss_hot    20.2 dB                    25.0 dB
+ff_cold   18.0 dB (800 ns)           19.2 dB (200 ns)
+ff_hot    19.3 dB                    19.7 dB
+========  =========================  ==========================
+
+At tt 1 mV of ripple at the worst frequency reads as 0.09 fC at 800 ns and 0.14 fC at 200 ns,
+against 0.4 fC and 1.6 fC before the repairs of this revision (the review of the finished channel).
+The rejection is the smallest ``|vdda/out|`` from 10 kHz to 30 MHz, and its charge is the output
+ripple per mV of supply over the conversion gain of the same range. The CSA's output carries most
+of it: the CSA's tail and its load mirror are the paths left, the tail moving by about
+1.7 mV per V of ripple in the shaping band and 10 mV/V at 30 MHz. The supply row of the project's
+own (at least 30 dB) is not met and stands in the pending list; a chip's own filter on vdda
+adds to these figures, and the chip must keep the ripple on vdda inside the shaping band to
+about a millivolt for it to stay under the channel's own noise.
+
+The other pins are gained, not rejected (worst over the band, both ranges, every corner):
+
+- vssa: gained by about 14 dB at tt in both ranges (13 dB to 14 dB at every corner in
+  an earlier run of the bench before the shaper amplifiers and the load mirror changed). The chip must hold the channel's vssa to the ground of its detector and
+  references in the shaping band.
+- vref: +52 dB (800 ns, worst at 0.5 MHz) and +47 dB (200 ns, at 2.5 MHz) at tt. vref is the CSA's reference input, so its ripple reaches the output as the
+  input's own, times the detector's capacitance over Cf: 1 uV of ripple on vref in the band reads
+  as about 0.4 fC. The reference DAC with its bypass must hold vref's noise and ripple in the
+  band well under 0.1 uV.
+- vrefs: +52 dB (800 ns, worst at 0.5 MHz) and +47 dB (200 ns, at 2.5 MHz) at ttS, through the reference follower into the shaper's returns.
+
+Saturation margins
+------------------
+
+Every device meant to be saturated (the CSA's input pair, tail source and its cascode, both
+folding and load cascodes, the bleeding sinks and the load mirror, and each amplifier's pair,
+load and tail) keeps at least 64 mV of ``|Vds| - |Vdsat|`` at idle in both ranges, at 100 nA and at
+300 nA of leakage, at every corner (margins bench; worst 64.2 mV at ff_hot in the CSA's tail source, 65.8 mV at ss_cold in its cascode). The bench finds each device
+by its terminal nets in the netlist that signoff simulates.
+
+
 Leaf schematics
 ---------------
 
@@ -491,7 +576,7 @@ schematic-pictures`` writes these pictures (doc/schematics/). The drawings were 
 sheets of devices joined only by labels; the netlists that xschem writes from them are the same
 as before, device for device and net for net.
 
-Bias: the master mirror from ibias, the reference currents of every block, the Mf replica on vref and the held gate line of Mf and its copies.
+Bias: the master mirror from ibias, the reference currents of every block, the Mf replica on vref (875 times Mf's W/L, so that Mf works in weak-inversion saturation from 10 nA of leakage) and the held gate line of Mf and its copies.
 
 .. image:: schematics/bias.png
    :width: 100 %
@@ -501,22 +586,22 @@ CSA core (drawn): the PMOS input pair, the cascodes, Cf, Mf and Cc.
 .. image:: schematics/csa_core.png
    :width: 100 %
 
-CSA load: the pair's tail, the bleeding sinks, the folded branches' sources and the cascode bias.
+CSA load: the pair's cascoded tail in its own vdda well with its reference at the tail's drain voltage, the bleeding sinks, the folded branches' load mirror (480 ohm of degeneration) with the branch from vdda to f2 that cancels its supply path, and the cascode bias.
 
 .. image:: schematics/csa_load.png
    :width: 100 %
 
-CR stage: Cd, the two pole-zero copies of Mf, Rd with its range switch, and the gain-of-2.5 stage.
+CR stage: Cd (two units of Cf and the 0.875 pF trim Cdt), the two pole-zero copies of Mf, Rd with its range switch, the 1.2 pF Cdg that the 800 ns range switches from vd to vssa, and the gain-of-2.5 stage with a PMOS pair, an NMOS mirror and an NMOS output.
 
 .. image:: schematics/cr_pz.png
    :width: 100 %
 
-Sallen-Key stage (used twice): the amplifier, the range-switched resistor banks, the trimmed capacitor banks and the range-switched nulling resistor.
+Sallen-Key stage (used twice): the amplifier (PMOS pair, NMOS mirror and output, Miller capacitor to vssa), the range-switched resistor banks, the trimmed capacitor banks and the range-switched nulling resistor.
 
 .. image:: schematics/sallen_key.png
    :width: 100 %
 
-Output buffer: R5 with its range switch, the trimmed C5, the amplifier of gain 2 and its divider.
+Output buffer: R5 with its range switch, the trimmed C5, the amplifier of gain 2 (class-A output, its source's gate held to vdda) and its divider.
 
 .. image:: schematics/out_buf.png
    :width: 100 %
@@ -526,7 +611,7 @@ Control: the range and trim inverters.
 .. image:: schematics/ctl.png
    :width: 100 %
 
-Reference follower of vrefs, which takes the shaper's return currents.
+Reference follower of vrefs, which takes the shaper's return currents (PMOS pair, NMOS mirror and output).
 
 .. image:: schematics/ref_buf.png
    :width: 100 %
@@ -539,8 +624,8 @@ Three slips that a designer could make in the circuits are planted as [[fault]] 
 signoff/ledrion.toml: each is a patch in tests/faults/ that signoff applies to a copy of the
 project, whose first lines say that it is a deliberate test bug, and each must make one row fail.
 The drawn core has its own planted layout fault in signoff/csa_core.toml (Mf's well strapped to
-in), which LVS catches. In the sign-off run of 2026-12-21 all three circuit faults were caught
-(faults: 3 of 3 passed).
+in), which LVS catches. The sign-off run caught the nulling-switch and the gain-resistor faults
+(the missing-copy fault is described in Results); the figures below come from the runs named.
 
 .. list-table::
    :header-rows: 1
@@ -551,21 +636,21 @@ in), which LVS catches. In the sign-off run of 2026-12-21 all three circuit faul
      - What the row read on a copy with the fault (one run of the bench)
    * - One of the two pole-zero copies of Mf left out of the CR stage
      - residual
-     - 1.29 % at ss_hot, against 0.66 % without the fault; at tt it read only 0.73 %, because the
-       CSA's pole (0.7 us) has nearly died away 3 us after the peak
+     - 2.57 % at ss_hot, 1.59 % at ss_cold and 1.39 % at tt, against 0.53 % at worst without the
+       fault (residual bench on a patched copy, one run a corner)
    * - The Sallen-Key nulling resistor's switch on the wrong phase of the range line
      - sk_pm
-     - 20.6 deg at ss_cold, 800 ns, code 0 (59.6 deg worst without the fault)
-   * - Ra and Rb of the gain stage swapped (gain 1.68 instead of 2.46)
+     - 48.7 deg at ff_hot, 200 ns, code 0 (67.4 deg without the fault; sk_loop on a patched
+       copy)
+   * - Ra and Rb of the gain stage swapped (gain 1.68 instead of 2.5)
      - enc_200ns
-     - 6381 e- at ff_hot (5878 e- without the fault)
+     - above 6000 e- at ff_hot, where the channel reads 5812 e- (the sign-off run's fault run)
 
 The faults move the model's figures as well, since the model is fitted to the faulty channel. On
-the model bench at tt the swapped gain resistors take the model's 800 ns peak from 83.4 mV to
-57.1 mV and its 200 ns ENC from 5097 e- to 5315 e- (model peak error 1.63 %, so the model still
-follows the faulty transistors); the missing pole-zero copy doubles the fitted CR zero from 672 ns
-to 1365 ns and turns the model's tail 3 us after the 800 ns peak from +0.93 % into -1.58 % of the
-peak.
+the model bench at tt of the channel before this revision the swapped gain resistors took the
+model's 800 ns peak from 83.4 mV to 57.1 mV and its 200 ns ENC from 5097 e- to 5315 e-, and the
+missing pole-zero copy doubled the fitted CR zero from 672 ns to 1365 ns; that bench was not
+rerun with the faults on the present channel.
 
 
 What was not run
@@ -573,14 +658,14 @@ What was not run
 
 These were not run, or run only in part; every figure above holds only for what was run.
 
-- Mismatch: only at tt (10 samples of the residual, 30 of the baseline); the power-up bench at ten
-  samples outside CI (doc/powerup.rst). No mismatch at the other corners.
+- Mismatch: 10 samples of the residual at tt and at ss_hot, 30 of the baseline at tt; the
+  power-up bench at ten samples outside CI (doc/powerup.rst). No mismatch of the other rows.
 - Corner crossings (slow devices at a high supply, and so on): only each block's shortest bench,
   at three crossings, outside CI (doc/crossings.rst); not the ENC, nonlinearity, trim, residual,
   cross-talk or model benches.
-- The curves of this sheet, the leakage sweep, the rate scan and the ENC slope: at tt only. The
-  rate scan and the sweep of detector capacitance run on the model; the transistors only at 0,
-  135 and 270 pF, at trim code 3.
+- The curves of this sheet, the leakage sweep, the overload, the rate scan and the ENC slope: at
+  tt only. The rate scan runs on the model; the ENC slope on the model from 0 pF to 300 pF and on
+  the transistors at 0, 68, 135, 203 and 270 pF, at trim code 3.
 - Layout: only the CSA core is drawn and extracted (capacitance only). The other leaves are
   schematics with estimated wire loads; there is no layout, DRC or LVS of the whole channel, and
   no resistance of the wiring outside the core's devices.
@@ -588,7 +673,10 @@ These were not run, or run only in part; every figure above holds only for what 
   and the ENC figures come from .noise alone.
 - The model is linear and fitted at the bench's 100 nA of leakage and code 3: it does not carry
   the channel's curvature, the change of Mf's operating point with leakage or mean current, the
-  trim codes other than 3, or temperature between corners.
-- Supply rejection, substrate coupling, ESD, more than two channels on shared references, and
-  switching range or trim while the channel runs.
-
+  trim codes other than 3, or temperature between corners. Its Rf is an effective value that
+  matches the transistors' DC transimpedance and tail, not the CSA's small-signal one.
+- Substrate coupling, ESD, more than two channels on shared references, and switching range or
+  trim while the channel runs.
+- The leakage rows and curves at 10 nA to 1 uA at code 3 only, and the supply rejection at code 3
+  from an .ac run: ngspice has no periodic analysis, so the sampling switch's clock is held at its
+  DC levels there.

@@ -181,8 +181,9 @@ now covers it. A case whose covering run is not built yet says so, and stands in
      - Measured with the pole-zero bench: 0.15 pF of the excess is Ctot/A, 0.12 pF appears in
        the closed loop at 0 pF too, 0.04 pF is wiring. Cdt (0.875 pF of MIM) across Cd, and the
        vgf replica 875 times Mf's W/L so that Mf idles in saturation from 10 nA. The shift is
-       0.5 % to 1.4 % at tt, ss_hot and ff_cold but 2.5 % at ss_cold and ff_hot, where the
-       MIM-only Cd and the CSA's gain in the band move against each other; the row stands
+       0.45 % to 1.52 % at tt, ss_hot and ff_cold but 2.78 % at ss_cold and 2.75 % at ff_hot in
+       the sign-off run, where the MIM-only Cd and the CSA's gain in the band move against each
+       other; the row stands
        pending after three recorded attempts (see the failure notes).
      - leakshift at every corner (leakage_gain row, at most 2 % from 10 nA to 300 nA); pzmatch
        (outside CI) for the admittances
@@ -260,9 +261,11 @@ now covers it. A case whose covering run is not built yet says so, and stands in
        voltage and its gate lines held to vdda (under 2.5 mV/V up to about 5 MHz); the shaper
        amplifiers mirrored (PMOS pair, NMOS mirror and output, Miller capacitors to vssa); the
        output buffer's output source held to vdda; the reference follower flipped. Each block's
-       own path is now -29 dB to -62 dB, but the channel reads ROW30FIG, limited at the CSA
-       output by the load mirror and sinks; the row stands pending after three recorded attempts
-       on the tail (see the failure notes).
+       own path is now -29 dB to -62 dB, and a branch from vdda to the fold node f2 cancels the
+       load mirror's path through the short folding cascode. The channel reads 18.0 dB (ff_cold)
+       to 25.0 dB in the sign-off run, limited at the CSA output by the tail above 5 MHz and what
+       is left of the mirror's path; the row stands pending after three recorded attempts on the
+       tail (see the failure notes).
      - psrr at every corner (supply row, at least 30 dB from 10 kHz to 30 MHz, both ranges)
    * - 31
      - The supply row as first written could pass by construction (a clean source on a new

@@ -370,7 +370,9 @@ followed it.
   ss_cold (+3.2 % at 10 nA, -2.8 % at 300 nA) while ff_hot read -2.0 %. Cdt is now 0.875 pF,
   which balances the two: 2.51 % at ff_hot (-2.5 % at 10 nA), 2.50 % at ss_cold (+2.5 % at
   10 nA), 1.35 % at ss_hot, 0.87 % at tt and 0.46 % at ff_cold (leakshift at each corner on this
-  channel before the supply-rejection changes).
+  channel before the supply-rejection changes). With the mirrored shaper amplifiers, the
+  switched Cdg and the load mirror's cancellation branch the sign-off run reads 2.78 % at ss_cold,
+  2.75 % at ff_hot, 1.52 % at ss_hot, 0.98 % at tt and 0.45 % at ff_cold.
   The row is met at tt and missed at the extremes; it stays in the pending list with its best
   figure. The lever left is the CSA's gain in the shaping band (a folding cascode that holds the
   fold node, which the drawn core does not have), which would shrink Ctot/A and its spread.

@@ -51,50 +51,53 @@ vrefs pin carries signal current. Range (200 ns or 800 ns) switches the resistor
 
 ## Results
 
-All figures below come from one run of `signoff run signoff/ledrion.toml` at the five corners of
-the specification: tt (3.3 V, 27 C), ss_cold and ss_hot (ss, 3.0 V, -20 C and 70 C, resistors
-and capacitors high) and ff_cold and ff_hot (ff, 3.6 V, -20 C and 70 C, low). The CSA core is
-simulated from its drawn layout (Magic's extraction, capacitance only, with each device's parallel
-fingers merged and the drawn pair's gate resistance in the ENC benches); the other leaves are
-schematics with estimated wire loads. signoff labels every row "on the schematic" because of
-those leaves. The run of 2026-12-21 ends in SIGNOFF PASS, with its three planted circuit faults
-caught; the stretch row for ENC at 800 ns is still missed and stands in `signoff/pending` with
-its best figure. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every row at each
-corner, the pins with their levels, the model's agreement and the curves.
+All figures below come from one run of `signoff run signoff/ledrion.toml` of 2026-12-21 at the
+five corners of the specification: tt (3.3 V, 27 C), ss_cold and ss_hot (ss, 3.0 V, -20 C and
+70 C, resistors and capacitors high) and ff_cold and ff_hot (ff, 3.6 V, -20 C and 70 C, low). The
+CSA core is simulated from its drawn layout (Magic's extraction, capacitance only, with each
+device's parallel fingers merged and the drawn pair's gate resistance in the ENC benches); the
+other leaves are schematics with estimated wire loads. signoff labels every row "on the
+schematic" because of those leaves. Every row of the specification is met. Three rows stand open
+in `signoff/pending` with their best figures: the stretch row for ENC at 800 ns, and two rows of
+the project's own, the gain against detector leakage and the supply rejection. The datasheet,
+[doc/datasheet.rst](doc/datasheet.rst), gives every row at each corner, the pins with their levels
+and rejection, the model's agreement and the curves.
 
 | Row | Limit | tt | Worst | Status |
 |---|---|---|---|---|
-| Conversion gain, 100 fC, 800 ns | 0.3 to 1.2 mV/fC | 0.848 | 0.756 (ss_hot), 0.939 (ff_cold) | met |
-| ENC at 270 pF, 800 ns | at most 3500 e- | 2577 | 2903 (ff_hot) | met |
-| ENC at 270 pF, 200 ns | at most 6000 e- | 5101 | 5878 (ff_hot) | met |
-| Peaking time, 800 ns, trimmed at 27 C | 720 to 880 ns | 815 | 756 (ss_cold), 843 (ss_hot) | met |
-| Peaking time, 200 ns, trimmed at 27 C | 180 to 220 ns | 200 | 187 (ff_cold), 214 (ss_hot) | met |
-| Peak nonlinearity, 4 fC to 400 fC, 800 ns | at most 2 % | | 0.60 (ff_hot) | met |
-| Peak nonlinearity, 4 fC to 400 fC, 200 ns | at most 2 % | | 0.43 (ss_hot) | met |
-| Residual 3 us after a 400 fC peak | at most 1 % | | 0.66 (ss_hot) | met |
-| Residual under mismatch, 10 samples | at most 1 % | | 0.42 (sample 4) | met |
-| CSA phase margin, 0 and 270 pF, both ranges | at least 55 deg | | 61.5 (ss_cold, 0 pF, 800 ns) | met |
-| Follower and Sallen-Key phase margin | at least 55 deg | | 59.6 (ss_cold, 200 ns, code 7) | met |
-| Output buffer phase margin | at least 55 deg | | 62.8 (ff_hot) | met |
-| Supply power, tt | at most 20 mW | 19.44 | | met |
-| Model peak against the transistors, 100 fC, 800 ns | at most 3 % | 1.67 | 2.47 (ff_hot) | met |
-| ENC at 800 ns, stretch | at most 2500 e- | 2577 | 2903 (ff_hot) | missed at three corners (stretch) |
-| Baseline sigma under mismatch, stretch | at most 10 mV | | 3.87 (30 samples) | met (stretch) |
-| Power-up: settled baseline against the DC point | at most 1 mV (own row) | | 0.040 (ff_hot, 800 ns) | met |
-| Power-up: time to within 1 mV | at most 1000 us (own row) | | 804 (ss_hot, 800 ns) | met |
-| Cross-talk into a neighbour on shared references | at most 0.1 % (own row) | 0.0037 | 0.0075 (ff_hot) | met |
-| Reference follower phase margin | at least 55 deg (own row) | | 78.6 (ff_hot) | met |
+| Conversion gain, 100 fC, 800 ns | 0.3 to 1.2 mV/fC | 0.963 | 0.857 (ss_hot), 1.074 (ff_cold) | met |
+| ENC at 270 pF, 800 ns | at most 3500 e- | 2571 | 2921 (ff_hot) | met |
+| ENC at 270 pF, 200 ns | at most 6000 e- | 5015 | 5812 (ff_hot) | met |
+| Peaking time, 800 ns, trimmed at 27 C | 720 to 880 ns | 800 | 742 (ss_cold), 826 (ff_hot) | met |
+| Peaking time, 200 ns, trimmed at 27 C | 180 to 220 ns | 200 | 187 (ff_cold), 213 (ss_hot) | met |
+| Peak nonlinearity, 4 fC to 400 fC, 800 ns | at most 2 % | 0.14 | 0.44 (ss_cold) | met |
+| Peak nonlinearity, 4 fC to 400 fC, 200 ns | at most 2 % | 0.49 | 0.78 (ff_cold) | met |
+| Residual 3 us after a 400 fC peak | at most 1 % | 0.31 | 0.53 (ss_hot) | met |
+| Residual under mismatch, 10 samples at tt and at ss_hot | at most 1 % | 0.33 | 0.58 (ss_hot, sample 9) | met |
+| CSA phase margin, 0 and 270 pF, both ranges | at least 55 deg | 62.9 | 58.1 (ss_cold, 0 pF, 200 ns) | met |
+| Gain-stage and Sallen-Key phase margin | at least 55 deg | 82.6 | 67.4 (ff_hot, 200 ns, code 0) | met |
+| Output buffer phase margin | at least 55 deg | 60.3 | 59.1 (ff_hot) | met |
+| Supply power, tt | at most 20 mW | 19.93 | | met |
+| Model peak against the transistors, 100 fC, 800 ns | at most 3 % | 0.56 | 1.16 (ff_hot) | met |
+| ENC at 800 ns, stretch | at most 2500 e- | 2571 | 2921 (ff_hot) | missed at three corners (stretch) |
+| Baseline sigma under mismatch, stretch | at most 10 mV | 4.83 | | met (stretch) |
+| Power-up: settled baseline against the DC point | at most 1 mV (own row) | 0.0004 | 0.040 (ff_hot, 800 ns) | met |
+| Power-up: time to within 1 mV | at most 1000 us (own row) | 787 | 801 (ss_hot, 800 ns) | met |
+| Cross-talk into a neighbour on shared references | at most 0.1 % (own row) | 0.0035 | 0.0055 (ff_cold) | met |
+| Reference follower phase margin | at least 55 deg (own row) | 86.1 | 78.4 (ff_hot) | met |
+| Peak shift against leakage, 10 nA to 300 nA, 100 fC, 800 ns | at most 2 % (own row) | 0.98 | 2.78 (ss_cold), 2.75 (ff_hot) | missed at two corners, pending |
+| Least saturation margin, both ranges, 100 nA and 300 nA | at least 50 mV (own row) | 101 | 64.2 (ff_hot) | met |
+| Supply rejection, 10 kHz to 30 MHz, both ranges | at least 30 dB (own row) | 21.5 | 18.0 (ff_cold, 800 ns) | missed, pending |
 
-The output baseline over the 30 mismatch samples at tt (800 ns range, code 3) has a mean of
-77.1 mV above vref and a sigma of 3.87 mV. At 100 fC and tt the output peaks 84.8 mV above its
-idle level after 815 ns, and 51.8 mV after 201 ns in the fast range (pulse bench, and the
-pulses bench of `make curves`, code 3). At 270 pF the CSA's output
-rises from 10 % to 90 % of its peak in 79 ns at 200 ns (69 ns at ff_cold to 89 ns at ss_hot),
-and about a quarter of the output noise power comes from the stages after the CSA (enc200 and
-enc800 logs). The Mf gate pin idles between 0.16 V (ss_cold) and 0.41 V (ff_hot), and Mf carries
-the 100 nA of leakage with 107 mV to 133 mV across it (pulse bench). Each channel draws the vgf
-replica's 0.5 uA from vref, returns 0.5 uA into the vgf sink and draws no measurable current
-from vrefs (xtalk bench). doc/pulse.png (from `make demo`) shows both ranges at tt.
+The output baseline over the 30 mismatch samples at tt (800 ns range, code 3) has a sigma of
+4.83 mV. At 100 fC and tt the output peaks 96.3 mV above its idle level after 799 ns, and 59.2 mV
+after 200 ns in the fast range (pulses bench of `make curves`, code 3). At 270 pF and ff_hot the
+CSA's output rises from 10 % to 90 % of its peak in about 100 ns in the 200 ns range, and a fifth
+of the output noise power comes from the stages after the CSA (enc200 log, one run at ff_hot
+before the load mirror's cancellation branch). The Mf gate pin idles between 0.32 V (ss_cold) and 0.60 V (ff_hot), and Mf carries the 100 nA
+of leakage with 255 mV to 324 mV across it, in weak-inversion saturation (pulse bench). Each channel draws the vgf replica's
+0.5 uA from vref, returns 0.5 uA into the vgf sink and draws no measurable current from vrefs
+(xtalk bench). doc/pulse.png (from `make demo`) shows both ranges at tt.
 
 ## Model
 
@@ -105,15 +108,17 @@ its input capacitance, the CR stage with its pole-zero zero, the gain stage's po
 Sallen-Key stage's two poles, R5 C5 and the buffer. white_noise and flicker_noise sources carry
 the CSA's series noise, the detector leakage's 2qI, the other parallel noise and the shaper's
 own. The model bench fits it at each corner to the transistor channel (each block's AC response in
-place, loaded by its real neighbour, and the output noise at 0 pF and 270 pF; meas/modelfit.py)
-and compares its 100 fC peak with the transistors': 1.0 % to 2.5 % low at 800 ns (the model_peak
-row), 1.4 % to 2.1 % low at 200 ns, and its ENC within 1.5 % of the transistors' at 270 pF, at
-every corner. Two long records run on it at tt, outside CI:
+place, loaded by its real neighbour, and the output noise at 0 pF and 270 pF; meas/modelfit.py),
+then moves Rf and the CR zero so that the model's DC transimpedance and its tail after the peak
+equal the transistors' (from a +10 nA step at the input and their 100 fC pulse), so Rf is an
+effective value over the pulse. In the sign-off run its 100 fC peak at 800 ns lies within 0.01 %
+(ss_cold) to 1.16 % (ff_hot) of the transistors' (the model_peak row). Two long records run on it
+at tt, outside CI, with the transistors beside them:
 
-| Command | Result (model, tt) |
+| Command | Result (tt, code 3) |
 |---|---|
-| `make encslope` | ENC against detector capacitance, 0 pF to 300 pF: a straight line of 1155 e- + 4.92 e-/pF at 800 ns and 1381 e- + 13.62 e-/pF at 200 ns, from which the curve departs by up to 12 % and 15 %; the transistors at 0, 135 and 270 pF give 1384, 1786 and 2535 e- at 800 ns and 1780, 3203 and 5076 e- at 200 ns (code 3, 100 fC peak), the model 1 % under them at 135 pF ([doc/encslope.rst](doc/encslope.rst)) |
-| `make ratescan` | Poisson trains of 200 events at 1 kHz to 100 kHz: the baseline shifts 9.2 mV at 100 kHz and 800 ns with 100 fC events (1.0 mV at 200 ns), the typical event keeps its peak within 0.01 %, and a fifth of the events pile up at 100 kHz and 800 ns ([doc/ratescan.rst](doc/ratescan.rst)) |
+| `make encslope` | ENC against detector capacitance. The transistors at 0, 68, 135, 203 and 270 pF give 1253, 1410, 1729, 2136 and 2576 e- at 800 ns (least squares 1145 e- + 5.00 e-/pF from 0 to 270 pF, 6.8 e-/pF locally at 270 pF) and 1511, 2139, 3071, 4043 and 4984 e- at 200 ns (1377 e- + 13.11 e-/pF, 13.9 e-/pF at 270 pF). The model's line over the same points is 1073 e- + 5.19 e-/pF and 1228 e- + 13.86 e-/pF; it lies within 2.7 % of the transistors from 135 pF up and 4 % to 11 % under them at 0 pF and 68 pF ([doc/encslope.rst](doc/encslope.rst)) |
+| `make ratescan` | Poisson trains of 200 events on the model at nominal 1 kHz to 100 kHz, each figure at the record's realised rate: with 100 fC events the baseline shifts 8.13 mV at 116.2 kHz and 800 ns (7.00 mV at an even 100 kHz) and 0.81 mV at 99.9 kHz and 200 ns, each within 0.4 % of Campbell's r Q H(0) with the transistors' DC transimpedance (699.6 kohm at 800 ns, 80.9 kohm at 200 ns); the typical event keeps its peak within 0.01 %, and a fifth of the events pile up at 116 kHz and 800 ns ([doc/ratescan.rst](doc/ratescan.rst)) |
 
 ## Drawn core
 
@@ -155,15 +160,16 @@ strapped to in) is caught by LVS.
 
 | Pin | Level | Function |
 |---|---|---|
-| in | vref | CSA input, to the APD cathode; electrons arrive here |
-| out | vref + idle + up to 0.45 V | shaped pulse, drives 5 pF and a sampling switch |
+| in | vref | CSA input, to the APD cathode; electrons arrive here. It idles 0.5 mV to 0.7 mV under vref (the load mirror's cancellation branch) |
+| out | vref + idle + up to 0.45 V | shaped pulse, drives 5 pF and a sampling switch; idles 34 mV (ff_hot) to 56 mV (ss_cold) above vref at 800 ns with 100 nA of leakage |
 | range | 0 or vdda | 0 selects 200 ns, 1 selects 800 ns |
 | trim2, trim1, trim0 | 0 or vdda | capacitor trim code, 3 nominal |
-| vref | 1.3 V | CSA reference and the vgf replica's source, from the chip's reference DAC (bypass 100 nF); each channel draws the replica's 0.5 uA from it |
-| vrefs | 1.3 V | shaper reference, from the reference DAC (bypass 100 nF); it drives only the input gate of each channel's reference follower, which takes the shaper's return currents (about 11 uA of DC at 800 ns with 100 nA of leakage) from the supply |
-| vgf | 0.16 V to 0.41 V | Mf gate bias; sink 0.5 uA per channel from the pin, the on-chip replica sets the voltage; the gates settle to it with a 40 us time constant |
+| vref | 1.3 V | CSA reference and the vgf replica's source, from the chip's reference DAC (bypass 100 nF); each channel draws the replica's 0.5 uA from it. Its ripple in the shaping band reaches the output at +52 dB (800 ns) and +47 dB (200 ns) at tt, about 0.4 fC per uV,, as the CSA input's own, so the DAC with its bypass must hold it well under 0.1 uV there |
+| vrefs | 1.3 V | shaper reference, from the reference DAC (bypass 100 nF); it drives only the input gate of each channel's reference follower, which takes the shaper's return currents from the supply; its ripple reaches the output at +9 dB at tt |
+| vgf | 0.32 V to 0.60 V | Mf gate bias; sink 0.5 uA per channel from the pin, the on-chip replica (875 times Mf's W/L) sets the voltage; the gates settle to it with a 40 us time constant |
 | ibias | about 1 V | master bias, source 10 uA into the pin |
-| vdda, vssa | 3.0 V to 3.6 V | supply |
+| vdda | 3.0 V to 3.6 V | supply, 6.04 mA at tt; its ripple reaches the output at -21.5 dB at tt and -18.0 dB at worst (ff_cold, 800 ns), 0.09 fC per mV of ripple at 800 ns and 0.14 fC per mV at 200 ns at tt (psrr bench) |
+| vssa | 0 V | ground of the channel; its ripple against the detector's and references' ground is gained by about 14 dB at tt (psrr bench) at the output |
 
 ## Running it
 
@@ -180,8 +186,10 @@ judges each figure against the locked limits; its last line is the verdict, and 
 `SIGNOFF PASS` is signed off. Anything not met yet stands in `signoff/pending`, which CI prints.
 While designing, `make sim BENCH=pulse CORNER=tt` runs one bench at one corner. Outside CI,
 `make powerup-mismatch` runs the power-up bench at ten mismatch samples, `make crossings` runs
-each block's shortest bench at three corner crossings, `make ratescan` and `make encslope` run
-the model's long records, `make curves` makes the datasheet's transistor curves and
+each block's shortest bench at three corner crossings, `make ratescan` runs the model's rate
+scan, `make encslope` the ENC against detector capacitance on the model and the transistors,
+`make curves` makes the datasheet's transistor curves (overload included), `make pzmatch`
+compares the CR network's admittance with the CSA's feedback at one corner, and
 `make schematic-pictures` pictures every leaf (doc/powerup.rst, doc/crossings.rst,
 doc/ratescan.rst, doc/encslope.rst, doc/curves.rst). The project also needs OpenVAF (`openvaf`)
 to compile the model.
