@@ -10,7 +10,11 @@ set of runs. It runs each bench once with
 benches/datasheet.toml includes the channel's configuration, so the inl, loop, power-up and
 cross-talk curves come from the sign-off benches themselves, read by the same measurement code.
 It adds three command benches of its own, pulses, leakage and overload. The target fails at the end if any
-run or plot failed. Every figure below comes from one run of ``make curves``.
+run or plot failed. Every figure below comes from one run of ``make curves``, except where a
+section says otherwise. On the channel of 2026-12-21 (pole-zero trim, Mf in saturation, supply
+repairs) the pulses, linearity, loop, power-up and cross-talk benches and their plots were rerun
+in full; the leakage sweep was stopped after 200 nA for time, so leakage.png and the Leakage
+tolerance figures below are from the channel before, and the overload bench was run alone.
 
 Pulse shape over the trim code
 ------------------------------

@@ -364,32 +364,35 @@ Model agreement
 The model bench (``signoff sim signoff/ledrion.toml model``, part of the sign-off run) fits
 model/ledrion.va at each corner to the transistor channel at trim code 3: the AC response of each
 block in place, so that each block is loaded by its real neighbour (probes on the nets between the
-blocks, at 0 pF and 270 pF), and the output noise at 0 pF and 270 pF. It then runs the compiled
-model and compares it with a transient of the transistors at 100 fC. The 200 ns error and the
-ENCs are printed, not rows. The transistors' ENC here is at code 3 with the 100 fC peak, so it
-differs from the trimmed ENC rows above (at ff_hot code 3 gives 6236 e- at 200 ns, where the
-trimmed code gives 5878 e-).
+blocks, at 0 pF and 270 pF), and the output noise at 0 pF and 270 pF. It then moves Rf and the CR
+zero until the model's DC transimpedance, from a +10 nA step at the input, and its tail 3 us (800
+ns) or 1 us (200 ns) after the peak equal the transistors'. It runs the compiled model and
+compares it with a transient of the transistors at 100 fC. The 200 ns error, the DC
+transimpedances, the tails and the ENCs are printed, not rows. The transistors' ENC here is at
+code 3 with the 100 fC peak, so it differs from the trimmed ENC rows above. The figures below are
+from the model bench of the clean-clone CI run of 2026-12-21 on this channel, whose model_peak
+figures equal the sign-off run's.
 
-======== ================ ================ ================== ==================
-Corner   Peak error,      Peak error,      ENC 800 ns, model  ENC 200 ns, model
-         800 ns (row)     200 ns           / transistors      / transistors
-======== ================ ================ ================== ==================
-tt       1.67 %           1.67 %           2536 / 2535 e-     5097 / 5076 e-
-ss_cold  1.01 %           1.82 %           2192 / 2225 e-     4153 / 4139 e-
-ss_hot   1.63 %           2.12 %           2642 / 2664 e-     5234 / 5218 e-
-ff_cold  2.13 %           1.46 %           2417 / 2391 e-     4914 / 4879 e-
-ff_hot   2.47 %           1.37 %           2984 / 2961 e-     6229 / 6236 e-
-======== ================ ================ ================== ==================
+======== ============ ============ ==================== =================== ===================
+Corner   Peak error,  Peak error,  DC transimpedance,   ENC 800 ns, model   ENC 200 ns, model
+         800 ns (row) 200 ns       800 / 200 ns (kohm)  / transistors (e-)  / transistors (e-)
+======== ============ ============ ==================== =================== ===================
+tt       0.56 %       1.50 %       699.6 / 80.9         2557 / 2576         5021 / 4984
+ss_cold  0.01 %       1.12 %       768.3 / 89.3         2163 / 2190         4034 / 4020
+ss_hot   0.51 %       0.69 %       803.2 / 93.7         2623 / 2656         5026 / 5058
+ff_cold  0.61 %       3.00 %       589.8 / 68.0         2469 / 2471         4962 / 4822
+ff_hot   1.16 %       2.89 %       617.5 / 71.4         3059 / 3066         6267 / 6140
+======== ============ ============ ==================== =================== ===================
 
-The model's peak is under the transistors' at every corner, and the gap is the channel's own
-curvature, which a linear model cannot carry: at 800 ns and tt a linear response built from the
-transistors' own AC data peaks 2.0 % under their 100 fC transient, and in that transient the CSA
-output's peak per fC is 0.9 % lower at 100 fC than at 10 fC while the CR stage's is 1.4 % higher
-(the feedback MOS resistor and its pole-zero copies). The block fits themselves put the model
-0.4 % over that linear response.
+The model's DC transimpedance is the transistors' within 0.6 % at every corner (the table gives
+the transistors'), and its tail within 0.1 % of the peak: at tt the 800 ns pulse undershoots by
+0.57 % of its peak 3 us after it, on both. To meet the tail with H(0) and the band held, the fit
+sets Rf to an effective value over the 100 fC pulse (635 kohm at 800 ns at tt) rather than the
+CSA's small-signal one (see the failure notes). The 200 ns error is largest at ff (3.0 %), which
+is not a row.
 
-The fitted parameters at tt (model_r1.json and model_r0.json in the model bench's run folder of
-the sign-off run), by their names in model/ledrion.va:
+The fitted parameters at tt (model_r1.json and model_r0.json in the model bench's run folder), by
+their names in model/ledrion.va:
 
 .. list-table::
    :header-rows: 1
@@ -399,43 +402,41 @@ the sign-off run), by their names in model/ledrion.va:
      - 800 ns range
      - 200 ns range
    * - CSA: a0, tau1, tau2
-     - 1690, 344 ns, 0.56 ns
-     - 1488, 332 ns, 1 ps
+     - 1887, 400 ns, 0.48 ns
+     - 1351, 329 ns, 1 ps
    * - CSA: cin, cf, rf
-     - 11.3 pF, 1.12 pF, 704 kohm
-     - 11.8 pF, 1.12 pF, 719 kohm
+     - 10.2 pF, 1.08 pF, 635 kohm
+     - 11.3 pF, 1.08 pF, 674 kohm
    * - CR and gain stage: k_cr, tau_z, tau_p, tau_g
-     - 0.550, 672 ns, 234 ns, 13.2 ns
-     - 0.071, 711 ns, 21.3 ns, 21.3 ns
+     - 0.537, 899 ns, 305 ns, 16.8 ns
+     - 0.059, 983 ns, 20.6 ns, 20.6 ns
    * - Sallen-Key 1: k, tau, q
-     - 1.000, 120 ns, 0.518
-     - 0.990, 27.0 ns, 0.632
+     - 1.000, 118 ns, 0.543
+     - 0.988, 27.5 ns, 0.668
    * - Sallen-Key 2: k, tau, q
-     - 1.000, 120 ns, 0.517
-     - 0.992, 26.0 ns, 0.602
+     - 1.000, 118 ns, 0.542
+     - 0.991, 26.5 ns, 0.632
    * - R5 C5: k_5, tau_5; buffer: k_buf, tau_buf
-     - 1.007, 119 ns; 2.03, 52.1 ns
-     - 1.007, 20.1 ns; 2.05, 12.7 ns
+     - 1.008, 119 ns; 2.04, 52.4 ns
+     - 1.007, 20.1 ns; 2.06, 12.8 ns
    * - Series noise: en_white, en_flicker
-     - 0.97e-18 V2/Hz, 6.6e-15 V2
-     - 0.92e-18 V2/Hz, 0
+     - 0.96e-18 V2/Hz, 10.8e-15 V2
+     - 0.89e-18 V2/Hz, 0
    * - Parallel noise: ileak (2qI), in_white
-     - 100 nA, 3.2e-26 A2/Hz
+     - 100 nA, 0
      - 100 nA, 0
    * - Shaper noise: icr_white, eg_white
-     - 0, 8.4e-15 V2/Hz
-     - 0, 2.6e-15 V2/Hz
+     - 5.3e-15, 7.2e-15 V2/Hz
+     - 0, 2.4e-15 V2/Hz
    * - vin0, vout0
-     - 1.300 V, 1.376 V
-     - 1.300 V, 1.310 V
+     - 1.299 V, 1.349 V
+     - 1.299 V, 1.287 V
 
 At 200 ns the CSA's second pole sits at the fit's lower bound of 1 ps and the CR pole and the
 gain stage's pole come out equal: the response in place needs no more there. The series 1/f
 term comes out at zero at 200 ns, where the shaping leaves it too little weight to be told from
-the white noise; at 800 ns its corner is near 7 kHz. in_white at 800 ns is about one more 2qI of
-the leakage's current, which Mf carries. The model's ENC is within 1.5 % of the transistors' at 270 pF; against
-detector capacitance see the ENC curve below.
-
+the white noise. The model's ENC is within 1.3 % of the transistors' at 270 pF at 800 ns and within
+2.9 % at 200 ns; against detector capacitance see the ENC curve below.
 
 Curves
 ------
@@ -499,23 +500,45 @@ Magic's full rules) and LVS, and its extraction is what every channel bench simu
 Leakage
 -------
 
-At tt, 800 ns and code 3, from the leakage bench of ``make curves`` (doc/curves.rst, Leakage
-tolerance), transistors:
+Mf carries the detector's leakage in weak-inversion saturation from 10 nA up, because the vgf
+replica is 875 times its W/L, and the CR network is trimmed so that its admittance into vd is
+twice the CSA's effective feedback admittance (Cf, its wiring and Ctot/A). The leakshift bench of
+the sign-off run (100 fC at code 3, transistors) gives the peak's largest shift from 10 nA to
+300 nA against its value at 100 nA at 800 ns, a row of the project's own at most 2 %:
 
-- The output idles 0.72 mV to 0.77 mV higher for each nA of detector leakage (76.9 mV above vref
-  at 100 nA, 374 mV at 500 nA, 718 mV at 1 uA): the pole-zero copies return the leakage through Rd,
-  and the gain stage and the buffer follow.
-- The CSA output idles 120 mV above vref at 100 nA and 391 mV at 1 uA (Mf carries 1 uA with 391 mV
-  across it). Its linear limit, where the loop gain at 10 Hz has fallen to half its idle value,
-  sits near 1.06 V above vref at every leakage, so it keeps at least 667 mV of headroom (at 1 uA),
-  and the top of its 400 fC step stays more than 400 mV under the limit.
-- The 400 fC pulse keeps its peak within 2 % of its value at 100 nA from 45 nA to 849 nA. The
-  largest leakage at which it still fits is therefore about 850 nA; above it the output's own
-  swing, which rises little beyond 0.95 V to 1 V above vref, clips the pulse (20 % lost at
-  1 uA). The CSA is not the limit.
-- Below 45 nA the peak is more than 2 % low, 6.1 % with no leakage, with the peaking time
-  unchanged; the CSA's own step is larger there, so the loss arises after it, most likely in the
-  pole-zero copies, which work at their own current. The cause has not been traced (doc/failures.rst).
+========  ======  =======  ======  =======  ======
+Corner    tt      ss_cold  ss_hot  ff_cold  ff_hot
+========  ======  =======  ======  =======  ======
+Shift     0.98 %  2.78 %   1.52 %  0.45 %   2.75 %
+========  ======  =======  ======  =======  ======
+
+At tt the 800 ns peak moves +0.08 % at 10 nA, -0.98 % at 300 nA and -3.0 % at 1 uA, and the 200 ns
+peak -1.9 %, +1.4 % and +3.3 % (leakshift bench of the clean-clone CI run, which repeats these
+figures). The row is missed at ss_cold and ff_hot: Cd is all MIM while about a fifth of the
+CSA's effective feedback capacitance is not, and the CSA's gain in the shaping band moves with
+the corner, so the match that holds at tt leaves the zero slow at ss and -20 C and fast at ff and
+70 C. It stands in the pending list (doc/failures.rst gives the three attempts). The residual 3 us
+after a 400 fC peak is 0.05 % at 300 nA and 0.84 % at 10 nA at tt, 1.3 % at 10 nA at ss, where
+the CSA's time constant is several microseconds; the residual row is at 100 nA.
+
+The output idles higher with more leakage, because the pole-zero copies return it through Rd and
+the gain stage and the buffer follow: at tt and 800 ns 14 mV under vref at 10 nA, 49 mV over it at
+100 nA, 189 mV at 300 nA and 675 mV at 1 uA (0.69 mV per nA), and 20 mV under vref to 60 mV over
+it at 200 ns. The largest leakage at which the 400 fC pulse still keeps its peak within 2 % of its
+value at 100 nA is printed by the leakfit bench at each corner (a stretch row of at least 300 nA):
+383 nA at tt, 277 nA at ss_cold, 370 nA at ss_hot, 228 nA at ff_cold and 547 nA at ff_hot
+(leakfit bench of the clean-clone CI run). The 400 fC peak falls gradually with the leakage, by
+1.0 % at 300 nA at tt and 3.5 % at ff_cold, where the 100 fC peak moves 1.0 % and 0.5 %, so the
+loss is the large pulse's own: with Mf in saturation its current grows steeply with the CSA
+output, and the copies, whose drains follow vd, do not follow it exactly at 400 fC. Before this
+revision the same figure was 849 nA at tt (leakage sweep), with Mf in its linear region and the
+pole-zero matched to the drawn Cf only. Not mended yet (doc/failures.rst).
+
+The leakage sweep of ``make curves`` (doc/curves.rst, Leakage tolerance) was rerun on this channel
+at tt only from 0 to 200 nA and stopped there for time: the 400 fC pulse peaks at 382.1 mV to
+385.0 mV over that range (within 0.8 %), the CSA idles 290 mV over vref at 100 nA, and its
+linear limit sits near 1.2 V over vref, so it keeps at least 858 mV of headroom. The picture below
+is from the channel before this revision and shows its whole sweep to 1 uA.
 
 .. image:: leakage.png
 

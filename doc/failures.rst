@@ -613,3 +613,18 @@ channel stays the tail group, 64.2 mV at ff_hot and 65.8 mV at ss_cold. These ma
 working copy of the margins bench whose tail and reference-follower entries name the present
 devices: the committed bench still looks for the tail source between tail and vdda and for an nfet
 pair in the reference follower, and stops.
+
+A 400 fC pulse fits less leakage with Mf in saturation
+------------------------------------------------------
+
+The leakfit bench (the largest leakage at which a 400 fC pulse keeps its peak within 2 % of its
+value at 100 nA, 800 ns, code 3) reads 383 nA at tt, 277 nA at ss_cold, 370 nA at ss_hot, 228 nA at
+ff_cold and 547 nA at ff_hot on the repaired channel (clean-clone CI run), against 849 nA at tt
+before the pole-zero repair (leakage sweep of the datasheet). The 400 fC peak falls gradually
+with the leakage (3.5 % at 300 nA at ff_cold) while the 100 fC peak moves 0.5 % there, and the
+output idles 156 mV above vref, far below its swing limit, so it is not the output's range. The
+likely cause is the large pulse itself: with Mf in weak-inversion saturation its current grows
+steeply with the CSA output, and the copies' drains follow vd, so at 400 fC the copies' zero no
+longer tracks Mf's discharge; the higher the leakage, the shorter the CSA's time constant and the
+more of that mismatch reaches the peak. Not traced further and not mended; the figure is printed
+by a stretch row of at least 300 nA, which misses at ss_cold and ff_cold.
