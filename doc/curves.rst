@@ -159,15 +159,15 @@ copies with the run without charge over the last fifth of the record, and fails 
 three is still more than 1 mV away there, so a channel that latches or hangs on a clipped node
 fails the bench rather than reporting a long recovery.
 
-=====  ======  ====================  =============  =============================
-Range  Charge  Largest excursion     Recovery time  Left over, last fifth of the
-               of out                to 1 mV        record: out / CSA / gates
-=====  ======  ====================  =============  =============================
-800 ns 2 pC    1440 mV               4.05 us        0.04 / 0.14 / 0.13 mV
-800 ns 10 pC   1878 mV               4.57 us        0.09 / 0.47 / 0.48 mV
-200 ns 2 pC    1090 mV               1.70 us        0.00 / 0.13 / 0.14 mV
-200 ns 10 pC   1581 mV               2.27 us        0.01 / 0.45 / 0.47 mV
-=====  ======  ====================  =============  =============================
+======  ======  ====================  =============  =============================
+Range   Charge  Largest excursion     Recovery time  Left over, last fifth of the
+                of out                to 1 mV        record: out / CSA / gates
+======  ======  ====================  =============  =============================
+800 ns  2 pC    1440 mV               4.05 us        0.04 / 0.14 / 0.13 mV
+800 ns  10 pC   1878 mV               4.57 us        0.09 / 0.47 / 0.48 mV
+200 ns  2 pC    1090 mV               1.70 us        0.00 / 0.13 / 0.14 mV
+200 ns  10 pC   1581 mV               2.27 us        0.01 / 0.45 / 0.47 mV
+======  ======  ====================  =============  =============================
 
 Both charges drive the CSA output to the top of its swing, 1.2 V and 1.8 V above vref, far short
 of the 2 V and 10 V that Q/Cf would give, so 10 pC costs only about 0.5 us more than 2 pC. The
