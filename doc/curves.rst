@@ -14,7 +14,8 @@ run or plot failed. Every figure below comes from one run of ``make curves``, ex
 section says otherwise. On the channel of 2026-12-21 (pole-zero trim, Mf in saturation, supply
 repairs) the pulses, linearity, loop, power-up and cross-talk benches and their plots were rerun
 in full; the leakage sweep was stopped after 200 nA for time, so leakage.png and the Leakage
-tolerance figures below are from the channel before, and the overload bench was run alone.
+tolerance figures below are from the channel before, and the overload bench was run alone on
+the repaired channel, with its table and picture below.
 
 Pulse shape over the trim code
 ------------------------------
@@ -163,15 +164,15 @@ fails the bench rather than reporting a long recovery.
 Range   Charge  Largest excursion     Recovery time  Left over, last fifth of the
                 of out                to 1 mV        record: out / CSA / gates
 ======  ======  ====================  =============  =============================
-800 ns  2 pC    1440 mV               4.05 us        0.04 / 0.14 / 0.13 mV
-800 ns  10 pC   1878 mV               4.57 us        0.09 / 0.47 / 0.48 mV
-200 ns  2 pC    1090 mV               1.70 us        0.00 / 0.13 / 0.14 mV
-200 ns  10 pC   1581 mV               2.27 us        0.01 / 0.45 / 0.47 mV
+800 ns  2 pC    1005 mV               4.22 us        0.02 / 0.16 / 0.13 mV
+800 ns  10 pC   1198 mV               4.92 us        0.06 / 0.52 / 0.45 mV
+200 ns  2 pC    717 mV                1.70 us        0.01 / 0.16 / 0.14 mV
+200 ns  10 pC   1168 mV               2.28 us        0.02 / 0.53 / 0.47 mV
 ======  ======  ====================  =============  =============================
 
-Both charges drive the CSA output to the top of its swing, 1.2 V and 1.8 V above vref, far short
-of the 2 V and 10 V that Q/Cf would give, so 10 pC costs only about 0.5 us more than 2 pC. The
-output swings below its idle level for a few hundred nanoseconds right after the charge, then
-clips at the top and decays. The channel comes back to its idle state after every hit, and no
-stuck state was seen. The figures come from one run of the overload bench at tt with the CSA core
-extracted.
+Both charges drive the channel to the top of its swing (the output reaches 1.0 V to 1.2 V above
+its idle level at 800 ns and 0.7 V to 1.2 V at 200 ns), far short of what Q/Cf would give, so
+10 pC costs only 0.7 us more than 2 pC at 800 ns and 0.6 us at 200 ns. The channel comes back to
+its idle state after every hit, and no stuck state was seen. The figures come from one run of the
+overload bench at tt on the repaired channel, with the CSA core extracted; the maximum excursion
+is lower than on the channel before (1.4 V to 1.9 V at 800 ns), whose output buffer was class AB.

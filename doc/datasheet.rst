@@ -483,6 +483,14 @@ neighbour 1.7 us after the charge.
 
 .. image:: crosstalk.png
 
+Overload: 2 pC and 10 pC in both ranges against a run without charge (overload bench, code 3). The
+output comes back to within 1 mV of its idle level 4.22 us (2 pC) and 4.92 us (10 pC) after the
+charge at 800 ns, and 1.70 us and 2.28 us at 200 ns, with no stuck state: the output, the CSA
+output and the held gate line of Mf are within 0.6 mV of the quiet run over the last fifth of the
+record (doc/curves.rst).
+
+.. image:: overload.png
+
 Loop gain of every feedback loop that sign-off checks, by double injection at the loop benches'
 breaks, crossovers marked; the phase margins over the corners are in the results table.
 
@@ -647,8 +655,8 @@ Three slips that a designer could make in the circuits are planted as [[fault]] 
 signoff/ledrion.toml: each is a patch in tests/faults/ that signoff applies to a copy of the
 project, whose first lines say that it is a deliberate test bug, and each must make one row fail.
 The drawn core has its own planted layout fault in signoff/csa_core.toml (Mf's well strapped to
-in), which LVS catches. The sign-off run caught the nulling-switch and the gain-resistor faults
-(the missing-copy fault is described in Results); the figures below come from the runs named.
+in), which LVS catches. The clean-clone CI run of 2026-12-21 caught all three circuit faults
+(faults: 3 of 3 passed); the figures below are from its fault runs.
 
 .. list-table::
    :header-rows: 1
@@ -659,15 +667,15 @@ in), which LVS catches. The sign-off run caught the nulling-switch and the gain-
      - What the row read on a copy with the fault (one run of the bench)
    * - One of the two pole-zero copies of Mf left out of the CR stage
      - residual
-     - 2.57 % at ss_hot, 1.59 % at ss_cold and 1.39 % at tt, against 0.53 % at worst without the
-       fault (residual bench on a patched copy, one run a corner)
+     - 2.57 % at ss_hot, 1.59 % at ss_cold, 1.39 % at tt and 1.07 % at ff_hot, against 0.53 % at
+       worst without the fault
    * - The Sallen-Key nulling resistor's switch on the wrong phase of the range line
      - sk_pm
-     - 48.7 deg at ff_hot, 200 ns, code 0 (67.4 deg without the fault; sk_loop on a patched
-       copy)
+     - 39.3 deg at ss_cold, 800 ns, code 0, and 44.6 deg at ff_hot, 200 ns, code 0 (67.4 deg
+       worst without the fault)
    * - Ra and Rb of the gain stage swapped (gain 1.68 instead of 2.5)
      - enc_200ns
-     - above 6000 e- at ff_hot, where the channel reads 5812 e- (the sign-off run's fault run)
+     - 6218 e- at ff_hot (5812 e- without the fault)
 
 The faults move the model's figures as well, since the model is fitted to the faulty channel. On
 the model bench at tt of the channel before this revision the swapped gain resistors took the
