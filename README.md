@@ -57,9 +57,11 @@ five corners of the specification: tt (3.3 V, 27 C), ss_cold and ss_hot (ss, 3.0
 CSA core is simulated from its drawn layout (Magic's extraction, capacitance only, with each
 device's parallel fingers merged and the drawn pair's gate resistance in the ENC benches); the
 other leaves are schematics with estimated wire loads. signoff labels every row "on the
-schematic" because of those leaves. Every row of the specification is met. Three rows stand open
-in `signoff/pending` with their best figures: the stretch row for ENC at 800 ns, and two rows of
-the project's own, the gain against detector leakage and the supply rejection. The datasheet,
+schematic" because of those leaves. Every row of the specification is met. Four rows stand open
+in `signoff/pending` with their best figures: the stretch row for ENC at 800 ns, and three rows of
+the project's own, the gain against detector leakage, the supply rejection and the largest
+leakage at which a 400 fC pulse keeps its peak (a stretch row). The clean-clone CI run of the same
+channel repeats these figures and catches all three planted circuit faults. The datasheet,
 [doc/datasheet.rst](doc/datasheet.rst), gives every row at each corner, the pins with their levels
 and rejection, the model's agreement and the curves.
 
@@ -88,6 +90,7 @@ and rejection, the model's agreement and the curves.
 | Peak shift against leakage, 10 nA to 300 nA, 100 fC, 800 ns | at most 2 % (own row) | 0.98 | 2.78 (ss_cold), 2.75 (ff_hot) | missed at two corners, pending |
 | Least saturation margin, both ranges, 100 nA and 300 nA | at least 50 mV (own row) | 101 | 64.2 (ff_hot) | met |
 | Supply rejection, 10 kHz to 30 MHz, both ranges | at least 30 dB (own row) | 21.5 | 18.0 (ff_cold, 800 ns) | missed, pending |
+| Largest leakage at which 400 fC keeps its peak within 2 % | at least 300 nA (own stretch row) | 383 | 228 (ff_cold), 277 (ss_cold) | missed at two corners (stretch), from the clean-clone CI run |
 
 The output baseline over the 30 mismatch samples at tt (800 ns range, code 3) has a sigma of
 4.83 mV. At 100 fC and tt the output peaks 96.3 mV above its idle level after 799 ns, and 59.2 mV
