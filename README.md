@@ -141,14 +141,15 @@ is.
 
 The core has its own configuration, signoff/csa_core.toml, whose one row is the CSA's phase
 margin on the extracted core with the other leaves as schematics (benches/core_loop.sp). From
-one `signoff run signoff/csa_core.toml`, which ends in SIGNOFF PASS:
+one `signoff run signoff/csa_core.toml` (the clean-clone CI run of 2026-12-21), which ends in
+SIGNOFF PASS:
 
 | Figure | Value | From |
 |---|---|---|
 | DRC, KLayout deck and Magic's full rules | no error | drawn layout |
 | LVS against the schematic | match | extracted layout |
 | Area | 72749 um2 | drawn layout |
-| CSA phase margin, 0 pF and 270 pF, both ranges | 62.0 deg at tt, 61.5 deg worst (ss_cold, 0 pF, 800 ns) | extracted core |
+| CSA phase margin, 0 pF and 270 pF, both ranges | 62.9 deg at tt, 58.1 deg worst (ss_cold, 0 pF, 200 ns) | extracted core |
 | Gate resistance of each side of the pair | 0.48 ohm | drawn fingers (`make gate-resistance`) |
 
 The kit's MOS models carry no gate resistance and the extraction is capacitance only, so the
