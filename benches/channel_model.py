@@ -14,7 +14,7 @@ from dataclasses import dataclass, replace
 import numpy as np
 
 from benches import run
-from meas import enc, modelfit, pileup, pulse, spice
+from meas import bench, enc, modelfit, pileup, pulse, spice
 from meas.errors import MeasurementError
 
 CODE = 3
@@ -221,11 +221,8 @@ def model_pulse(where: run.Corner, name: str, channel: modelfit.Channel, range_:
     run_model(where, name, _model_deck(channel, cdet, analysis, charge))
     data = spice.read_wrdata(where.folder / f"{name}.txt", 3)
     t, v, current = data[:, 0], data[:, 1], data[:, 2]
-    flowing = np.flatnonzero(np.abs(current) > 1e-12)
-    if flowing.size == 0:
-        raise MeasurementError(f"{name}: no charge was injected")
-    onset = float(t[flowing[0] - 1])
-    return t, v, pulse.find_peak(t, v, onset)
+    onset, centroid, _ = bench.charge_timing(t, current, name)
+    return t, v, pulse.find_peak(t, v, onset, origin=centroid)
 
 
 # A long record's steps follow the truncation error alone, held tight, so that the quiet stretches

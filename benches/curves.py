@@ -67,11 +67,11 @@ def pulses():
     for panel, (range_, label) in zip(axes, RANGES):
         for code in range(8):
             shot = bench.shot(run / f"pulse_r{range_}_c{code}_sig.txt", run / f"pulse_r{range_}_c{code}_ref.txt")
-            panel.plot((shot.time - shot.onset) * 1e6, shot.signal * 1e3, color=colours[code],
+            panel.plot((shot.time - shot.centroid) * 1e6, shot.signal * 1e3, color=colours[code],
                        label=f"code {code}: {shot.pulse.amplitude * 1e3:.1f} mV, {shot.pulse.peaking_time * 1e9:.0f} ns")
         panel.set_xlim(-0.1, 4 if range_ else 1.2)
         panel.set_title(f"{label} range")
-        panel.set_xlabel("time after the charge (us)")
+        panel.set_xlabel("time after the charge's centroid (us)")
         panel.set_ylabel("output above its idle level (mV)")
         panel.grid(True, alpha=0.3)
         panel.legend(fontsize=7.5, title="trim code: peak, peaking time", title_fontsize=7.5)

@@ -23,9 +23,9 @@ for range_, label in ((0, "200 ns range"), (1, "800 ns range")):
     shot = bench.shot(folder / "pulse_sig.txt", folder / "pulse_ref.txt")
     print(f"{label}: {shot.charge * 1e15:.1f} fC gives {shot.pulse.amplitude * 1e3:.2f} mV "
           f"({shot.gain_mv_fc:.3f} mV/fC), peaking at {shot.pulse.peaking_time * 1e9:.0f} ns")
-    axes.plot((shot.time - shot.onset) * 1e6, shot.signal * 1e3, label=label)
+    axes.plot((shot.time - shot.centroid) * 1e6, shot.signal * 1e3, label=label)
 
-axes.set_xlabel("time after the charge (us)")
+axes.set_xlabel("time after the charge's centroid (us)")
 axes.set_ylabel("output above idle (mV)")
 axes.set_title("100 fC at 270 pF, tt, 3.3 V, 27 C, code 3 (extracted CSA core)")
 axes.set_xlim(-0.2, 4)

@@ -17,6 +17,7 @@ class Shot:
     signal: np.ndarray
     charge: float
     onset: float
+    centroid: float
     idle_mv: float
     pulse: pulse.Pulse
 
@@ -37,13 +38,27 @@ def shot(signal_file: Path, reference_file: Path = None) -> Shot:
     time, out, current = loaded[:, 0], loaded[:, 1], loaded[:, 3]
     signal = out if reference_file is None else out - np.interp(time, quiet[:, 0], quiet[:, 1])
 
-    flowing = np.flatnonzero(np.abs(current) > QUIET)
-    if flowing.size == 0:
-        raise MeasurementError(f"{signal_file}: no charge was injected")
-    onset = float(time[flowing[0] - 1]) if flowing[0] > 0 else float(time[0])
-    charge = float(np.trapezoid(current, time))
+    onset, centroid, charge = charge_timing(time, current, signal_file)
 
     # idle over the second half of the time before the charge, after start-up
     before = (quiet[:, 0] < onset) & (quiet[:, 0] > onset / 2)
     idle_mv = float(np.mean(quiet[before, 1] - quiet[before, 2])) * 1e3
-    return Shot(time, signal, charge, onset, idle_mv, pulse.find_peak(time, signal, onset))
+    return Shot(time, signal, charge, onset, centroid, idle_mv,
+                pulse.find_peak(time, signal, onset, origin=centroid))
+
+
+def charge_timing(time, current, source="record") -> tuple[float, float, float]:
+    """Start, centroid (s) and charge (C) of the injected current.
+
+    Peaking times count from the centroid: for a charge much shorter than the shaping, the
+    time from it to the peak is the shaper's impulse-response peaking time.
+    """
+    flowing = np.flatnonzero(np.abs(current) > QUIET)
+    if flowing.size == 0:
+        raise MeasurementError(f"{source}: no charge was injected")
+    onset = float(time[flowing[0] - 1]) if flowing[0] > 0 else float(time[0])
+    charge = float(np.trapezoid(current, time))
+    if abs(charge) < 1e-6 * float(np.trapezoid(np.abs(current), time)):
+        raise MeasurementError(f"{source}: the injected current has no net charge")
+    centroid = float(np.trapezoid(current * time, time)) / charge
+    return onset, centroid, charge

@@ -24,9 +24,12 @@ def record(t, v):
     return checks.increasing(t, "time"), v
 
 
-def find_peak(t, v, t0, polarity=+1, min_amplitude=1e-6) -> Pulse:
+def find_peak(t, v, t0, polarity=+1, min_amplitude=1e-6, origin=None) -> Pulse:
+    """The pulse after t0: the idle level is the mean before t0, and the peaking time counts
+    from origin (t0 unless given), such as the centroid of the charge."""
     t, v = record(t, v)
     t0 = checks.finite(t0, "t0")
+    origin = t0 if origin is None else checks.finite(origin, "origin")
     sign = _sign(polarity)
 
     # idle level
@@ -50,7 +53,7 @@ def find_peak(t, v, t0, polarity=+1, min_amplitude=1e-6) -> Pulse:
     # recovery
     if lift[index + 1:].min() > 0.5 * sign * amplitude:
         raise MeasurementError("pulse truncated: it does not fall back by half before the record ends")
-    return Pulse(idle, amplitude, t_peak, t_peak - t0)
+    return Pulse(idle, amplitude, t_peak, t_peak - origin)
 
 
 def rise_time(t, v, t0, polarity=+1, low=0.1, high=0.9) -> float:
