@@ -13,7 +13,7 @@ a half peaking times). The median is the typical event; the 5th percentile shows
 import numpy as np
 
 from benches import channel_model as cm
-from meas import pileup
+from meas import pileup, pulse
 
 RATES = [1e3, 2e3, 5e3, 10e3, 20e3, 50e3, 100e3]
 COUNT = 200
@@ -29,7 +29,8 @@ for where, _, range_, label, channel, trans in cm.each_range():
     lone = pileup.Train(np.array([START]), np.array([100e-15]))
     t, v = cm.model_train(where, f"lone_r{range_}", channel, lone, START + 10e-6)
     iso = pileup.measure(t, v, channel.vout0, lone, 4e-6).amplitude[0]
-    peak_time = t[np.argmax(v)] - START
+    # counted from the charge's centroid, as every peaking time of the project
+    peak_time = pulse.find_peak(t, v, START, origin=START + pileup.CENTROID).peaking_time
     window = 1.5 * peak_time
     gain = iso / 100e-15
     print(f"iso_peak_{label}_mv = {iso * 1e3:.5g}")

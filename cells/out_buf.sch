@@ -485,7 +485,7 @@ C {devices/ipin.sym} -250 420 0 0 {name=p12 lab=t2_b}
 C {devices/iopin.sym} -200 -600 0 1 {name=p13 lab=ibn}
 C {devices/iopin.sym} 220 -760 0 0 {name=p14 lab=vdda}
 C {devices/iopin.sym} -250 640 0 1 {name=p15 lab=vssa}
-C {sky130_fd_pr/res_high_po.sym} 300 -280 0 0 {name=R5b W=1 L=72.85 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 300 -280 0 0 {name=R5b W=1 L=74.58 model=res_high_po spiceprefix=X mult=1}
 T {800 ns part of R5, shorted by M9 at
 200 ns; lengths set so that the whole
 chain peaks at 800 ns at code 3} 420 -320 0 0 0.2 0.2 {}
@@ -496,7 +496,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {range switch, 0.13 to 0.2 k at ss
 -20 C with the node at 1.3 to 1.45
 V, so it sits inside R5a} -160 -225 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 300 -170 0 0 {name=R5a W=1 L=13.59 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 300 -170 0 0 {name=R5a W=1 L=15.42 model=res_high_po spiceprefix=X mult=1}
 T {R5 at 200 ns, switch included: the
 chain peaks at 200 ns at code 3} 420 -190 0 0 0.2 0.2 {}
 C {devices/capa.sym} 440 20 0 0 {name=Cw_n5 value=20f m=1}

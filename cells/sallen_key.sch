@@ -10,17 +10,18 @@ T {flat from 1.25 to 2.0 V} -40 176 0 0 0.2 0.2 {}
 T {wide: conducts 1.5 to 2.0 V} 240 140 0 0 0.2 0.2 {}
 T {at ss 3.0 V -20 C} 240 158 0 0 0.2 0.2 {}
 T {TG 42 ohm tt, 80 max} 240 176 0 0 0.2 0.2 {}
-T {800 ns part, 8.4 kohm} 490 140 0 0 0.2 0.2 {}
+T {800 ns part, 9.76 kohm at tt} 490 140 0 0 0.2 0.2 {}
 T {W = 2 for width tolerance} 490 158 0 0 0.2 0.2 {}
-T {200 ns part, 1.65 kohm} 720 140 0 0 0.2 0.2 {}
+T {200 ns part, 2.18 kohm at tt} 720 140 0 0 0.2 0.2 {}
 T {plus 42 ohm switch:} 720 158 0 0 0.2 0.2 {}
 T {chain peaks at 200 ns, code 3} 720 176 0 0 0.2 0.2 {}
+T {at tt, ss on 0, ff on 7} 720 194 0 0 0.2 0.2 {}
 T {same as MR1N} 960 140 0 0 0.2 0.2 {}
 T {same as MR1P} 1240 140 0 0 0.2 0.2 {}
-T {800 ns part, 8.4 kohm} 1490 140 0 0 0.2 0.2 {}
+T {800 ns part, 9.76 kohm at tt} 1490 140 0 0 0.2 0.2 {}
 T {on the mid side: switch} 1490 158 0 0 0.2 0.2 {}
 T {cap lands on mid} 1490 176 0 0 0.2 0.2 {}
-T {200 ns part, 1.65 kohm} 1720 140 0 0 0.2 0.2 {}
+T {200 ns part, 2.18 kohm at tt} 1720 140 0 0 0.2 0.2 {}
 T {plus 42 ohm switch} 1720 158 0 0 0.2 0.2 {}
 T {range bank} 0 -90 0 0 0.4 0.4 {}
 T {400 um met2} 860 -960 0 0 0.2 0.2 {}
@@ -341,7 +342,7 @@ C {devices/ipin.sym} -300 560 0 0 {name=p11 lab=t2_b}
 C {devices/ipin.sym} -300 760 0 0 {name=p12 lab=ibn}
 C {devices/iopin.sym} -300 -1020 0 1 {name=p13 lab=vdda}
 C {devices/iopin.sym} -300 840 0 1 {name=p14 lab=vssa}
-C {sky130_fd_pr/res_high_po.sym} 540 60 0 0 {name=R1B W=2 L=57.54 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 540 60 0 0 {name=R1B W=2 L=58.91 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 60 0 0 {name=MR1N W=100 L=0.5 nf=10 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -350,8 +351,8 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} 280 60 0 0 {name=MR1P W=340 L=0.5 nf=34 mult
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/res_high_po.sym} 760 60 2 1 {name=R1A W=2 L=10.74 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 1540 60 0 0 {name=R2B W=2 L=57.54 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 760 60 2 1 {name=R1A W=2 L=12.21 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1540 60 0 0 {name=R2B W=2 L=58.91 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 60 0 0 {name=MR2N W=100 L=0.5 nf=10 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -360,7 +361,7 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1280 60 0 0 {name=MR2P W=340 L=0.5 nf=34 mul
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/res_high_po.sym} 1760 60 2 1 {name=R2A W=2 L=10.74 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1760 60 2 1 {name=R2A W=2 L=12.21 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 -830 0 0 {name=C1F1 model=cap_mim_m3_1 W=28.54 L=28.54 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 -830 0 0 {name=C1F2 model=cap_mim_m3_1 W=28.54 L=28.54 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 -830 0 0 {name=C1F3 model=cap_mim_m3_1 W=28.54 L=28.54 MF=1 spiceprefix=X}

@@ -16,25 +16,26 @@ x_ff_cold_rc_high      ff       3.6 V   -20 C   high
 =====================  =======  ======  ======  ===============
 
 The CSA core is simulated from its extracted layout and the other leaves from their schematics,
-at trim code 3 (the benches below do not search a trim code). Every bench ran and every figure met
-its row's limit; nothing had to be mended. The thinnest case is the second Sallen-Key stage in the
-200 ns range at code 7 with fast devices and slow passives (56.5 degrees).
+at trim code 3 (the benches below do not search a trim code). The figures below are from one run
+of each bench of 2026-12-21 on the present channel (range resistors of the 200 ns peaking-time
+repair). Every bench ran and every figure met its row's limit; nothing had to be mended. The
+thinnest case is the output buffer with fast devices at 3.0 V and 70 C (60.4 degrees).
 
 ==============================================  ===============  =================  ==================
 Figure (row's limit)                            x_ff_3v0_hot     x_ss_cold_rc_low   x_ff_cold_rc_high
 ==============================================  ===============  =================  ==================
-CSA phase margin, worst of 0/270 pF, both       63.7 deg         60.8 deg           61.8 deg
+CSA phase margin, worst of 0/270 pF, both       65.1 deg         62.0 deg           61.6 deg
 ranges (at least 55)
-Follower and Sallen-Key margin, worst of both   67.4 deg         62.1 deg           56.5 deg
+Follower and Sallen-Key margin, worst of both   80.5 deg         76.2 deg           69.9 deg
 ranges, codes 0 and 7 (at least 55)
-Output buffer margin (at least 55)              64.1 deg         64.0 deg           64.3 deg
-Reference follower margin (at least 55)         86.1 deg         80.1 deg           95.0 deg
-Gain at 100 fC, 800 ns, code 3 (0.3 to 1.2)     0.815 mV/fC      0.935 mV/fC        0.779 mV/fC
-Peaking time at code 3 (not trimmed)            857 ns           628 ns             961 ns
-Idle level above vref, 800 ns                   81.5 mV          62.8 mV            84.8 mV
-Power-up distance from the DC point, worst      0.048 mV         0.0015 mV          0.0018 mV
+Output buffer margin (at least 55)              60.4 deg         61.3 deg           60.8 deg
+Reference follower margin (at least 55)         84.3 deg         81.6 deg           95.6 deg
+Gain at 100 fC, 800 ns, code 3 (0.3 to 1.2)     0.916 mV/fC      1.059 mV/fC        0.843 mV/fC
+Peaking time at code 3 (not trimmed)            853 ns           619 ns             963 ns
+Idle level above vref, 800 ns                   46.0 mV          36.4 mV            58.5 mV
+Power-up distance from the DC point, worst      0.049 mV         0.0014 mV          0.0018 mV
 range (at most 1)
-Power-up settling time, worst range (at most    792 us           775 us             799 us
+Power-up settling time, worst range (at most    785 us           768 us             799 us
 1000)
 ==============================================  ===============  =================  ==================
 

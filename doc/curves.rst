@@ -11,11 +11,12 @@ benches/datasheet.toml includes the channel's configuration, so the inl, loop, p
 cross-talk curves come from the sign-off benches themselves, read by the same measurement code.
 It adds three command benches of its own, pulses, leakage and overload. The target fails at the end if any
 run or plot failed. Every figure below comes from one run of ``make curves``, except where a
-section says otherwise. On the channel of 2026-12-21 (pole-zero trim, Mf in saturation, supply
-repairs) the pulses, linearity, loop, power-up and cross-talk benches and their plots were rerun
-in full; the leakage sweep was stopped after 200 nA for time, so leakage.png and the Leakage
-tolerance figures below are from the channel before, and the overload bench was run alone on
-the repaired channel, with its table and picture below.
+section says otherwise. On the present channel (2026-12-21, with the range resistors lengthened
+for the 200 ns peaking time) the pulses, linearity, loop, power-up, cross-talk and overload
+benches were rerun with the target's own commands (each bench's ``signoff sim`` into its folder
+under build/curves, several at once, then ``python3 -m benches.curves`` with those plots named).
+The leakage sweep has not been rerun on it, so leakage.png and the Leakage tolerance figures below
+are from the channel before the pole-zero repair.
 
 Pulse shape over the trim code
 ------------------------------
@@ -23,11 +24,11 @@ Pulse shape over the trim code
 .. image:: pulses.png
 
 A 100 fC charge from the 270 pF detector at each of the eight trim codes, in both ranges, shown
-as the output minus a run without charge (bench pulses). The trim scales every integrator
-capacitor by 0.72 + 0.1 code, so the peaking time goes from 651 ns to 1023 ns in the 800 ns range
-and from 170 ns to 239 ns in the 200 ns range, and the peak falls as the pulse widens (103.4 mV
-to 68.4 mV, and 59.6 mV to 43.7 mV). Code 3 gives 84.8 mV at 815 ns, as the pulse bench does, and
-51.8 mV at 201 ns. The short ticks on the 200 ns edges fall on edges of the sampling clock, where
+as the output minus a run without charge (bench pulses), against the time from the charge's
+centroid. The trim scales every integrator capacitor by 0.72 + 0.1 code, so the peaking time
+goes from 641 ns to 1022 ns in the 800 ns range and from 167 ns to 243 ns in the 200 ns range,
+and the peak falls as the pulse widens (116.9 mV to 74.3 mV, and 65.6 mV to 46.3 mV). Code 3
+gives 93.9 mV at 812 ns, as the pulse bench does, and 56.2 mV at 204 ns. The short ticks on the 200 ns edges fall on edges of the sampling clock, where
 the switch's kick-back in the quiet run does not cancel exactly.
 
 Linearity
@@ -36,8 +37,8 @@ Linearity
 .. image:: inl.png
 
 Each peak's distance from the least-squares line through the peaks of 4 fC to 400 fC, in per cent
-of the largest peak, from the inl800 and inl200 benches (code 3). The largest residual is 0.22 %
-at 800 ns (full scale 345 mV) and 0.38 % at 200 ns (211 mV), against the specification's 2 %.
+of the largest peak, from the inl800 and inl200 benches (code 3). The largest residual is 0.17 %
+at 800 ns (full scale 372 mV) and 0.54 % at 200 ns (231 mV), against the specification's 2 %.
 
 Loop gain
 ---------
@@ -53,12 +54,12 @@ and the margin is read as the phase less 180 degrees.
 ==================  ============================  =============  =================
 Loop                Settings                      Gain at 10 Hz  Phase margin
 ==================  ============================  =============  =================
-CSA                 0 pF and 270 pF, both ranges  83 dB          62.0 to 103.2 deg
-CR follower         both ranges, codes 0 and 7    60 dB          75.0 to 93.8 deg
-Sallen-Key 1        both ranges, codes 0 and 7    86 dB          69.2 to 84.8 deg
-Sallen-Key 2        both ranges, codes 0 and 7    86 dB          68.2 to 81.3 deg
-Output buffer       800 ns, code 3                86 dB          63.9 deg
-Reference follower  800 ns, code 3                80 dB          87.1 deg
+CSA                 0 pF and 270 pF, both ranges  100 to 107 dB  62.8 to 102.9 deg
+CR follower         both ranges, codes 0 and 7    53 dB          84.3 to 104.9 deg
+Sallen-Key 1        both ranges, codes 0 and 7    74 dB          85.3 to 94.2 deg
+Sallen-Key 2        both ranges, codes 0 and 7    74 dB          85.3 to 96.3 deg
+Output buffer       800 ns, code 3                87 dB          60.4 deg
+Reference follower  800 ns, code 3                88 dB          86.1 deg
 ==================  ============================  =============  =================
 
 Power-up
@@ -69,8 +70,9 @@ Power-up
 The powerup bench ramps the supply, both reference DAC outputs, the bias currents and the control
 pins from zero in 10 us and follows the channel for 1.5 ms, in both ranges at code 3. The
 references settle through their 1 kohm and 100 nF, the CSA output and out swing widely while the
-references come up, and the baseline then settles onto the DC point (76.95 mV above vref in the
-800 ns range, 10.64 mV in the 200 ns range). It stays within 1 mV of it after 793 us and 594 us.
+references come up, and the baseline then settles onto the DC point (49.27 mV above vref in the
+800 ns range, 12.65 mV under it in the 200 ns range). It stays within 1 mV of it after 787 us and
+570 us.
 The bench writes the nodes of the upper panels to powerup_nodes.txt beside its own record.
 
 Cross-talk
@@ -79,10 +81,11 @@ Cross-talk
 .. image:: crosstalk.png
 
 The xtalk bench: 400 fC into one channel at 800 ns, code 3, with a second channel on the same
-vref, vrefs and vgf, each output less a quiet run. The hit channel peaks at 344.5 mV. The
-neighbour's output rises by about 8 uV during the pulse, and its largest excursion, 12.7 uV or
+vref, vrefs and vgf, each output less a quiet run. The hit channel peaks at 372.4 mV. The
+neighbour's output rises by about 9 uV during the pulse, and its largest excursion, 13.7 uV or
 0.0037 % of the peak (the bench's figure, against the 0.1 % of the channel's own row), is a narrow
-spike on an edge of the sampling clock, where the two runs' time steps differ.
+spike on an edge of the sampling clock, 1.2 us after the charge, where the two runs' time steps
+differ.
 
 Leakage tolerance
 -----------------
@@ -164,15 +167,15 @@ fails the bench rather than reporting a long recovery.
 Range   Charge  Largest excursion     Recovery time  Left over, last fifth of the
                 of out                to 1 mV        record: out / CSA / gates
 ======  ======  ====================  =============  =============================
-800 ns  2 pC    1005 mV               4.22 us        0.02 / 0.16 / 0.13 mV
-800 ns  10 pC   1198 mV               4.92 us        0.06 / 0.52 / 0.45 mV
-200 ns  2 pC    717 mV                1.70 us        0.01 / 0.16 / 0.14 mV
-200 ns  10 pC   1168 mV               2.28 us        0.02 / 0.53 / 0.47 mV
+800 ns  2 pC    966 mV                4.24 us        0.02 / 0.16 / 0.13 mV
+800 ns  10 pC   1157 mV               4.95 us        0.06 / 0.52 / 0.45 mV
+200 ns  2 pC    683 mV                1.71 us        0.01 / 0.16 / 0.14 mV
+200 ns  10 pC   1160 mV               2.29 us        0.02 / 0.53 / 0.47 mV
 ======  ======  ====================  =============  =============================
 
 Both charges drive the channel to the top of its swing (the output reaches 1.0 V to 1.2 V above
 its idle level at 800 ns and 0.7 V to 1.2 V at 200 ns), far short of what Q/Cf would give, so
 10 pC costs only 0.7 us more than 2 pC at 800 ns and 0.6 us at 200 ns. The channel comes back to
 its idle state after every hit, and no stuck state was seen. The figures come from one run of the
-overload bench at tt on the repaired channel, with the CSA core extracted; the maximum excursion
+overload bench at tt on the present channel, with the CSA core extracted; the maximum excursion
 is lower than on the channel before (1.4 V to 1.9 V at 800 ns), whose output buffer was class AB.

@@ -8,7 +8,7 @@ followed by a CR differentiator with pole-zero cancellation, a gain-of-2.5 stage
 stages of a double real pole each, and an output buffer of gain 2 with the fifth pole ahead of it.
 The shaper peaks 200 ns (range pin low) or 800 ns (range pin high) after the charge, and a 3-bit
 code trims its capacitors. Its main figure is the equivalent noise charge (ENC) with a 270 pF
-detector: 2577 e- at 800 ns and 5101 e- at 200 ns at tt.
+detector: 2560 e- at 800 ns and 4908 e- at 200 ns at tt (sign-off run).
 
 Every figure in this sheet names the run that made it and says whether it comes from the
 transistors (the leaves' schematics with estimated wire loads and the CSA core from its extracted
@@ -69,7 +69,7 @@ out and vgf) unless stated; "chip" is what the multichannel chip must provide.
      - 3.3 V, 6.04 mA
      - 3.6 V
      - Supply. 19.93 mW at tt with the bench's bias currents (power bench). Ripple on vdda reaches
-       the output at -21.5 dB at tt and -18.0 dB at worst; ripple on vssa against the detector's
+       the output at -21.6 dB at tt and -18.2 dB at worst; ripple on vssa against the detector's
        and references' ground is gained by about 14 dB (see Supply and references).
    * - in
      - 1.2988 V (ff_cold)
@@ -81,7 +81,7 @@ out and vgf) unless stated; "chip" is what the multichannel chip must provide.
    * - out
      - idle: vref + 33.9 mV (ff_hot)
      - idle: vref + 49.3 mV
-     - idle: vref + 55.5 mV (ss_cold); at 800 ns and code 3 a 400 fC pulse rises 0.34 V (ss_hot) to 0.43 V (ff_cold) above it (gain times charge)
+     - idle: vref + 55.5 mV (ss_cold); at 800 ns and code 3 a 400 fC pulse rises 0.33 V (ss_hot) to 0.42 V (ff_cold) above it (gain times charge)
      - Shaped positive pulse. Drives 5 pF and a sampling switch (a g5v0d10v5 transmission gate
        into 1 pF in the benches).
    * - range
@@ -156,9 +156,9 @@ Results
 -------
 
 All figures in this section come from one run of ``signoff run signoff/ledrion.toml`` on
-2026-12-21. It ended in SIGNOFF FAIL for two reasons that were mended after it without moving a
-figure: the supply row was not yet in the pending list, and the planted missing-copy fault's runs
-at ff stopped on the start-state check, whose output window was then widened. Every figure is from the transistors: the CSA core from
+2026-12-21. It ended in SIGNOFF OPEN: every row of the specification is met, the rows that fail
+are those of the pending list, and all three planted circuit faults were caught. Every figure is
+from the transistors: the CSA core from
 Magic's extraction of its drawn layout (capacitance only, parallel fingers merged, and the drawn
 pair's gate resistance in the ENC benches), the other leaves from their schematics with estimated
 wire loads; signoff labels each row "on the schematic" because of those leaves. The model rows
@@ -179,91 +179,91 @@ rows beside the specification's.
      - Status
    * - Conversion gain, 100 fC, 800 ns (mV/fC)
      - 0.3 to 1.2
-     - 0.963
-     - 0.874
-     - 0.857
-     - 1.074
-     - 1.031
+     - 0.939
+     - 0.853
+     - 0.836
+     - 1.049
+     - 1.008
      - met
    * - ENC at 270 pF, 800 ns, trimmed (e-)
      - at most 3500
-     - 2571
-     - 2256
-     - 2782
-     - 2358
-     - 2921
+     - 2560
+     - 2246
+     - 2768
+     - 2350
+     - 2907
      - met
    * - ENC at 270 pF, 200 ns, trimmed (e-)
      - at most 6000
-     - 5015
-     - 4308
-     - 5427
-     - 4572
-     - 5812
+     - 4908
+     - 4238
+     - 5303
+     - 4501
+     - 5669
      - met
    * - Peaking time, 800 ns, trimmed at 27 C (ns)
      - 720 to 880
-     - 800
-     - 742
-     - 800
-     - 764
-     - 826
+     - 811
+     - 750
+     - 814
+     - 774
+     - 840
      - met
    * - Peaking time, 200 ns, trimmed at 27 C (ns)
      - 180 to 220
-     - 200.0
-     - 187.7
-     - 212.9
-     - 186.7
-     - 211.4
+     - 204.0
+     - 187.9
+     - 210.4
+     - 187.8
+     - 209.0
      - met
    * - Peak nonlinearity, 4 fC to 400 fC, 800 ns (% of full scale)
      - at most 2
-     - 0.14
-     - 0.44
-     - 0.22
-     - 0.14
-     - 0.42
+     - 0.17
+     - 0.46
+     - 0.24
+     - 0.24
+     - 0.31
      - met
    * - Peak nonlinearity, 4 fC to 400 fC, 200 ns (% of full scale)
      - at most 2
-     - 0.49
-     - 0.33
-     - 0.29
-     - 0.78
-     - 0.65
+     - 0.54
+     - 0.26
+     - 0.24
+     - 0.68
+     - 0.60
      - met
    * - Residual 3 us after a 400 fC peak, 800 ns (% of the peak)
      - at most 1
-     - 0.31
-     - 0.37
-     - 0.53
-     - 0.13
-     - 0.20
+     - 0.32
+     - 0.38
+     - 0.55
+     - 0.14
+     - 0.21
      - met
    * - CSA phase margin, worst of 0 and 270 pF and both ranges (deg)
      - at least 55
-     - 62.9
-     - 58.1
-     - 60.7
+     - 62.8
+     - 58.0
+     - 60.6
      - 65.0
      - 67.7
      - met
    * - Gain-stage and Sallen-Key phase margin, worst of both ranges and codes 0 and 7 (deg)
      - at least 55
-     - 82.6
-     - 88.6
-     - 86.8
-     - 78.4
-     - 67.4
+     - 84.3
+     - 85.8
+     - 88.4
+     - 81.0
+     - 69.8
      - met
    * - Output buffer phase margin (deg)
      - at least 55
-     - 60.3
-     - 62.1
-     - 61.0
-     - 60.0
-     - 59.1
+     - 60.4
+     - 62.2
+     - 61.1
+     - 60.1
+     - 59.2
      - met
    * - Supply power, tt (mW)
      - at most 20
@@ -275,27 +275,27 @@ rows beside the specification's.
      - met
    * - Model peak against the transistors, 100 fC, 800 ns (%)
      - at most 3
-     - 0.56
-     - 0.01
-     - 0.51
-     - 0.61
-     - 1.16
+     - 0.49
+     - 0.02
+     - 0.48
+     - 0.58
+     - 1.12
      - met
    * - ENC at 270 pF, 800 ns, stretch (e-)
      - at most 2500
-     - 2571
-     - 2256
-     - 2782
-     - 2358
-     - 2921
+     - 2560
+     - 2246
+     - 2768
+     - 2350
+     - 2907
      - missed at tt, ss_hot and ff_hot
    * - Power-up: settled baseline against the DC point, worst range (mV, own)
      - at most 1
-     - 0.0004
+     - 0.0005
      - 0.0019
-     - 0.0097
+     - 0.0101
      - 0.0014
-     - 0.0398
+     - 0.0415
      - met
    * - Power-up: time to within 1 mV, worst range (us, own)
      - at most 1000
@@ -307,11 +307,11 @@ rows beside the specification's.
      - met
    * - Cross-talk into a neighbour on shared references (% of the 400 fC peak, own)
      - at most 0.1
-     - 0.0035
-     - 0.0035
      - 0.0037
-     - 0.0055
-     - 0.0034
+     - 0.0035
+     - 0.0038
+     - 0.0058
+     - 0.0058
      - met
    * - Reference follower phase margin (deg, own)
      - at least 55
@@ -323,11 +323,11 @@ rows beside the specification's.
      - met
    * - Peak shift against leakage, 10 nA to 300 nA against 100 nA, 100 fC, 800 ns, code 3 (%, own)
      - at most 2
-     - 0.98
-     - 2.78
-     - 1.52
-     - 0.45
-     - 2.75
+     - 1.09
+     - 2.93
+     - 1.63
+     - 0.57
+     - 2.68
      - missed at ss_cold and ff_hot (pending)
    * - Least saturation margin, both ranges, 100 nA and 300 nA (mV, own)
      - at least 50
@@ -339,24 +339,25 @@ rows beside the specification's.
      - met
    * - Supply rejection, 10 kHz to 30 MHz, worst range (dB, own)
      - at least 30
-     - 21.5
-     - 22.0
+     - 21.6
+     - 22.1
      - 20.2
-     - 18.0
-     - 19.3
+     - 18.2
+     - 19.4
      - missed (pending)
 
 Under mismatch, with the kit's statistical models and fixed seeds:
 
-- residual 3 us after a 400 fC peak, 10 samples at tt: 0.27 % to 0.33 %, and 10 samples at ss_hot:
-  0.46 % to 0.58 % (sample 9), at most 1 %, met;
+- residual 3 us after a 400 fC peak, 10 samples at tt: 0.28 % to 0.35 %, and 10 samples at ss_hot:
+  0.47 % to 0.59 % (sample 9), at most 1 %, met;
 - untrimmed output baseline at 800 ns, 30 samples at tt: sigma 4.83 mV, at most 10 mV (stretch
   row), met.
 
 The peaking-time rows trim the code for each process at 27 C and measure at the corner; the ENC
 rows find their code the same way, then divide the integrated output noise from 1 kHz to 1 GHz
-by the peak per electron of a 10 fC pulse. The enc_800ns stretch row, the leakage row and the
-supply row stay open in the pending list with their best figures.
+by the peak per electron of a 10 fC pulse. The trim search sets ss to code 0, tt to code 3 and ff
+to code 7 in both ranges. The enc_800ns stretch row, the leakage row, the supply row and the
+leakage-fit stretch row stay open in the pending list with their best figures.
 
 Model agreement
 ~~~~~~~~~~~~~~~
@@ -370,25 +371,24 @@ ns) or 1 us (200 ns) after the peak equal the transistors'. It runs the compiled
 compares it with a transient of the transistors at 100 fC. The 200 ns error, the DC
 transimpedances, the tails and the ENCs are printed, not rows. The transistors' ENC here is at
 code 3 with the 100 fC peak, so it differs from the trimmed ENC rows above. The figures below are
-from the model bench of the clean-clone CI run of 2026-12-21 on this channel, whose model_peak
-figures equal the sign-off run's.
+from the model bench of the sign-off run.
 
 ======== ============ ============ ==================== =================== ===================
 Corner   Peak error,  Peak error,  DC transimpedance,   ENC 800 ns, model   ENC 200 ns, model
          800 ns (row) 200 ns       800 / 200 ns (kohm)  / transistors (e-)  / transistors (e-)
 ======== ============ ============ ==================== =================== ===================
-tt       0.56 %       1.50 %       699.6 / 80.9         2557 / 2576         5021 / 4984
-ss_cold  0.01 %       1.12 %       768.3 / 89.3         2163 / 2190         4034 / 4020
-ss_hot   0.51 %       0.69 %       803.2 / 93.7         2623 / 2656         5026 / 5058
-ff_cold  0.61 %       3.00 %       589.8 / 68.0         2469 / 2471         4962 / 4822
-ff_hot   1.16 %       2.89 %       617.5 / 71.4         3059 / 3066         6267 / 6140
+tt       0.49 %       1.77 %       699.6 / 80.9         2544 / 2566         4906 / 4877
+ss_cold  0.02 %       0.73 %       768.3 / 89.3         2157 / 2187         3952 / 3974
+ss_hot   0.48 %       0.40 %       803.2 / 93.7         2613 / 2649         4918 / 4987
+ff_cold  0.58 %       2.86 %       589.8 / 68.0         2455 / 2458         4847 / 4737
+ff_hot   1.12 %       2.64 %       617.5 / 71.4         3039 / 3048         6110 / 6027
 ======== ============ ============ ==================== =================== ===================
 
 The model's DC transimpedance is the transistors' within 0.6 % at every corner (the table gives
 the transistors'), and its tail within 0.1 % of the peak: at tt the 800 ns pulse undershoots by
-0.57 % of its peak 3 us after it, on both. To meet the tail with H(0) and the band held, the fit
-sets Rf to an effective value over the 100 fC pulse (635 kohm at 800 ns at tt) rather than the
-CSA's small-signal one (see the failure notes). The 200 ns error is largest at ff (3.0 %), which
+0.59 % of its peak 3 us after it, on both. To meet the tail with H(0) and the band held, the fit
+sets Rf to an effective value over the 100 fC pulse (637 kohm at 800 ns at tt) rather than the
+CSA's small-signal one (see the failure notes). The 200 ns error is largest at ff (2.9 %), which
 is not a row.
 
 The fitted parameters at tt (model_r1.json and model_r0.json in the model bench's run folder), by
@@ -402,31 +402,31 @@ their names in model/ledrion.va:
      - 800 ns range
      - 200 ns range
    * - CSA: a0, tau1, tau2
-     - 1887, 400 ns, 0.48 ns
-     - 1351, 329 ns, 1 ps
+     - 1890, 401 ns, 0.50 ns
+     - 1391, 341 ns, 1 ps
    * - CSA: cin, cf, rf
-     - 10.2 pF, 1.08 pF, 635 kohm
-     - 11.3 pF, 1.08 pF, 674 kohm
+     - 10.2 pF, 1.08 pF, 637 kohm
+     - 11.3 pF, 1.08 pF, 666 kohm
    * - CR and gain stage: k_cr, tau_z, tau_p, tau_g
-     - 0.537, 899 ns, 305 ns, 16.8 ns
-     - 0.059, 983 ns, 20.6 ns, 20.6 ns
+     - 0.536, 900 ns, 304 ns, 16.8 ns
+     - 0.060, 963 ns, 20.5 ns, 20.5 ns
    * - Sallen-Key 1: k, tau, q
-     - 1.000, 118 ns, 0.543
-     - 0.988, 27.5 ns, 0.668
+     - 1.000, 123 ns, 0.542
+     - 0.989, 29.9 ns, 0.656
    * - Sallen-Key 2: k, tau, q
-     - 1.000, 118 ns, 0.542
-     - 0.991, 26.5 ns, 0.632
+     - 1.000, 122 ns, 0.541
+     - 0.991, 28.9 ns, 0.626
    * - R5 C5: k_5, tau_5; buffer: k_buf, tau_buf
-     - 1.008, 119 ns; 2.04, 52.4 ns
-     - 1.007, 20.1 ns; 2.06, 12.8 ns
+     - 1.008, 124 ns; 2.04, 52.4 ns
+     - 1.007, 22.5 ns; 2.05, 12.7 ns
    * - Series noise: en_white, en_flicker
-     - 0.96e-18 V2/Hz, 10.8e-15 V2
+     - 0.96e-18 V2/Hz, 13.6e-15 V2
      - 0.89e-18 V2/Hz, 0
    * - Parallel noise: ileak (2qI), in_white
      - 100 nA, 0
      - 100 nA, 0
    * - Shaper noise: icr_white, eg_white
-     - 5.3e-15, 7.2e-15 V2/Hz
+     - 5.0e-15, 7.5e-15 V2/Hz
      - 0, 2.4e-15 V2/Hz
    * - vin0, vout0
      - 1.299 V, 1.349 V
@@ -435,8 +435,8 @@ their names in model/ledrion.va:
 At 200 ns the CSA's second pole sits at the fit's lower bound of 1 ps and the CR pole and the
 gain stage's pole come out equal: the response in place needs no more there. The series 1/f
 term comes out at zero at 200 ns, where the shaping leaves it too little weight to be told from
-the white noise. The model's ENC is within 1.3 % of the transistors' at 270 pF at 800 ns and within
-2.9 % at 200 ns; against detector capacitance see the ENC curve below.
+the white noise. The model's ENC is within 1.4 % of the transistors' at 270 pF at 800 ns and within
+2.3 % at 200 ns; against detector capacitance see the ENC curve below.
 
 Curves
 ------
@@ -445,22 +445,22 @@ Each plot comes from the transistors at tt (leaves' schematics, CSA core from it
 layout) unless it says the model; doc/curves.rst gives the command behind each.
 
 Pulse shapes over the trim code, both ranges (100 fC, output less a quiet run). The peaking time
-spans 637 ns to 1001 ns at 800 ns and 168 ns to 238 ns at 200 ns over codes 0 to 7; code 3 gives
-96.3 mV at 799 ns and 59.2 mV at 200 ns.
+spans 641 ns to 1022 ns at 800 ns and 167 ns to 243 ns at 200 ns over codes 0 to 7; code 3 gives
+93.9 mV at 812 ns and 56.2 mV at 204 ns.
 
 .. image:: pulses.png
    :width: 100 %
 
 ENC against detector capacitance, model from 0 pF to 300 pF and transistors at 0, 68, 135, 203
 and 270 pF (trim code 3, 100 fC peak; doc/encslope.rst). The transistors' least-squares line from
-0 pF to 270 pF is 1145 e- + 5.00 e-/pF at 800 ns and 1377 e- + 13.11 e-/pF at 200 ns, and the
-curve rises at 6.8 e-/pF and 13.9 e-/pF at 270 pF; the model's line through the same points is
-1073 e- + 5.19 e-/pF and 1228 e- + 13.86 e-/pF.
+0 pF to 270 pF is 1167 e- + 4.88 e-/pF at 800 ns and 1449 e- + 12.46 e-/pF at 200 ns, and the
+curve rises at 6.7 e-/pF and 12.9 e-/pF at 270 pF; the model's line through the same points is
+1091 e- + 5.08 e-/pF and 1269 e- + 13.26 e-/pF.
 
 .. image:: encslope.png
 
 Linearity residuals from 4 fC to 400 fC, of full scale (inl800 and inl200 benches, code 3): at
-most 0.14 % at 800 ns and 0.49 % at 200 ns at tt.
+most 0.17 % at 800 ns and 0.54 % at 200 ns at tt.
 
 .. image:: inl.png
 
@@ -478,14 +478,14 @@ after 787 us (800 ns) and 570 us (200 ns) at tt, and 801 us at worst (ss_hot, si
 .. image:: powerup.png
 
 Cross-talk into a second channel on the same vref, vrefs and vgf, 400 fC into the first at 800 ns
-(xtalk bench): 13.5 uV or 0.0035 % of the 382.2 mV peak at tt, the largest excursion of the
-neighbour 1.7 us after the charge.
+(xtalk bench): 13.7 uV or 0.0037 % of the 372.4 mV peak at tt, the largest excursion of the
+neighbour 1.2 us after the charge.
 
 .. image:: crosstalk.png
 
 Overload: 2 pC and 10 pC in both ranges against a run without charge (overload bench, code 3). The
-output comes back to within 1 mV of its idle level 4.22 us (2 pC) and 4.92 us (10 pC) after the
-charge at 800 ns, and 1.70 us and 2.28 us at 200 ns, with no stuck state: the output, the CSA
+output comes back to within 1 mV of its idle level 4.24 us (2 pC) and 4.95 us (10 pC) after the
+charge at 800 ns, and 1.71 us and 2.29 us at 200 ns, with no stuck state: the output, the CSA
 output and the held gate line of Mf are within 0.6 mV of the quiet run over the last fifth of the
 record (doc/curves.rst).
 
@@ -517,16 +517,15 @@ the sign-off run (100 fC at code 3, transistors) gives the peak's largest shift 
 ========  ======  =======  ======  =======  ======
 Corner    tt      ss_cold  ss_hot  ff_cold  ff_hot
 ========  ======  =======  ======  =======  ======
-Shift     0.98 %  2.78 %   1.52 %  0.45 %   2.75 %
+Shift     1.09 %  2.93 %   1.63 %  0.57 %   2.68 %
 ========  ======  =======  ======  =======  ======
 
-At tt the 800 ns peak moves +0.08 % at 10 nA, -0.98 % at 300 nA and -3.0 % at 1 uA, and the 200 ns
-peak -1.9 %, +1.4 % and +3.3 % (leakshift bench of the clean-clone CI run, which repeats these
-figures). The row is missed at ss_cold and ff_hot: Cd is all MIM while about a fifth of the
+At tt the 800 ns peak moves +0.24 % at 10 nA, -1.09 % at 300 nA and -3.2 % at 1 uA, and the 200 ns
+peak -2.1 %, +1.4 % and +3.4 % (leakshift bench of the sign-off run). The row is missed at ss_cold and ff_hot: Cd is all MIM while about a fifth of the
 CSA's effective feedback capacitance is not, and the CSA's gain in the shaping band moves with
 the corner, so the match that holds at tt leaves the zero slow at ss and -20 C and fast at ff and
 70 C. It stands in the pending list (doc/failures.rst gives the three attempts). The residual 3 us
-after a 400 fC peak is 0.05 % at 300 nA and 0.84 % at 10 nA at tt, 1.3 % at 10 nA at ss, where
+after a 400 fC peak is 0.05 % at 300 nA and 0.86 % at 10 nA at tt, 1.3 % at 10 nA at ss_cold, where
 the CSA's time constant is several microseconds; the residual row is at 100 nA.
 
 The output idles higher with more leakage, because the pole-zero copies return it through Rd and
@@ -534,16 +533,17 @@ the gain stage and the buffer follow: at tt and 800 ns 14 mV under vref at 10 nA
 100 nA, 189 mV at 300 nA and 675 mV at 1 uA (0.69 mV per nA), and 20 mV under vref to 60 mV over
 it at 200 ns. The largest leakage at which the 400 fC pulse still keeps its peak within 2 % of its
 value at 100 nA is printed by the leakfit bench at each corner (a stretch row of at least 300 nA):
-383 nA at tt, 277 nA at ss_cold, 370 nA at ss_hot, 228 nA at ff_cold and 547 nA at ff_hot
-(leakfit bench of the clean-clone CI run). The 400 fC peak falls gradually with the leakage, by
-1.0 % at 300 nA at tt and 3.5 % at ff_cold, where the 100 fC peak moves 1.0 % and 0.5 %, so the
+377 nA at tt, 272 nA at ss_cold, 357 nA at ss_hot, 220 nA at ff_cold and 514 nA at ff_hot
+(leakfit bench of the sign-off run). The 400 fC peak falls gradually with the leakage, by
+1.1 % at 300 nA at tt and 3.8 % at ff_cold, where the 100 fC peak moves 1.1 % and 0.6 %, so the
 loss is the large pulse's own: with Mf in saturation its current grows steeply with the CSA
 output, and the copies, whose drains follow vd, do not follow it exactly at 400 fC. Before this
 revision the same figure was 849 nA at tt (leakage sweep), with Mf in its linear region and the
 pole-zero matched to the drawn Cf only. Not mended yet (doc/failures.rst).
 
-The leakage sweep of ``make curves`` (doc/curves.rst, Leakage tolerance) was rerun on this channel
-at tt only from 0 to 200 nA and stopped there for time: the 400 fC pulse peaks at 382.1 mV to
+The leakage sweep of ``make curves`` (doc/curves.rst, Leakage tolerance) was last run on the
+channel before its range resistors were lengthened, at tt only from 0 to 200 nA, and stopped
+there for time: the 400 fC pulse peaks at 382.1 mV to
 385.0 mV over that range (within 0.8 %), the CSA idles 290 mV over vref at 100 nA, and its
 linear limit sits near 1.2 V over vref, so it keeps at least 858 mV of headroom. The picture below
 is from the channel before this revision and shows its whole sweep to 1 uA.
@@ -561,14 +561,14 @@ transistors:
 ========  =========================  ==========================
 Corner    Worst range                Other range
 ========  =========================  ==========================
-tt        21.5 dB (800 ns, 0.8 MHz)  21.9 dB (200 ns, 4.5 MHz)
-ss_cold   22.0 dB                    22.5 dB
-ss_hot    20.2 dB                    25.0 dB
-ff_cold   18.0 dB (800 ns)           19.2 dB (200 ns)
-ff_hot    19.3 dB                    19.7 dB
+tt        21.6 dB (800 ns, 0.8 MHz)  22.5 dB (200 ns, 4.0 MHz)
+ss_cold   22.1 dB                    23.0 dB
+ss_hot    20.2 dB                    24.8 dB
+ff_cold   18.2 dB (800 ns)           19.8 dB (200 ns)
+ff_hot    19.4 dB                    20.2 dB
 ========  =========================  ==========================
 
-At tt 1 mV of ripple at the worst frequency reads as 0.09 fC at 800 ns and 0.14 fC at 200 ns,
+At tt 1 mV of ripple at the worst frequency reads as 0.09 fC at 800 ns and 0.13 fC at 200 ns,
 against 0.4 fC and 1.6 fC before the repairs of this revision (the review of the finished channel).
 The rejection is the smallest ``|vdda/out|`` from 10 kHz to 30 MHz, and its charge is the output
 ripple per mV of supply over the conversion gain of the same range. The CSA's output carries most
@@ -583,11 +583,11 @@ The other pins are gained, not rejected (worst over the band, both ranges, every
 - vssa: gained by about 14 dB at tt in both ranges (13 dB to 14 dB at every corner in
   an earlier run of the bench before the shaper amplifiers and the load mirror changed). The chip must hold the channel's vssa to the ground of its detector and
   references in the shaping band.
-- vref: +52 dB (800 ns, worst at 0.5 MHz) and +47 dB (200 ns, at 2.5 MHz) at tt. vref is the CSA's reference input, so its ripple reaches the output as the
+- vref: +52 dB (800 ns, worst at 0.5 MHz) and +47 dB (200 ns, at 2.4 MHz) at tt. vref is the CSA's reference input, so its ripple reaches the output as the
   input's own, times the detector's capacitance over Cf: 1 uV of ripple on vref in the band reads
   as about 0.4 fC. The reference DAC with its bypass must hold vref's noise and ripple in the
   band well under 0.1 uV.
-- vrefs: +52 dB (800 ns, worst at 0.5 MHz) and +47 dB (200 ns, at 2.5 MHz) at ttS, through the reference follower into the shaper's returns.
+- vrefs: +9 dB (800 ns, worst at 0.4 MHz) and +8 dB (200 ns, at 2.4 MHz) at tt, through the reference follower into the shaper's returns.
 
 Saturation margins
 ------------------
@@ -655,8 +655,8 @@ Three slips that a designer could make in the circuits are planted as [[fault]] 
 signoff/ledrion.toml: each is a patch in tests/faults/ that signoff applies to a copy of the
 project, whose first lines say that it is a deliberate test bug, and each must make one row fail.
 The drawn core has its own planted layout fault in signoff/csa_core.toml (Mf's well strapped to
-in), which LVS catches. The clean-clone CI run of 2026-12-21 caught all three circuit faults
-(faults: 3 of 3 passed); the figures below are from its fault runs.
+in), which LVS catches. The sign-off run of 2026-12-21 caught all three circuit faults (faults:
+3 of 3 passed); the figures below are from its fault runs.
 
 .. list-table::
    :header-rows: 1
@@ -667,15 +667,15 @@ in), which LVS catches. The clean-clone CI run of 2026-12-21 caught all three ci
      - What the row read on a copy with the fault (one run of the bench)
    * - One of the two pole-zero copies of Mf left out of the CR stage
      - residual
-     - 2.57 % at ss_hot, 1.59 % at ss_cold, 1.39 % at tt and 1.07 % at ff_hot, against 0.53 % at
+     - 2.65 % at ss_hot, 1.65 % at ss_cold, 1.46 % at tt and 1.12 % at ff_hot, against 0.55 % at
        worst without the fault
    * - The Sallen-Key nulling resistor's switch on the wrong phase of the range line
      - sk_pm
-     - 39.3 deg at ss_cold, 800 ns, code 0, and 44.6 deg at ff_hot, 200 ns, code 0 (67.4 deg
+     - 38.9 deg at ss_cold, 800 ns, code 0, and 47.0 deg at ff_hot, 200 ns, code 0 (69.8 deg
        worst without the fault)
    * - Ra and Rb of the gain stage swapped (gain 1.68 instead of 2.5)
      - enc_200ns
-     - 6218 e- at ff_hot (5812 e- without the fault)
+     - 6139 e- at ff_hot (5669 e- without the fault)
 
 The faults move the model's figures as well, since the model is fitted to the faulty channel. On
 the model bench at tt of the channel before this revision the swapped gain resistors took the

@@ -4,7 +4,7 @@ Design review
 The channel plan was reviewed before any circuit existed, by reviewers who worked concrete cases
 through it with hand calculations. A second review of the plan added two cases (rows 10 and 11),
 the review of the first channel's measurements added rows 12 to 19, and the review of the
-finished channel added rows 20 to 31.
+finished channel added rows 20 to 31; row 32 is a fault found in the signed-off channel.
 This table keeps each case, how much it matters, what was done about it, and the bench or run that
 now covers it. A case whose covering run is not built yet says so, and stands in the pending list.
 
@@ -36,7 +36,7 @@ now covers it. A case whose covering run is not built yet says so, and stands in
      - Misses the tpeak rows
      - Every integrator capacitor is 0.72 + 0.1 code of nominal (0.77 + 0.083 code at first, widened
        once the process spread at 200 ns was measured). The sign-off run on the drawn core reads
-       187 ns to 214 ns and 756 ns to 843 ns.
+       188 ns to 210 ns and 750 ns to 840 ns (row 32).
      - trim at every corner
    * - 4
      - At 0 pF the CSA loop gain is much larger than at 270 pF and the folding node carries the
@@ -276,3 +276,8 @@ now covers it. A case whose covering run is not built yet says so, and stands in
        pin on the fixture's vdda; vssa, vref and vrefs are printed with the rejection that the
        chip's reference DAC needs; the tail's movement is printed.
      - psrr; power
+   * - 32
+     - Peaking times counted from the charge's start read 10 ns long, hiding 176.7 ns at ff_cold.
+     - Misses tpeak_200ns
+     - Counted from the centroid; range resistors 12 % longer at 200 ns, 4 % at 800 ns.
+     - trim; tests/test_bench.py

@@ -628,3 +628,42 @@ steeply with the CSA output, and the copies' drains follow vd, so at 400 fC the 
 longer tracks Mf's discharge; the higher the leakage, the shorter the CSA's time constant and the
 more of that mismatch reaches the peak. Not traced further and not mended; the figure is printed
 by a stretch row of at least 300 nA, which misses at ss_cold and ff_cold.
+
+200 ns peaking time under its limit at ff_cold
+----------------------------------------------
+
+The benches counted every peaking time from the start of the fixture's 20 ns charge, 10 ns before
+its centroid, so each figure read 10 ns long (5 % at 200 ns) and the trim search aimed its codes
+at that figure. Counted from the centroid, the trim bench read 176.7 ns at ff_cold, under the
+180 ns limit (extracted core): ff on its top code 7 peaked at 187.2 ns at 27 C and 3.6 V, and
+-20 C took 5.6 % off. The cause was the trim's reach. At 27 C and 200 ns the eight codes spanned
+158.3 ns to 228.4 ns at tt, about 86 ns plus 100 ns per unit of the capacitor law, so some 43 %
+of the peaking time did not scale with the code: the CR stage, the CSA's rise at 270 pF, the
+gain stage, the buffer (about 13 ns of the peaking time, from the AC responses between the
+blocks) and each Sallen-Key amplifier's bandwidth (about 3.6 ns of group delay a stage). ss on
+code 0 and ff on code 7 both peaked near 188 ns, so the trim spanned the process spread with
+nothing to spare, and from 27 C to -20 C and 70 C the range moved -7.3 % to +7.6 %, spread over
+every block (at ff, code 7, to -20 C: CSA -2.5 ns, CR and gain stage -1.8 ns, each Sallen-Key
+stage about -2 ns, buffer -1.4 ns, R5 C5 -0.4 ns of -10.4 ns; linear responses of scratch AC
+runs).
+
+A planning model built from the eight codes at every corner in both ranges (scratch transients)
+found no wider or shifted capacitor law with more margin than a trim recentred by the range
+resistors, and more amplifier bandwidth would cost power that the supply power row (19.93 mW of
+20 mW at tt) does not have. The range resistors are now longer, the capacitor law and the
+amplifiers as they were: R1A and R2A of both Sallen-Key stages 12.21 um (was 10.74 um) and R5a
+15.42 um (was 13.59 um), 12 % more resistance at 200 ns, and R1B, R2B and R5b 58.91 um and
+74.58 um (were 57.54 um and 72.85 um), 4 % more in total at 800 ns. The search now sets ss to code 0, tt to code 3 and ff to code 7 in both ranges, so both
+ends of the trim are in use at the process corners. The sign-off run reads 187.8 ns (ff_cold) to
+210.4 ns (ss_hot) at 200 ns and 750.4 ns (ss_cold) to 840.1 ns (ff_hot) at 800 ns. The same run
+reads sk_pm 69.8 degrees (was 67.4) and enc_200ns 5669 e- at ff_hot (was 5812); leakage_gain
+reads 2.93 % at ss_cold (was 2.78 %, 5 % worse) and the 400 fC leakage fit 219.5 nA at ff_cold
+(was 228 nA, 4 % worse), both pending before and after.
+
+The 200 ns trim steps read 7 ns to 15 ns although the capacitors step evenly. The fixture's
+charge starts at 0.5 us, so the 200 ns peak falls near 0.7 us, on a rising edge of the 10 MHz
+sampling clock, where the 1 pF hold capacitor, holding the output of 50 ns before, shares its
+charge with out. The run without charge that the pulse figures subtract does not remove it,
+since the charge shared follows the signal: with the clock held the steps at tt run evenly from
+10.9 ns down to 9.4 ns (scratch transients). The load is the specification's, so the benches
+keep it.

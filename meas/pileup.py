@@ -13,6 +13,8 @@ from .errors import MeasurementError
 
 EDGE = 2e-9
 AREA_TIME = 18e-9
+# the trapezoid is symmetric, so its centroid lies half its width after its leading edge
+CENTROID = (AREA_TIME + EDGE) / 2
 
 
 @dataclass(frozen=True)

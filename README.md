@@ -60,41 +60,41 @@ other leaves are schematics with estimated wire loads. signoff labels every row 
 schematic" because of those leaves. Every row of the specification is met. Four rows stand open
 in `signoff/pending` with their best figures: the stretch row for ENC at 800 ns, and three rows of
 the project's own, the gain against detector leakage, the supply rejection and the largest
-leakage at which a 400 fC pulse keeps its peak (a stretch row). The clean-clone CI run of the same
-channel repeats these figures and catches all three planted circuit faults. The datasheet,
+leakage at which a 400 fC pulse keeps its peak (a stretch row). The same run catches all three
+planted circuit faults. The datasheet,
 [doc/datasheet.rst](doc/datasheet.rst), gives every row at each corner, the pins with their levels
 and rejection, the model's agreement and the curves.
 
 | Row | Limit | tt | Worst | Status |
 |---|---|---|---|---|
-| Conversion gain, 100 fC, 800 ns | 0.3 to 1.2 mV/fC | 0.963 | 0.857 (ss_hot), 1.074 (ff_cold) | met |
-| ENC at 270 pF, 800 ns | at most 3500 e- | 2571 | 2921 (ff_hot) | met |
-| ENC at 270 pF, 200 ns | at most 6000 e- | 5015 | 5812 (ff_hot) | met |
-| Peaking time, 800 ns, trimmed at 27 C | 720 to 880 ns | 800 | 742 (ss_cold), 826 (ff_hot) | met |
-| Peaking time, 200 ns, trimmed at 27 C | 180 to 220 ns | 200 | 187 (ff_cold), 213 (ss_hot) | met |
-| Peak nonlinearity, 4 fC to 400 fC, 800 ns | at most 2 % | 0.14 | 0.44 (ss_cold) | met |
-| Peak nonlinearity, 4 fC to 400 fC, 200 ns | at most 2 % | 0.49 | 0.78 (ff_cold) | met |
-| Residual 3 us after a 400 fC peak | at most 1 % | 0.31 | 0.53 (ss_hot) | met |
-| Residual under mismatch, 10 samples at tt and at ss_hot | at most 1 % | 0.33 | 0.58 (ss_hot, sample 9) | met |
-| CSA phase margin, 0 and 270 pF, both ranges | at least 55 deg | 62.9 | 58.1 (ss_cold, 0 pF, 200 ns) | met |
-| Gain-stage and Sallen-Key phase margin | at least 55 deg | 82.6 | 67.4 (ff_hot, 200 ns, code 0) | met |
-| Output buffer phase margin | at least 55 deg | 60.3 | 59.1 (ff_hot) | met |
+| Conversion gain, 100 fC, 800 ns | 0.3 to 1.2 mV/fC | 0.939 | 0.836 (ss_hot), 1.049 (ff_cold) | met |
+| ENC at 270 pF, 800 ns | at most 3500 e- | 2560 | 2907 (ff_hot) | met |
+| ENC at 270 pF, 200 ns | at most 6000 e- | 4908 | 5669 (ff_hot) | met |
+| Peaking time, 800 ns, trimmed at 27 C | 720 to 880 ns | 811 | 750 (ss_cold), 840 (ff_hot) | met |
+| Peaking time, 200 ns, trimmed at 27 C | 180 to 220 ns | 204 | 188 (ff_cold), 210 (ss_hot) | met |
+| Peak nonlinearity, 4 fC to 400 fC, 800 ns | at most 2 % | 0.17 | 0.46 (ss_cold) | met |
+| Peak nonlinearity, 4 fC to 400 fC, 200 ns | at most 2 % | 0.54 | 0.68 (ff_cold) | met |
+| Residual 3 us after a 400 fC peak | at most 1 % | 0.32 | 0.55 (ss_hot) | met |
+| Residual under mismatch, 10 samples at tt and at ss_hot | at most 1 % | 0.35 | 0.59 (ss_hot, sample 9) | met |
+| CSA phase margin, 0 and 270 pF, both ranges | at least 55 deg | 62.8 | 58.0 (ss_cold, 0 pF, 200 ns) | met |
+| Gain-stage and Sallen-Key phase margin | at least 55 deg | 84.3 | 69.8 (ff_hot, 200 ns, code 0) | met |
+| Output buffer phase margin | at least 55 deg | 60.4 | 59.2 (ff_hot) | met |
 | Supply power, tt | at most 20 mW | 19.93 | | met |
-| Model peak against the transistors, 100 fC, 800 ns | at most 3 % | 0.56 | 1.16 (ff_hot) | met |
-| ENC at 800 ns, stretch | at most 2500 e- | 2571 | 2921 (ff_hot) | missed at three corners (stretch) |
+| Model peak against the transistors, 100 fC, 800 ns | at most 3 % | 0.49 | 1.12 (ff_hot) | met |
+| ENC at 800 ns, stretch | at most 2500 e- | 2560 | 2907 (ff_hot) | missed at three corners (stretch) |
 | Baseline sigma under mismatch, stretch | at most 10 mV | 4.83 | | met (stretch) |
-| Power-up: settled baseline against the DC point | at most 1 mV (own row) | 0.0004 | 0.040 (ff_hot, 800 ns) | met |
+| Power-up: settled baseline against the DC point | at most 1 mV (own row) | 0.0005 | 0.041 (ff_hot, 800 ns) | met |
 | Power-up: time to within 1 mV | at most 1000 us (own row) | 787 | 801 (ss_hot, 800 ns) | met |
-| Cross-talk into a neighbour on shared references | at most 0.1 % (own row) | 0.0035 | 0.0055 (ff_cold) | met |
-| Reference follower phase margin | at least 55 deg (own row) | 86.1 | 78.4 (ff_hot) | met |
-| Peak shift against leakage, 10 nA to 300 nA, 100 fC, 800 ns | at most 2 % (own row) | 0.98 | 2.78 (ss_cold), 2.75 (ff_hot) | missed at two corners, pending |
+| Cross-talk into a neighbour on shared references | at most 0.1 % (own row) | 0.0037 | 0.0058 (ff_cold) | met |
+| Reference follower phase margin | at least 55 deg (own row) | 86.0 | 78.4 (ff_hot) | met |
+| Peak shift against leakage, 10 nA to 300 nA, 100 fC, 800 ns | at most 2 % (own row) | 1.09 | 2.93 (ss_cold), 2.68 (ff_hot) | missed at two corners, pending |
 | Least saturation margin, both ranges, 100 nA and 300 nA | at least 50 mV (own row) | 101 | 64.2 (ff_hot) | met |
-| Supply rejection, 10 kHz to 30 MHz, both ranges | at least 30 dB (own row) | 21.5 | 18.0 (ff_cold, 800 ns) | missed, pending |
-| Largest leakage at which 400 fC keeps its peak within 2 % | at least 300 nA (own stretch row) | 383 | 228 (ff_cold), 277 (ss_cold) | missed at two corners (stretch), from the clean-clone CI run |
+| Supply rejection, 10 kHz to 30 MHz, both ranges | at least 30 dB (own row) | 21.6 | 18.2 (ff_cold, 800 ns) | missed, pending |
+| Largest leakage at which 400 fC keeps its peak within 2 % | at least 300 nA (own stretch row) | 377 | 220 (ff_cold), 272 (ss_cold) | missed at two corners (stretch) |
 
 The output baseline over the 30 mismatch samples at tt (800 ns range, code 3) has a sigma of
-4.83 mV. At 100 fC and tt the output peaks 96.3 mV above its idle level after 799 ns, and 59.2 mV
-after 200 ns in the fast range (pulses bench of `make curves`, code 3). At 270 pF and ff_hot the
+4.83 mV. At 100 fC and tt the output peaks 93.9 mV above its idle level after 812 ns, and 56.2 mV
+after 204 ns in the fast range (pulses bench of `make curves`, code 3). At 270 pF and ff_hot the
 CSA's output rises from 10 % to 90 % of its peak in about 100 ns in the 200 ns range, and a fifth
 of the output noise power comes from the stages after the CSA (enc200 log, one run at ff_hot
 before the load mirror's cancellation branch). The Mf gate pin idles between 0.32 V (ss_cold) and 0.60 V (ff_hot), and Mf carries the 100 nA
@@ -114,13 +114,13 @@ own. The model bench fits it at each corner to the transistor channel (each bloc
 place, loaded by its real neighbour, and the output noise at 0 pF and 270 pF; meas/modelfit.py),
 then moves Rf and the CR zero so that the model's DC transimpedance and its tail after the peak
 equal the transistors' (from a +10 nA step at the input and their 100 fC pulse), so Rf is an
-effective value over the pulse. In the sign-off run its 100 fC peak at 800 ns lies within 0.01 %
-(ss_cold) to 1.16 % (ff_hot) of the transistors' (the model_peak row). Two long records run on it
+effective value over the pulse. In the sign-off run its 100 fC peak at 800 ns lies within 0.02 %
+(ss_cold) to 1.12 % (ff_hot) of the transistors' (the model_peak row). Two long records run on it
 at tt, outside CI, with the transistors beside them:
 
 | Command | Result (tt, code 3) |
 |---|---|
-| `make encslope` | ENC against detector capacitance. The transistors at 0, 68, 135, 203 and 270 pF give 1253, 1410, 1729, 2136 and 2576 e- at 800 ns (least squares 1145 e- + 5.00 e-/pF from 0 to 270 pF, 6.8 e-/pF locally at 270 pF) and 1511, 2139, 3071, 4043 and 4984 e- at 200 ns (1377 e- + 13.11 e-/pF, 13.9 e-/pF at 270 pF). The model's line over the same points is 1073 e- + 5.19 e-/pF and 1228 e- + 13.86 e-/pF; it lies within 2.7 % of the transistors from 135 pF up and 4 % to 11 % under them at 0 pF and 68 pF ([doc/encslope.rst](doc/encslope.rst)) |
+| `make encslope` | ENC against detector capacitance. The transistors at 0, 68, 135, 203 and 270 pF give 1273, 1425, 1735, 2134 and 2566 e- at 800 ns (least squares 1167 e- + 4.88 e-/pF from 0 to 270 pF, 6.7 e-/pF locally at 270 pF) and 1586, 2164, 3048, 3990 and 4877 e- at 200 ns (1449 e- + 12.46 e-/pF, 12.9 e-/pF at 270 pF). The model's line over the same points is 1091 e- + 5.08 e-/pF and 1269 e- + 13.26 e-/pF; it lies within 2.8 % of the transistors from 135 pF up and 4 % to 12 % under them at 0 pF and 68 pF ([doc/encslope.rst](doc/encslope.rst)) |
 | `make ratescan` | Poisson trains of 200 events on the model at nominal 1 kHz to 100 kHz, each figure at the record's realised rate: with 100 fC events the baseline shifts 8.13 mV at 116.2 kHz and 800 ns (7.00 mV at an even 100 kHz) and 0.81 mV at 99.9 kHz and 200 ns, each within 0.4 % of Campbell's r Q H(0) with the transistors' DC transimpedance (699.6 kohm at 800 ns, 80.9 kohm at 200 ns); the typical event keeps its peak within 0.01 %, and a fifth of the events pile up at 116 kHz and 800 ns ([doc/ratescan.rst](doc/ratescan.rst)) |
 
 ## Drawn core
@@ -141,7 +141,7 @@ is.
 
 The core has its own configuration, signoff/csa_core.toml, whose one row is the CSA's phase
 margin on the extracted core with the other leaves as schematics (benches/core_loop.sp). From
-one `signoff run signoff/csa_core.toml` (the clean-clone CI run of 2026-12-21), which ends in
+one `signoff run signoff/csa_core.toml` (2026-12-21, on the present channel), which ends in
 SIGNOFF PASS:
 
 | Figure | Value | From |
@@ -149,7 +149,7 @@ SIGNOFF PASS:
 | DRC, KLayout deck and Magic's full rules | no error | drawn layout |
 | LVS against the schematic | match | extracted layout |
 | Area | 72749 um2 | drawn layout |
-| CSA phase margin, 0 pF and 270 pF, both ranges | 62.9 deg at tt, 58.1 deg worst (ss_cold, 0 pF, 200 ns) | extracted core |
+| CSA phase margin, 0 pF and 270 pF, both ranges | 62.8 deg at tt, 58.0 deg worst (ss_cold, 0 pF, 200 ns) | extracted core |
 | Gate resistance of each side of the pair | 0.48 ohm | drawn fingers (`make gate-resistance`) |
 
 The kit's MOS models carry no gate resistance and the extraction is capacitance only, so the
@@ -172,7 +172,7 @@ strapped to in) is caught by LVS.
 | vrefs | 1.3 V | shaper reference, from the reference DAC (bypass 100 nF); it drives only the input gate of each channel's reference follower, which takes the shaper's return currents from the supply; its ripple reaches the output at +9 dB at tt |
 | vgf | 0.32 V to 0.60 V | Mf gate bias; sink 0.5 uA per channel from the pin, the on-chip replica (875 times Mf's W/L) sets the voltage; the gates settle to it with a 40 us time constant |
 | ibias | about 1 V | master bias, source 10 uA into the pin |
-| vdda | 3.0 V to 3.6 V | supply, 6.04 mA at tt; its ripple reaches the output at -21.5 dB at tt and -18.0 dB at worst (ff_cold, 800 ns), 0.09 fC per mV of ripple at 800 ns and 0.14 fC per mV at 200 ns at tt (psrr bench) |
+| vdda | 3.0 V to 3.6 V | supply, 6.04 mA at tt; its ripple reaches the output at -21.6 dB at tt and -18.2 dB at worst (ff_cold, 800 ns), 0.09 fC per mV of ripple at 800 ns and 0.13 fC per mV at 200 ns at tt (psrr bench) |
 | vssa | 0 V | ground of the channel; its ripple against the detector's and references' ground is gained by about 14 dB at tt (psrr bench) at the output |
 
 ## Running it
