@@ -6,8 +6,8 @@ electromagnetic calorimeter, meant as drop-in IP for a multichannel chip on SKY1
 g5v0d10v5 devices at 3.3 V. A charge-sensitive amplifier (CSA) with a MOS feedback resistor is
 followed by a CR differentiator with pole-zero cancellation, a gain-of-2.5 stage, two Sallen-Key
 stages of a double real pole each, and an output buffer of gain 2 with the fifth pole ahead of it.
-The shaper peaks 200 ns (range pin low) or 800 ns (range pin high) after the charge, and a 3-bit
-code trims its capacitors. Its main figure is the equivalent noise charge (ENC) with a 270 pF
+The shaper peaks 200 ns (range pin low) or 800 ns (range pin high) after the charge's centroid,
+and a 3-bit code trims its capacitors. Its main figure is the equivalent noise charge (ENC) with a 270 pF
 detector: 2560 e- at 800 ns and 4908 e- at 200 ns at tt (sign-off run).
 
 Every figure in this sheet names the run that made it and says whether it comes from the
@@ -93,8 +93,8 @@ out and vgf) unless stated; "chip" is what the multichannel chip must provide.
      - 0
      - code 3
      - vdda
-     - Capacitor trim code; the peaking-time rows trim it for each process at 27 C. Static CMOS
-       levels.
+     - Capacitor trim code; the peaking-time rows trim it for each process at 27 C and each range.
+       Static CMOS levels.
    * - vref
      - 1.3 V
      - 1.3 V
@@ -134,7 +134,9 @@ Default conditions: vdda 3.3 V, 27 C, tt; APD of 270 pF with 100 nA of leakage (
 diode, so that .noise carries its 2qI shot noise), 2 ohm and 5 nH in series; charge as a trapezoid
 current with 2 ns edges and 18 ns of area; vref and vrefs at 1.3 V through 1 kohm with 100 nF;
 10 uA into ibias; 0.5 uA sunk from vgf; trim code 3 unless a row trims it; output loaded by 5 pF
-and the sampling switch clocked at 10 MHz.
+and the sampling switch clocked at 10 MHz. Peaking times count from the centroid of the charge,
+10 ns after its start, to the output's peak, which for a charge this short is the shaper's
+impulse-response peaking time.
 
 Operating range, each the specification's: supply 3.0 V to 3.6 V; temperature -20 C to 70 C;
 detector 0 pF to 300 pF (ENC against capacitance under Curves); input charge 4 fC to 400 fC. The

@@ -3,9 +3,9 @@
 Ledrion is one readout channel for an avalanche photodiode on a CsI crystal of an electromagnetic
 calorimeter: a charge-sensitive amplifier (CSA) with a MOS feedback resistor, a CR differentiator
 with pole-zero cancellation, two Sallen-Key stages and an output buffer with the fifth pole ahead
-of it, making a CR-RC^5 shaper that peaks 200 ns or 800 ns after the charge. It is built from the
-SKY130 g5v0d10v5 devices, res_high_po and cap_mim_m3_1 at 3.3 V, and is meant as drop-in IP for a
-multichannel chip. Its main figure is the equivalent noise charge (ENC) with a 270 pF detector.
+of it, making a CR-RC^5 shaper that peaks 200 ns or 800 ns after the charge's centroid. It is
+built from the SKY130 g5v0d10v5 devices, res_high_po and cap_mim_m3_1 at 3.3 V, and is meant as
+drop-in IP for a multichannel chip. Its main figure is the equivalent noise charge (ENC) with a 270 pF detector.
 
 ```
             Cf 1 pF                                             range, trim[2:0]
@@ -227,7 +227,7 @@ windows before any charge and quits with an error on a false state (doc/powerup.
 | Bench | What it measures |
 |---|---|
 | pulse | gain and peaking time at 100 fC, 800 ns, code 3; idle level; vgf and Mf's drain-source voltage |
-| trim | finds the code for each range at 27 C for the corner's process, then the peaking time at the corner |
+| trim | finds the code for each range at 27 C for the corner's process, then the peaking time at the corner, counted from the centroid of the charge to the output's peak, which for a charge this short is the shaper's impulse-response peaking time |
 | enc800, enc200 | find their own code the same way, then ENC: the .noise output from 1 kHz to 1 GHz over the peak per electron of a 10 fC pulse, with the drawn pair's gate resistance in series with its gates; the log lists the largest contributors, the CSA's rise at 270 pF and the share of noise power after the CSA |
 | inl800, inl200 | best-line nonlinearity of the peaks from 4 fC to 400 fC, of full scale |
 | residual | finds its code, then the output 3 us after the peak of 400 fC, as a magnitude of the peak |
