@@ -15,8 +15,9 @@ section says otherwise. On the present channel (2026-12-21, with the range resis
 for the 200 ns peaking time) the pulses, linearity, loop, power-up, cross-talk and overload
 benches were rerun with the target's own commands (each bench's ``signoff sim`` into its folder
 under build/curves, several at once, then ``python3 -m benches.curves`` with those plots named).
-The leakage sweep has not been rerun on it, so leakage.png and the Leakage tolerance figures below
-are from the channel before the pole-zero repair.
+The leakage sweep was rerun on it from 0 to 750 nA, where signoff's 60-minute limit for one bench
+stopped it before it wrote its table, so leakage.png and the Leakage tolerance table below are
+from the channel before the pole-zero repair; that section gives the new sweep's figures first.
 
 Pulse shape over the trim code
 ------------------------------
@@ -89,6 +90,15 @@ differ.
 
 Leakage tolerance
 -----------------
+
+On the present channel the sweep ran at tt from 0 to 750 nA (800 ns, code 3) before signoff
+stopped the bench. The output idles 20.7 mV under vref with no leakage, 49.3 mV over it at 100 nA,
+189.0 mV at 300 nA and 501.9 mV at 750 nA (0.70 mV per nA), the CSA 290 mV over vref at 100 nA.
+Against its 372.4 mV at 100 nA the 400 fC peak moves +0.2 % with no leakage, +0.8 % at 25 nA,
+-0.6 % at 200 nA, -1.1 % at 300 nA, -2.4 % at 400 nA, -4.5 % at 500 nA and -12.7 % at 750 nA, so
+it keeps within 2 % from no leakage up to 377 nA (the leakfit bench's bisection in the sign-off
+run). The CSA's linear limit stays near 1.2 V over vref and its headroom at least 687 mV. The
+picture, the table and the rest of this section are from the channel before the pole-zero repair.
 
 .. image:: leakage.png
 

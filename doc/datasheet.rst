@@ -141,7 +141,8 @@ impulse-response peaking time.
 Operating range, each the specification's: supply 3.0 V to 3.6 V; temperature -20 C to 70 C;
 detector 0 pF to 300 pF (ENC against capacitance under Curves); input charge 4 fC to 400 fC. The
 rows hold at the bench detector's 100 nA of leakage; at tt the 400 fC pulse keeps its height
-within 2 % from 45 nA to 849 nA (see Leakage), and the model is fitted at 100 nA. The
+within 2 % of its value at 100 nA from no leakage up to 377 nA (see Leakage), and the model is
+fitted at 100 nA. The
 sign-off corners are:
 
 ======== ======= ====== ====== ==================
@@ -543,12 +544,13 @@ output, and the copies, whose drains follow vd, do not follow it exactly at 400 
 revision the same figure was 849 nA at tt (leakage sweep), with Mf in its linear region and the
 pole-zero matched to the drawn Cf only. Not mended yet (doc/failures.rst).
 
-The leakage sweep of ``make curves`` (doc/curves.rst, Leakage tolerance) was last run on the
-channel before its range resistors were lengthened, at tt only from 0 to 200 nA, and stopped
-there for time: the 400 fC pulse peaks at 382.1 mV to
-385.0 mV over that range (within 0.8 %), the CSA idles 290 mV over vref at 100 nA, and its
-linear limit sits near 1.2 V over vref, so it keeps at least 858 mV of headroom. The picture below
-is from the channel before this revision and shows its whole sweep to 1 uA.
+The leakage sweep of ``make curves`` (doc/curves.rst, Leakage tolerance) was rerun on the present
+channel at tt from 0 to 750 nA, where signoff's 60-minute limit for one bench stopped it. Against
+its 372.4 mV at 100 nA the 400 fC pulse peaks within 0.8 % from 0 to 200 nA, 1.1 % lower at
+300 nA, 2.4 % lower at 400 nA and 12.7 % lower at 750 nA. The CSA idles 290 mV over vref at
+100 nA and its linear limit sits near 1.2 V over vref, so it keeps at least 687 mV of headroom up
+to 750 nA. The stopped run left no table to draw, so the picture below is from the channel before
+the pole-zero repair and shows its whole sweep to 1 uA.
 
 .. image:: leakage.png
 
