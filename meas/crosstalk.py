@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from . import checks, pulse, spice
-from .bench import QUIET
+from .bench import charge_timing
 from .errors import MeasurementError
 
 # both runs must start from one operating point; ngspice's transient fallback can leave one elsewhere
@@ -55,10 +55,7 @@ def waveforms(signal_file: Path, quiet_file: Path):
     hit = signal[:, 1] - np.interp(time, quiet[:, 0], quiet[:, 1])
     neighbour = signal[:, 2] - np.interp(time, quiet[:, 0], quiet[:, 2])
 
-    flowing = np.flatnonzero(np.abs(current) > QUIET)
-    if flowing.size == 0:
-        raise MeasurementError(f"{signal_file}: no charge was injected")
-    onset = float(time[max(flowing[0] - 1, 0)])
+    onset, _, _ = charge_timing(time, current, signal_file)
     if quiet[-1, 0] < time[-1] or quiet[0, 0] > onset:
         raise MeasurementError(f"{quiet_file}: the quiet run does not span the charged run")
     before = time < onset
